@@ -1,0 +1,131 @@
+Design review findings
+======================
+
+This table tracks each finding of the design review of the soft-start ramp generator plan and of the review of its fixes (findings R1 to R16 in "Design review of the soft-start ramp generator plan", including its section "Review of the fixes"). For each finding you find the fix that the plan now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
+
+The only covering runs that exist now are those of the comparator cell at schematic level. The schematic ``cells/ss_cmp.spice`` is simulated in the bench ``benches/cmp.sp``, which ``signoff`` runs at the seven corners and over 40 mismatch samples. Its rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_kick_on and cmp_kick_off, each with an _mc twin.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix (or reason for none)
+     - Covered by
+   * - R1
+     - high
+     - At VDD = 3.6 V the level shifters, the HV inverter after the comparator and an off steering PMOS put 3.6 V across a gate, above the 3.3 V rating. The plan also allowed gate lengths below the rated 0.6 um (NMOS) and 0.5 um (PMOS).
+     - Switch gates and logic nets swing within VDDL, the comparator second stage runs from VDDL and the level shifters are removed. Nodes on VDD are guarded by cascodes in shutdown, and L is at least 0.6 um (NMOS) and 0.5 um (PMOS).
+     - Not built yet. Device-limit check, solver step (order of work 4).
+   * - R2
+     - high
+     - With POR_N already high, RST fell while A1, the string and the comparators were still starting. A start-up edge of CMP1 set S1, segment 1 charged on two units and trip1 read about 160 mV low.
+     - RST is released from a delay cell after EN, POR_N and READY (see R14).
+     - Not built yet. Mode benches with EN after POR_N and with both together, block at schematic level (order of work 6).
+   * - R3
+     - high
+     - A 100 ns POR_N pulse after DONE left C2 near 0.31 V with CMP1 to CMP3 still high. The edge-clocked flip-flops saw no edge, HOLD did not set and the ramp ran past VREF.
+     - The latches are level-sensitive, and each sets while its comparator is high and the latch below it is set. RST is held until C2 is discharged (see R14).
+     - Not built yet. Sequencer Icarus tests with simultaneous edges and a comparator already high (order of work 5). Mode benches with 100 ns POR_N pulses, block at schematic level (order of work 6).
+   * - R4
+     - high
+     - At the slow corners a fixed 120 us run ends before trip3, so slope4 and ratio4 do not exist. Under c2_doubled S1 does not trip and the slope window is missing, which voids the run instead of failing a row.
+     - The bench runs to DONE plus 5 us, or 300 us at most. Slope 1 is fitted over a fixed ramp window, trip-dependent measures are in may_fail and a fault counts only when its row fails by value.
+     - Not built yet. Ramp bench at the slow corners in CI and the c2_doubled fault (order of work 6).
+   * - R5
+     - high
+     - C2 drawn as one 81 um square exceeds the MIM.g area limit for one MIM device, so DRC fails.
+     - C2 is tiled in pieces of at most 75 um square.
+     - Not built yet. Tile test of the solver (order of work 4) and block layout DRC (order of work 8).
+   * - R6
+     - medium
+     - The trip3 error over 40 samples reached 10.1 to 12.1 mV against 10 mV once A1's offset and the comparator delay term are counted. More comparator current to cut the delay puts four comparators over the 10 uA supply row.
+     - A1's offset is held to 0.5 % of VREF at 3 sigma and counted in the trip budget. Only two comparators are powered at a time, at about 3 uA each, and the solver may lower each tap by its nominal delay term.
+     - Partly. Comparator rows cmp_trip1, cmp_trip3, cmp_idd_on and cmp_idd_trickle with their _mc twins. The block's trip and idd rows are not built yet (ramp bench, order of work 6), nor is mismatch at the fastest corner (crossing study, order of work 12).
+   * - R7
+     - medium
+     - At 0.16 V input the PMOS input device of CMP1 had only 7 to 18 mV of VSD, so it sat in triode and the load mismatch reached the input at 1.7 to 2.7 mV sigma.
+     - The input device keeps VSD of at least 4 UT + 50 mV at 0.16 V on every corner. The solver chooses the well connection and the load type, and sf_hot and fs_cold are in the lock.
+     - Headroom figure at 0.16 V and 0 V input in the comparator bench (cmp_vsd_margin_160, cmp_vsd_margin_0 and their _mc twins, seven corners). The solver's constraint test is not built yet (order of work 4).
+   * - R8
+     - medium
+     - The corner models vary only the rppd sheet resistance. The line-width spread at 0.5 um width adds up to 6 %, which takes the silicon slope outside the 25 % band.
+     - String units are 2 um wide, I_REF is about 1 uA and the string is placed under C2.
+     - Not built yet. Solver prediction with the width delta, solver step (order of work 4).
+   * - R9
+     - medium
+     - Holding the dump node at the 0.20 V tap sends the switched units into the string in segment 1, which moves tap 1 by 7.7 to 15.4 mV and pushes ratio4 to its limit.
+     - Switched units are steered to VSS.
+     - Not built yet. Ratio rows of the ramp bench (order of work 6).
+   * - R10
+     - medium
+     - After shutdown the pass gate sits at VDD with no current to pull it down, so I_REF and I_U stay at zero. An operating point found with EN high would hide this.
+     - A start-up device pulls the pass gate down until I_REF passes about 10 %. The ramp bench starts from shutdown with no initial-condition shortcut.
+     - Not built yet. Ramp bench at the seven corners (order of work 6).
+   * - R11
+     - medium
+     - A single-stage PMOS-input A1 cannot drive the pass gate near VDD - 1.1 V. A folded A1 with weak-inversion mirrors drops to about 19 degrees of phase margin.
+     - A1 is folded or two-stage, and its phase margin is held to 45 degrees at every corner.
+     - Not built yet. A1 phase-margin bench (order of work 6).
+   * - R12
+     - low
+     - A 10 ns time step made a ramp run take 38 s, above the CI budget of 30 s a run.
+     - The bench states a 20 ns maximum step, and the CI budget is set at 40 s a run with a fallback for the fault rows.
+     - Not built yet. CI time of the ramp bench at the seven corners (order of work 6).
+   * - R13
+     - high
+     - With EN low at VDD = 3.6 V the starved PMOS gate nodes float close to VDD. A PMOS protection cascode with its gate at VSS then leaves 3.38 to 3.57 V from gate to drain on the pass device, the array cascode and the comparator tails.
+     - An HV NMOS cascode with its gate on VDDL sits above each NMOS whose drain can reach VDD in shutdown, and n-wells are on VDD. The comparator cell has this cascode above the NMOS that feeds the tail's PMOS diode (see also the deviation below).
+     - Not built yet, for the comparator as for the block. Shutdown gate-rating check at 3.6 V, device-limit check (order of work 4).
+   * - R14
+     - high
+     - An unpowered CMP1 reads low, so READY and "CMP1 reads low" were met together and the start-up glitch of CMP1 set S1 after RST fell. Short POR_N pulses still released RST with C2 charged.
+     - RST is released at least 2 us after the last of EN, POR_N and READY, from a delay cell. The latches are held clear while RST is asserted, and the CMP1 condition is dropped.
+     - Not built yet. Mode benches with EN after POR_N, both together and 100 ns POR_N pulses in segments 1 and 3 and after DONE, block at schematic level (order of work 6).
+   * - R15
+     - high
+     - With input wells on their sources, powering comparators up and down kicked SS_RAMP by several millivolts, so step1 and step2 reached 4 to 6 mV against the 2 mV row.
+     - Input wells are on VDD, an off comparator keeps a trickle tail of about 5 %, and the kick is counted in the step budget.
+     - For the comparator cell, enable kick on a 10 pF input (cmp_kick_on, cmp_kick_off and their _mc twins). The step rows at each breakpoint are not built yet (ramp bench, order of work 6).
+   * - R16
+     - medium
+     - The string does not fit under C2, and the area table left out at least 2,500 um2 and the string's guard ring.
+     - The area table counts the rest of the string and its ring, about 24,800 um2 in all.
+     - Not built yet. Area row, block layout (order of work 8).
+
+Deviation from the plan
+-----------------------
+
+The PMOS devices of the comparator's VDDL stage (the second-stage load and its diode, the enable pull-up and the output inverter) sit in an n-well tied to VDDL rather than to VDD. With the well on VDD at the ss corner, -40 C and VDDL = 1.08 V, the body bias is 2.52 V. In an ngspice DC sweep an sg13_hv_pmos of 1 um by 0.5 um then drew about 1 fA at VSG = 1.08 V, against 4.8 uA with its well on its source, and the stage would not switch. The terminals of these devices stay within VDDL (1.32 V at most), so the shutdown gate-rating reason for wells on VDD does not apply to them.
+
+Cases from the second review of the plan
+----------------------------------------
+
+The second review of the plan raised the four cases below. None of them was simulated, because the parts involved are not built yet. Each holds for the plan as written and is entered in the pending list under the row shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 45
+
+   * - ID
+     - Failing case
+     - Status
+     - Rule now
+   * - S1
+     - The overshoot row of the ``buck`` bench measures the Verilog-A model, which does not follow the MOS, resistor and capacitor corners. The row can pass at ss_cold_lowrc while the real ramp, about 22 % faster there, overshoots.
+     - Not built yet, listed in the pending list.
+     - The ``buck`` bench drives the converter with the block's netlist (extracted, once it exists) or with the SS_RAMP waveform recorded from it at the same corner. The Verilog-A model stays a view. Pending row jinn:bench_buck_rule.
+   * - S2
+     - The POR hysteresis taken from the POR_N edges on a 1 V/ms ramp includes the release delay (60 us gives 60 mV), so a comparator with no hysteresis passes the 50 mV row.
+     - Not built yet, listed in the pending list.
+     - Both thresholds are measured at the comparator output, ahead of the release delay. Pending row jinn:por_reference.
+   * - S3
+     - A very short POR_N or EN pulse clears the latches but may leave the RST delay capacitor above the lower threshold of its Schmitt trigger. RST then ends with the pulse and the ramp continues from where it was.
+     - Not built yet, listed in the pending list.
+     - The reset request is stored in an asynchronous latch that is cleared only once the delay capacitor is sensed discharged. The benches sweep the pulse width down to the shortest pulse that clears a latch. Pending row jinn:reset_pulse_width.
+   * - S4
+     - The por_bor block has no stated reference. Compared with VREF, which starts at 0 V before the bandgap is up, it releases POR_N at a low VDD.
+     - Not built yet, listed in the pending list.
+     - The ports and reference of por_bor are defined, and POR_N is held low until the reference is valid. The bench starts VREF late and fails on any POR_N high below the release threshold. Pending row jinn:por_reference.

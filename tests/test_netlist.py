@@ -1,0 +1,57 @@
+# Rated sizes of the cell netlists
+from pathlib import Path
+
+import pytest
+
+from jinn_slope.cli import main
+from jinn_slope.netlist import NetlistError, devices, rating_faults
+
+ROOT = Path(__file__).resolve().parent.parent
+EDGE = ROOT / "tests" / "cases" / "sizes_edge.spice"
+
+
+def test_comparator_keeps_rated_sizes():
+    items = devices(ROOT / "cells" / "ss_cmp.spice", "ss_cmp")
+    print(f"ss_cmp: {len(items)} devices read")
+    assert len(items) == 20
+    assert rating_faults(items) == []
+
+
+def test_limits_themselves_pass():
+    assert rating_faults(devices(EDGE, "at_limit")) == []
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("short_nmos", "below 0.6 um"),
+    ("short_pmos", "below 0.5 um"),
+    ("wide_finger", "finger width 10.1 um"),
+    ("narrow_finger", "finger width 0.29 um"),
+])
+def test_just_past_each_limit_fails(cell, words):
+    faults = rating_faults(devices(EDGE, cell))
+    print(f"{cell}: {faults}")
+    assert len(faults) == 1 and words in faults[0]
+
+
+@pytest.mark.parametrize("cell, words", [
+    ("with_m", "m= is not used"),
+    ("garbled", "can't read the size '1q'"),
+    ("no_length", "no l"),
+    ("ideal", "no kit MOS device"),
+    ("missing_cell", "no subcircuit missing_cell"),
+])
+def test_bad_netlist_is_refused(cell, words):
+    with pytest.raises(NetlistError, match=words):
+        devices(EDGE, cell)
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(NetlistError, match="absent.spice"):
+        devices(tmp_path / "absent.spice", "ss_cmp")
+
+
+def test_command_exit_status(capsys):
+    assert main(["check-sizes", str(ROOT / "cells" / "ss_cmp.spice"), "ss_cmp"]) == 0
+    assert main(["check-sizes", str(EDGE), "short_pmos"]) == 1
+    assert main(["check-sizes", str(EDGE), "garbled"]) == 2
+    assert "sizes_edge.spice: garbled: XN1" in capsys.readouterr().err
