@@ -1,21 +1,38 @@
 # jinn-slope
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+HOST_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/softstart_ramp.toml
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+export PDK := ihp-sg13g2
 
-.PHONY: all sizes bench test signoff
+.PHONY: all sizes gds bench test signoff
 
-all: sizes bench
+all: sizes gds bench
+
+# install the package and its test tools in a virtual environment
+$(PYTHON): pyproject.toml
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -e ".[test]"
+	touch $(PYTHON)
 
 # check the rated sizes of every cell
-sizes:
+sizes: $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_cmp.spice ss_cmp
 
-# run the comparator bench on the schematic at the typical corner
-bench:
-	signoff sim $(CONFIG) cmp --corner tt --schematic
+# draw the comparator from its schematic
+gds: build/gds/ss_cmp.gds
 
-test:
+build/gds/ss_cmp.gds: $(PYTHON) layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn_slope/netlist.py
+	$(KLAYOUT) -r layout/ss_cmp.py
+
+# run the comparator bench on the extracted layout at the typical corner
+bench: gds
+	signoff sim $(CONFIG) cmp --corner tt
+
+test: $(PYTHON)
 	$(PYTHON) -m pytest -v tests
 
-signoff:
+signoff: gds
 	signoff run $(CONFIG)

@@ -2,8 +2,9 @@
 
 .param rtap=100k ibias=25n
 
-* half of VDDL and the thermal voltage
+* half of VDDL, the thermal voltage and the cascode gate
 Bhalf half 0 V={vddl/2}
+VCAS vcas 0 1.2
 But ut 0 V=8.617333e-5*(temper+273.15)
 
 * trip, current and headroom instance
@@ -11,10 +12,10 @@ VDD1 vdd1 0 {vdd}
 VDDL1 vddl1 0 {vddl}
 IB1 vdd1 ibias1 {ibias}
 VEN1 en1 0 PWL(0 {vddl} 62u {vddl} 62.02u 0 75u 0 75.02u {vddl})
-VTAP1 tap1 0 PWL(0 0 10u 0 10.02u 0.16 75u 0.16 75.02u 0.28)
+VTAP1 tap1 0 PWL(0 0.16 75u 0.16 75.02u 0.28)
 RTAP1 tap1 inn1 {rtap}
 VINP1 inp1 0 PWL(0 0 10u 0 10.02u 0.12 20u 0.12 52u 0.20 75u 0.20 75.02u 0.24 85u 0.24 93.51u 0.32)
-X1 inp1 inn1 out1 en1 ibias1 vdd1 vddl1 0 ss_cmp
+X1 inp1 inn1 out1 en1 ibias1 vcas vdd1 vddl1 0 ss_cmp
 
 * power-up kick, input below the tap
 VDD2 vdd2 0 {vdd}
@@ -26,7 +27,7 @@ RTAP2 tap2 inn2 {rtap}
 VPRE2 pre2 0 0.16
 RPRE2 pre2 inp2 1T
 CINP2 inp2 0 10p
-X2 inp2 inn2 out2 en2 ibias2 vdd2 vddl2 0 ss_cmp
+X2 inp2 inn2 out2 en2 ibias2 vcas vdd2 vddl2 0 ss_cmp
 
 * power-down kick, input just above the tap
 VDD3 vdd3 0 {vdd}
@@ -38,13 +39,23 @@ RTAP3 tap3 inn3 {rtap}
 VPRE3 pre3 0 0.16
 RPRE3 pre3 inp3 1T
 CINP3 inp3 0 10p
-X3 inp3 inn3 out3 en3 ibias3 vdd3 vddl3 0 ss_cmp
+X3 inp3 inn3 out3 en3 ibias3 vcas vdd3 vddl3 0 ss_cmp
+
+* shutdown at 3.6 V with the logic supply off
+VDD4 vdd4 0 3.6
+VDDL4 vddl4 0 0
+IB4 vdd4 ibias4 0
+VTAP4 inn4 0 0.16
+X4 0 inn4 out4 0 ibias4 vcas vdd4 vddl4 0 ss_cmp
 
 .tran 20n 100u 0 20n
 
 * headroom of the input device over 4 UT + 50 mV
 .meas tran vsd_margin_0_mv find par('(v(x1.s)-v(x1.d1)-4*v(ut)-0.05)*1000') at=9u
 .meas tran vsd_margin_160_mv find par('(v(x1.s)-v(x1.d1)-4*v(ut)-0.05)*1000') when v(inp1)=0.16 cross=1 from=20u
+
+* output below a tenth of VDDL with the input below the tap
+.meas tran out_0_margin_pct find par('10-v(out1)/v(vddl1)*100') at=9u
 
 * trip error at 2.5 mV/us and 9.4 mV/us
 .meas tran trip1_mv find par('(v(inp1)-0.16)*1000') when v(out1)=v(half) rise=1 from=20u
@@ -61,5 +72,8 @@ X3 inp3 inn3 out3 en3 ibias3 vdd3 vddl3 0 ss_cmp
 .meas tran v3a find v(inp3) at=19.9u
 .meas tran v3b find v(inp3) at=40u
 .meas tran kick_off_mv param='(v3b-v3a)*1000'
+
+* cascode gate to drain in shutdown
+.meas tran cas_vgd_v max par('v(x4.pb)-v(vcas)')
 
 .end

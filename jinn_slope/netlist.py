@@ -19,6 +19,19 @@ def length_um(text, where):
     return value * SCALE[match[2]] if match[2] else value * 1e6
 
 
+def ports(path, cell):
+    """The port names of one subcircuit, in order."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror}") from None
+    line = re.search(rf"^\.subckt\s+{cell}\b(.*)$", text, re.M | re.I)
+    if not line:
+        raise NetlistError(f"{path}: no subcircuit {cell}")
+    return line[1].split()
+
+
 def devices(path, cell):
     """The kit devices of one subcircuit: name, model, nets, w and l in um, fingers."""
     path = Path(path)

@@ -1,6 +1,6 @@
 # jinn-slope
 
-jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), which stands today as a hand-sized schematic with its bench.
+jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells.
 
 ## Set-up and use
 
@@ -8,13 +8,13 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 
 | Command | What it does |
 | --- | --- |
-| `make` | Checks the rated sizes of every cell and runs the comparator bench on its schematic at the typical corner |
+| `make` | Checks the rated sizes of every cell, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
 | `make test` | Runs the pytest tests |
 
-`.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests and the sign-off.
+`.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, draws the layout and runs the sign-off.
 
 ## Sign-off
 
 The project needs the command `signoff`, configured in `signoff/softstart_ramp.toml`. Only a last line of SIGNOFF PASS is signed off. Until then every unmet row and unbuilt part stands in `signoff/pending`, which CI prints.
 
-The comparator rows were met on the schematic at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The comparator layout is not drawn yet, so those rows remain pending.
+The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The comparator's page (`doc/comparator.rst`) gives its figures.
