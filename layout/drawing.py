@@ -13,6 +13,8 @@ VIA = 0.19
 PAD = 0.29
 TRACK_PITCH = 0.6
 TRUNK_PITCH = 0.8
+TRUNK_SPREAD = 1.5
+MIN_TRACK = 0.3
 CONT = 0.16
 CONT_PITCH = 0.36
 UNIT_GAP = 1.0
@@ -229,8 +231,11 @@ class Block:
         trunk_nets |= {net for net, ys in seen.items() if len(ys) > 1}
         order = [net for net in trunk_order if net in trunk_nets]
         order += sorted(trunk_nets - set(order))
-        x0 = self.ring_right + RING_MARGIN + PAD / 2
-        self.trunks = {net: snap(x0 + index * TRUNK_PITCH) for index, net in enumerate(order)}
+        # spread the trunks over the devices, since Metal3 crosses nothing but tracks
+        x0 = RING_WIDTH + RING_MARGIN + PAD / 2
+        room = self.ring_right - RING_WIDTH - RING_MARGIN - PAD / 2 - x0
+        pitch = max(TRUNK_PITCH, min(TRUNK_SPREAD, room / max(1, len(order) - 1)))
+        self.trunks = {net: snap(x0 + index * pitch) for index, net in enumerate(order)}
         spans = {}
         for (region_name, net, y), xs in self.tracks.items():
             region = next(region for region in self.regions if region.name == region_name)
@@ -240,9 +245,13 @@ class Block:
                 left = ring_x
                 self.via("Via1", ring_x, y)
             if net in self.trunks:
-                right = self.trunks[net]
-                self.via("Via2", right, y)
+                trunk = self.trunks[net]
+                left, right = min(left, trunk), max(right, trunk)
+                self.via("Via2", trunk, y)
                 spans.setdefault(net, []).append(y)
+            # keep a short track above the Metal2 area rule (M2.d)
+            if right - left < MIN_TRACK:
+                right = left + MIN_TRACK
             self.box("Metal2", left - PAD / 2, y - PAD / 2, right + PAD / 2, y + PAD / 2)
         for net, x in self.trunks.items():
             if net not in spans:
@@ -252,7 +261,7 @@ class Block:
             self.box("Metal3", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
             if net in ports:
                 self.label("Metal3", net, pya.DBox(x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2))
-        self.width = x0 + len(order) * TRUNK_PITCH + 0.5
+        self.width = max(self.ring_right, max(self.trunks.values(), default=0) + PAD / 2)
 
     def label(self, metal, net, box):
         self.top.shapes(self.layer(metal, PIN_DATATYPE)).insert(box)
