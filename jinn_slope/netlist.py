@@ -19,31 +19,30 @@ def length_um(text, where):
     return value * SCALE[match[2]] if match[2] else value * 1e6
 
 
-def ports(path, cell):
-    """The port names of one subcircuit, in order."""
+def subcircuit(path, cell):
+    """The port names and the body text of one subcircuit."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise NetlistError(f"{path}: {error.strerror}") from None
-    line = re.search(rf"^\.subckt\s+{cell}\b(.*)$", text, re.M | re.I)
-    if not line:
+    found = re.search(rf"^\.subckt\s+{cell}\b(.*?)$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not found:
         raise NetlistError(f"{path}: no subcircuit {cell}")
-    return line[1].split()
+    return found[1].split(), found[2]
+
+
+def ports(path, cell):
+    """The port names of one subcircuit, in order."""
+    return subcircuit(path, cell)[0]
 
 
 def devices(path, cell):
     """The kit devices of one subcircuit: name, model, nets, w and l in um, fingers."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise NetlistError(f"{path}: {error.strerror}") from None
-    body = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
-    if not body:
-        raise NetlistError(f"{path}: no subcircuit {cell}")
+    _, body = subcircuit(path, cell)
     found = []
-    for number, line in enumerate(body[1].split("\n")):
+    for line in body.split("\n"):
         words = line.split()
         if not words or words[0].startswith("*"):
             continue

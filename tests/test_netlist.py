@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jinn_slope.cli import main
-from jinn_slope.netlist import NetlistError, devices, rating_faults
+from jinn_slope.netlist import NetlistError, devices, ports, rating_faults
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE = ROOT / "tests" / "cases" / "sizes_edge.spice"
@@ -55,3 +55,9 @@ def test_command_exit_status(capsys):
     assert main(["check-sizes", str(EDGE), "short_pmos"]) == 1
     assert main(["check-sizes", str(EDGE), "garbled"]) == 2
     assert "sizes_edge.spice: garbled: XN1" in capsys.readouterr().err
+
+
+def test_ports_in_order():
+    assert ports(ROOT / "cells" / "ss_cmp.spice", "ss_cmp") == "INP INN OUT EN IBIAS VCAS VDD VDDL VSS".split()
+    with pytest.raises(NetlistError, match="no subcircuit missing_cell"):
+        ports(EDGE, "missing_cell")
