@@ -48,16 +48,14 @@ def floorplan(items):
 
     pmos = Region("pmos", "ntap", "VDD", [Row(take("XPB") + take("XPT")), Row(pair_top), Row(pair_bottom)])
     logic = Region("logic", "ntap", "VDDL", [Row(take("XPL") + take("XP2") + take("XPU") + take("XPO"))])
-    tail = take("XNTM", 2)
+    # mirrors off IBIAS in fingers of the diode's width, one pair of fingers a row
+    tail, second = take("XNTM", 4), take("XNLM", 2)
     nmos = Region("nmos", "ptap", "VSS", [
         Row(take("XNTS") + take("XNTC") + take("XNLS") + take("XN5") + take("XN5S") + take("XNO")),
         Row(loads[:2]),
         Row(loads[2:]),
         Row(take("XNB") + take("XNTT")),
-        Row(tail[:1]),
-        Row(tail[1:]),
-        Row(take("XNLM")),
-    ])
+    ] + [Row([unit]) for unit in tail + second])
     placed = {unit.device for region in (pmos, logic, nmos) for row in region.rows for unit in row.units}
     missing = sorted(set(found) - placed)
     if missing:
