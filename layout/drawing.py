@@ -134,7 +134,7 @@ class Block:
     def text(self, layer, string, x, y, datatype=LABEL_DATATYPE):
         self.top.shapes(self.layer(layer, datatype)).insert(pya.DText(string, snap(x), snap(y)))
 
-    # place the regions from the bottom up
+    # place the regions and their rows, listed from the top down
     def place(self, regions, region_gaps):
         for region in regions:
             for row in region.rows:
@@ -144,9 +144,9 @@ class Block:
                     unit.build(self.layout)
         self.regions = regions
         cursor = 0.0
-        for index, region in enumerate(regions):
+        for index, region in enumerate(reversed(regions)):
             if index:
-                cursor += region_gaps[index - 1]
+                cursor += region_gaps[-index]
             ring_bottom = cursor
             cursor += RING_WIDTH + RING_MARGIN
             right = 0.0

@@ -60,14 +60,14 @@ def floorplan(items):
     missing = sorted(set(found) - placed)
     if missing:
         raise LayoutError(f"devices with no place in the floorplan: {', '.join(missing)}")
-    return [nmos, logic, pmos]
+    return [pmos, logic, nmos]
 
 
 def build(netlist, gds):
     items = devices(netlist, "ss_cmp")
     names = ports(netlist, "ss_cmp")
     block = Block("ss_cmp", supplies=("VDD", "VDDL", "VSS"), moving=MOVING)
-    block.place(floorplan(items), region_gaps=(2.5, 4.5))
+    block.place(floorplan(items), region_gaps=(4.5, 2.5))
     block.draw_units()
     block.draw_routing(names, TRUNKS)
     block.draw_rings()
