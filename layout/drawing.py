@@ -218,7 +218,7 @@ class Block:
     def claim(self, region, net, y, x):
         self.tracks.setdefault((region.name, net, y), []).append(x)
 
-    # draw the tracks, the trunks on the right and the rings
+    # draw the tracks and the trunks
     def draw_routing(self, ports, trunk_order=()):
         trunk_nets = set(ports) - set(self.supplies)
         seen = {}

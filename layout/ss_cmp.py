@@ -38,9 +38,9 @@ def floorplan(items):
 
     # input pair, ABBA over BAAB with a dummy at each end
     a, b = take("XM1", 4), take("XM2", 4)
-    end = dummy(found["XM1"], "VDD")
-    pair_top = [end, a[0], b[0], b[1], a[1], dummy(found["XM1"], "VDD")]
-    pair_bottom = [dummy(found["XM1"], "VDD"), b[2], a[2], a[3], b[3], dummy(found["XM1"], "VDD")]
+    ends = [dummy(found["XM1"], "VDD") for _ in range(4)]
+    pair_top = [ends[0], a[0], b[0], b[1], a[1], ends[1]]
+    pair_bottom = [ends[2], b[2], a[2], a[3], b[3], ends[3]]
 
     # loads interdigitated, AB over BA
     load_a, load_b = take("XN1", 2), take("XN2", 2)
