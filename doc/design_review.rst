@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the soft-start ramp generator plan and of the review of its fixes (findings R1 to R16 in "Design review of the soft-start ramp generator plan", including its section "Review of the fixes"). For each finding you find the fix that the plan now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
+This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes and of the review of the first cell (findings R1 to R19 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes" and "Review of the first cell"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
 
-The only covering runs that exist now are those of the comparator cell at schematic level. The schematic ``cells/ss_cmp.spice`` is simulated in the bench ``benches/cmp.sp``, which ``signoff`` runs at the seven corners and over 40 mismatch samples. Its rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_kick_on and cmp_kick_off, each with an _mc twin.
+The only covering runs that exist now are those of the comparator cell. Its layout is drawn from the schematic ``cells/ss_cmp.spice``, and ``signoff run signoff/softstart_ramp.toml`` checks it in DRC and LVS, extracts it and simulates the extracted netlist in the bench ``benches/cmp.sp`` at the seven corners and over 40 mismatch samples at tt. The bench's rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_out_0, cmp_kick_on and cmp_kick_off, each with an _mc twin, and cmp_cas_vgd, which has none.
 
 .. list-table::
    :header-rows: 1
@@ -77,8 +77,8 @@ The only covering runs that exist now are those of the comparator cell at schema
    * - R13
      - high
      - With EN low at VDD = 3.6 V the starved PMOS gate nodes float close to VDD. A PMOS protection cascode with its gate at VSS then leaves 3.38 to 3.57 V from gate to drain on the pass device, the array cascode and the comparator tails.
-     - An HV NMOS cascode with its gate on VDDL sits above each NMOS whose drain can reach VDD in shutdown, and n-wells are on VDD. The comparator cell has this cascode above the NMOS that feeds the tail's PMOS diode (see also the deviation below).
-     - Not built yet, for the comparator as for the block. Shutdown gate-rating check at 3.6 V, device-limit check (order of work 4).
+     - An HV NMOS cascode with its gate on VCAS (about 1.2 V, made from VDD) sits above each NMOS whose drain can reach VDD in shutdown, and n-wells are on VDD. The comparator cell has this cascode above the NMOS that feeds the tail's PMOS diode (see R17 and the deviation below).
+     - Not built yet, for the comparator as for the block. Shutdown gate-rating check at 3.6 V, device-limit check (order of work 4). The comparator's cascode with VDDL at 0 V is covered by cmp_cas_vgd (R17).
    * - R14
      - high
      - An unpowered CMP1 reads low, so READY and "CMP1 reads low" were met together and the start-up glitch of CMP1 set S1 after RST fell. Short POR_N pulses still released RST with C2 charged.
@@ -94,6 +94,21 @@ The only covering runs that exist now are those of the comparator cell at schema
      - The string does not fit under C2, and the area table left out at least 2,500 um2 and the string's guard ring.
      - The area table counts the rest of the string and its ring, about 24,800 um2 in all.
      - Not built yet. Area row, block layout (order of work 8).
+   * - R17
+     - high
+     - With VDD at 3.6 V, VDDL at 0 V, EN low and IBIAS at 0 or 25 nA, the diode node of the comparator's tail PMOS floats to 3.34 to 3.59 V (ss at -40 C to sf at 85 C). The HV NMOS cascode above the bias NMOS had its gate on VDDL, so it saw the same 3.34 to 3.59 V from gate to drain. The planned device-limit check ran VDDL at 1.32 V only and would have missed this state.
+     - The cascode gate is a new port VCAS, a node of about 1.2 V in the VDD domain that exists whenever VDD is up (1.2 V from a source in the bench). The device-limit check adds the state with VDD at 3.6 V and VDDL at 0 V.
+     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). The device-limit check, for the cell and for the block, and the clamp that makes VCAS are not built yet (order of work 4).
+   * - R18
+     - medium
+     - The headroom figure at 0 V input was taken with the tap also at 0 V, so the pair was balanced. With INP at 0 V and INN at the tap, the whole tail runs through the input device, and the margin is 182 mV at sf_hot (258 mV reported) and 342 mV at tt (408 mV reported). The bench never checked that OUT is low there, and with both inputs at 0 V the cell reads high (offset -0.43 to -0.59 mV).
+     - The tap sits at 0.16 V from the start of the bench, and the figure at 0 V is taken with INP at 0 V and INN at 0.16 V. A new figure requires OUT below VDDL/10 in that state.
+     - cmp_vsd_margin_0 and cmp_out_0 with their _mc twins, on the extracted layout at the seven corners and over 40 samples. The margin is at least 186.2 mV (sf_hot), and OUT sits at VSS at every corner and in every sample.
+   * - R19
+     - medium
+     - Over 40 samples at tt the trickle current had a mean of 112 nA and a standard deviation of 14 nA, so the mean plus 3 sigma was 154 nA against 0.15 uA, and ff_hot_highrc and sf_hot sat at 120 nA nominal. The row passed on its largest sample, 144 nA. The 0.4 um by 4 um trickle device has about 5.5 mV of threshold spread, which moves its weak-inversion current by about 13 % ahead of the x8 mirror.
+     - The trickle device is 1 um by 10 um and its reference 2.5 um by 10 um, at the same W/L as before. The other NMOS mirrors off IBIAS (the full tail leg and the second-stage bias) moved to L = 10 um at the same ratios.
+     - cmp_idd_trickle and its _mc twin, on the extracted layout at the seven corners and over 40 samples. Over the 40 samples the mean plus 3 sigma is 0.120 uA, as given in "Comparator (ss_cmp)", section "Trickle current".
 
 Deviation from the plan
 -----------------------
