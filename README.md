@@ -17,4 +17,4 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 
 The project needs the command `signoff`, configured in `signoff/softstart_ramp.toml`. Only a last line of SIGNOFF PASS is signed off. Until then every unmet row and unbuilt part stands in `signoff/pending`, which CI prints.
 
-The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. Its figures, its layout and its offset worked by hand are given in the user guide's page "Comparator (ss_cmp)".
+The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)".
