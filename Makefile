@@ -24,7 +24,7 @@ sizes: $(PYTHON)
 # draw the comparator from its schematic
 gds: build/gds/ss_cmp.gds
 
-build/gds/ss_cmp.gds: $(PYTHON) layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn_slope/netlist.py
+build/gds/ss_cmp.gds: layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn_slope/netlist.py
 	$(KLAYOUT) -r layout/ss_cmp.py
 
 # run the comparator bench on the extracted layout at the typical corner

@@ -221,9 +221,10 @@ class Block:
     # draw the tracks and the trunks
     def draw_routing(self, ports, trunk_order=()):
         trunk_nets = set(ports) - set(self.supplies)
+        regions = {region.name: region for region in self.regions}
         seen = {}
         for (region_name, net, y) in self.tracks:
-            region = next(region for region in self.regions if region.name == region_name)
+            region = regions[region_name]
             if net in self.supplies and net != region.net:
                 trunk_nets.add(net)
             if net not in self.supplies:
@@ -238,7 +239,7 @@ class Block:
         self.trunks = {net: snap(x0 + index * pitch) for index, net in enumerate(order)}
         spans = {}
         for (region_name, net, y), xs in self.tracks.items():
-            region = next(region for region in self.regions if region.name == region_name)
+            region = regions[region_name]
             left, right = min(xs), max(xs)
             if net == region.net:
                 ring_x = region.ring.left + RING_WIDTH / 2
