@@ -4,18 +4,35 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 HOST_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/softstart_ramp.toml
+JOBS ?= $(shell nproc)
+TABLES := build/tables/manifest.json
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
-.PHONY: all sizes gds bench test signoff
+.PHONY: all timing sizes tables tables-doc gds bench test signoff
 
-all: sizes gds bench
+all: timing sizes tables gds bench
 
 # install the package and its test tools in a virtual environment
 $(PYTHON): pyproject.toml
 	$(HOST_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[test]"
 	touch $(PYTHON)
+
+# print the timing that the target implies
+timing: $(PYTHON)
+	$(PYTHON) -m jinn_slope.cli timing targets/softstart_ramp.yaml
+
+# sweep the HV devices into gm/ID tables
+tables: $(TABLES)
+
+$(TABLES): jinn_slope/tables.py | $(PYTHON)
+	$(PYTHON) -m jinn_slope.cli tables --out build/tables --jobs $(JOBS) --pdk-root $(PDK_ROOT)
+
+# draw the gm/ID charts of the user guide
+tables-doc: $(TABLES)
+	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
+	$(PYTHON) -m jinn_slope.charts --tables build/tables --out doc/figures
 
 # check the rated sizes of every cell
 sizes: $(PYTHON)
@@ -31,7 +48,7 @@ build/gds/ss_cmp.gds: layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn
 bench: gds
 	signoff sim $(CONFIG) cmp --corner tt
 
-test: $(PYTHON)
+test: $(PYTHON) $(TABLES)
 	$(PYTHON) -m pytest -v tests
 
 signoff: gds

@@ -1,8 +1,11 @@
 # jinn-slope command
 import argparse
+import os
 import sys
 
 from jinn_slope.netlist import NetlistError, devices, rating_faults
+from jinn_slope.tables import TableError
+from jinn_slope.target import TargetError, implied_timing, read_target, timing_table
 
 
 def check_sizes(arguments):
@@ -18,6 +21,47 @@ def check_sizes(arguments):
     return 1 if faults else 0
 
 
+def timing(arguments):
+    try:
+        table = timing_table(implied_timing(read_target(arguments.target)))
+    except TargetError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    print(table)
+    return 0
+
+
+def tables(arguments):
+    from jinn_slope.tables import build
+
+    pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
+        return 2
+    try:
+        build(arguments.out, arguments.jobs, pdk_root,
+              f"jinn-slope tables --out {arguments.out} --jobs {arguments.jobs} --pdk-root {pdk_root}")
+    except TableError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+def lookup(arguments):
+    from jinn_slope.lookup import Tables
+
+    given = {"gm_id": arguments.gm_id, "id_w": arguments.id_w, "vgs": arguments.vgs}
+    try:
+        point = Tables(arguments.tables).point(arguments.device, arguments.corner, arguments.temperature,
+                                               arguments.length, arguments.vds, **given)
+    except TableError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    for name, value in point.items():
+        print(f"{name:8} {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="jinn-slope")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -25,6 +69,26 @@ def main(argv=None):
     sizes.add_argument("netlist")
     sizes.add_argument("cell")
     sizes.set_defaults(run=check_sizes)
+    ramp = commands.add_parser("timing", help="segment times and charging units implied by a ramp target")
+    ramp.add_argument("target")
+    ramp.set_defaults(run=timing)
+    sweep = commands.add_parser("tables", help="sweep the kit's HV devices into gm/ID tables")
+    sweep.add_argument("--out", default="build/tables")
+    sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    sweep.add_argument("--pdk-root")
+    sweep.set_defaults(run=tables)
+    point = commands.add_parser("lookup", help="one bias point from the gm/ID tables")
+    point.add_argument("--tables", default="build/tables")
+    point.add_argument("device", choices=("nmos", "pmos"))
+    point.add_argument("corner")
+    point.add_argument("temperature", type=float, help="C")
+    point.add_argument("length", type=float, help="L in um")
+    point.add_argument("vds", type=float, help="|VDS| in V")
+    key = point.add_mutually_exclusive_group(required=True)
+    key.add_argument("--gm-id", type=float, help="1/V")
+    key.add_argument("--id-w", type=float, help="A/um")
+    key.add_argument("--vgs", type=float, help="|VGS| in V")
+    point.set_defaults(run=lookup)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 
