@@ -122,14 +122,14 @@ def quantities(parameters):
     }
 
 
-def run_one(folder, device, corner, temperature, spiceinit):
+def run_one(folder, device, corner, temperature, pdk_root):
     """Run one table's sweep in its own folder and return the quantities."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("vds*.txt"):
         stale.unlink()
     (folder / "sweep.sp").write_text(deck(device, corner, temperature))
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    shutil.copyfile(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "sweep.sp", "-o", "sweep.log"], cwd=folder,
                             env=environment, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     if result.returncode != 0:
@@ -165,7 +165,7 @@ def build(output, jobs, pdk_root, command="jinn-slope tables"):
     def task(item):
         device, corner, temperature = item
         name = table_name(device, corner, temperature)
-        tables = run_one(output / "runs" / name, device, corner, temperature, spiceinit)
+        tables = run_one(output / "runs" / name, device, corner, temperature, pdk_root)
         np.savez(output / f"{name}.npz", **tables)
         return item
 

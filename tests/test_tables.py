@@ -334,3 +334,38 @@ def test_build_needs_the_kit(tmp_path):
     with pytest.raises(TableError, match="spiceinit"):
         tables.build(tmp_path / "tables", 1, tmp_path / "nokit")
     assert not (tmp_path / "tables" / "manifest.json").exists()
+
+
+def test_build_needs_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(TableError, match="ngspice is not on the PATH"):
+        tables.build(tmp_path / "tables", 1, PDK_ROOT)
+    assert not (tmp_path / "tables" / "manifest.json").exists()
+
+
+# the command line
+def test_lookup_command(tmp_path, capsys):
+    from jinn_slope.cli import main
+
+    folder = write_synthetic(tmp_path / "tables")
+    assert main(["lookup", "--tables", str(folder), "nmos", "tt", "27", "2", "0.8", "--vgs", "0.5"]) == 0
+    assert "gm_gds" in capsys.readouterr().out
+    assert main(["lookup", "--tables", str(folder), "nmos", "nokit", "27", "2", "0.8", "--vgs", "0.5"]) == 2
+    assert "corner 'nokit'" in capsys.readouterr().err
+
+
+def test_tables_command_without_the_kit(tmp_path, capsys):
+    from jinn_slope.cli import main
+
+    assert main(["tables", "--out", str(tmp_path / "tables"), "--pdk-root", str(tmp_path / "nokit")]) == 2
+    assert "spiceinit" in capsys.readouterr().err
+    assert not (tmp_path / "tables" / "manifest.json").exists()
+
+
+def test_charts_refuse_a_missing_table(tmp_path):
+    from jinn_slope.charts import main
+
+    folder = write_synthetic(tmp_path / "tables")
+    assert main(["--tables", str(tmp_path / "none"), "--out", str(tmp_path / "figures")]) == 2
+    assert main(["--tables", str(folder), "--out", str(tmp_path / "figures")]) == 2
+    assert not (tmp_path / "figures").exists()

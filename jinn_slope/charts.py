@@ -1,0 +1,195 @@
+# gm/ID charts of the user guide
+import argparse
+import io
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from jinn_slope.lookup import Tables
+from jinn_slope.tables import TableError
+
+CORNER = "tt"
+VDS_V = 0.8
+ROOM_C = 27.0
+TEMPERATURES_C = (-40.0, 27.0, 85.0)
+LENGTHS_UM = (1.0, 2.0, 5.0, 10.0)
+SPREAD_LENGTH_UM = 1.0
+LEAST_ID_W = 1e-11
+STRIDE = 2
+COLOURS = ("#1b6ca8", "#d1495b", "#2a9d5c", "#e08e0b", "#6a4c93")
+STYLE = {
+    "svg.hashsalt": "jinn-slope",
+    "svg.fonttype": "none",
+    "font.family": "DejaVu Sans",
+    "font.size": 9,
+    "axes.grid": True,
+    "grid.color": "#d8d8d8",
+    "grid.linewidth": 0.5,
+    "lines.linewidth": 1.2,
+    "legend.fontsize": 8,
+    "legend.frameon": False,
+}
+
+
+def curve_points(count, first):
+    """Every STRIDE-th VGS index from first, with the last one kept."""
+    indices = list(range(first, count, STRIDE))
+    if indices[-1] != count - 1:
+        indices.append(count - 1)
+    return np.array(indices)
+
+
+def gather(tables, device):
+    """The curves of one device's charts, read before anything is drawn."""
+    lengths, _ = tables.axis(device)
+    chosen = [lengths[0]] + [length for length in LENGTHS_UM if length != lengths[0]]
+    for length in chosen + [SPREAD_LENGTH_UM]:
+        if not np.any(np.isclose(lengths, length)):
+            raise TableError(f"{tables.path}: no L of {length:g} um for device '{device}'")
+    if not np.any(np.isclose(tables.vds, VDS_V)):
+        raise TableError(f"{tables.path}: no VDS of {VDS_V:g} V on the axis")
+    column = int(np.argmin(np.abs(tables.vds - VDS_V)))
+
+    # load every table the charts use
+    data = {}
+    for temperature in TEMPERATURES_C:
+        if (device, CORNER, temperature) not in tables.entries:
+            raise TableError(f"{tables.path}: no table for {device} {CORNER} {temperature:g} C")
+        data[temperature] = tables.load(device, CORNER, temperature)
+
+    def row(temperature, length):
+        index = int(np.argmin(np.abs(lengths - length)))
+        return {name: values[index, column] for name, values in data[temperature].items()}
+
+    return {
+        "lengths": {length: row(ROOM_C, length) for length in chosen},
+        "temperatures": {temperature: row(temperature, SPREAD_LENGTH_UM) for temperature in TEMPERATURES_C},
+    }
+
+
+def from_least_current(curve):
+    """Indices from the point just below LEAST_ID_W upward."""
+    above = np.nonzero(curve["id_w"] >= LEAST_ID_W)[0]
+    first = max(int(above[0]) - 1, 0) if len(above) else 0
+    return curve_points(len(curve["id_w"]), first)
+
+
+def from_peak(curve):
+    """Indices of the branch above the gm/ID peak, the one a lookup inverts."""
+    return curve_points(len(curve["gm_id"]), int(np.argmax(curve["gm_id"])))
+
+
+def draw(model, curves, header, setting):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(10, 7.6), layout="constrained")
+    panels = figure.subplots(2, 2)
+    figure.suptitle(f"{model}, corner {CORNER}, {setting}")
+    current, gain, speed, spread = panels[0, 0], panels[0, 1], panels[1, 0], panels[1, 1]
+
+    # draw the length panels at room temperature
+    peak = 0.0
+    for colour, (length, curve) in zip(COLOURS, curves["lengths"].items()):
+        label = f"L = {length:g} um"
+        shown = from_least_current(curve)
+        current.semilogx(curve["id_w"][shown], curve["gm_id"][shown], color=colour, label=label)
+        branch = from_peak(curve)
+        gain.semilogy(curve["gm_id"][branch], curve["gm_gds"][branch], color=colour, label=label)
+        speed.semilogy(curve["gm_id"][branch], curve["ft"][branch], color=colour, label=label)
+        peak = max(peak, float(curve["gm_id"].max()))
+    current.set_title(f"gm/ID against ID/W, {ROOM_C:g} C")
+    gain.set_title(f"gm/gds against gm/ID, {ROOM_C:g} C")
+    speed.set_title(f"fT against gm/ID, {ROOM_C:g} C")
+    for panel in (gain, speed):
+        panel.set_xlabel("gm/ID (1/V)")
+        panel.set_xlim(0, 5 * math.ceil(peak / 5))
+    gain.set_ylabel("gm/gds")
+    speed.set_ylabel("fT = gm/(2 pi Cgg) (Hz)")
+
+    # draw the temperature panel at L = 1 um
+    for colour, (temperature, curve) in zip(COLOURS, curves["temperatures"].items()):
+        shown = from_least_current(curve)
+        spread.semilogx(curve["id_w"][shown], curve["gm_id"][shown], color=colour,
+                        label=f"{temperature:g} C")
+    spread.set_title(f"gm/ID against ID/W, L = {SPREAD_LENGTH_UM:g} um")
+
+    for panel in (current, spread):
+        panel.set_xlabel("ID/W (A/um)")
+        panel.set_ylabel("gm/ID (1/V)")
+        top = max(float(line.get_ydata().max()) for line in panel.get_lines())
+        panel.set_xlim(left=LEAST_ID_W)
+        panel.set_ylim(0, 5 * math.ceil(top / 5))
+    for panel in panels.flat:
+        panel.legend()
+
+    # render to text, then put the provenance comment after the XML declaration
+    buffer = io.StringIO()
+    figure.savefig(buffer, format="svg", metadata={"Date": None})
+    declaration, rest = buffer.getvalue().split("\n", 1)
+    return f"{declaration}\n{header}\n{rest}"
+
+
+def provenance(tables, folder):
+    manifest = tables.manifest
+    ngspice = str(manifest.get("ngspice", "an unknown ngspice")).split(":")[0].strip()
+    text = (f"Generated by make tables-doc (jinn_slope/charts.py) from the gm/ID tables in {folder}. "
+            f"Kit {manifest['kit']}, simulated with {ngspice}. Do not edit.")
+    return "<!-- " + text.replace("--", "- -") + " -->"
+
+
+def write(path, text):
+    """Write through a temporary name, so a failed run leaves the old file."""
+    temporary = path.with_name(f".{path.name}.tmp")
+    try:
+        temporary.write_text(text, encoding="utf-8")
+        os.replace(temporary, path)
+    finally:
+        temporary.unlink(missing_ok=True)
+
+
+def model_name(tables, device):
+    for entry in tables.manifest["tables"]:
+        if entry.get("device") == device and "model" in entry:
+            return entry["model"]
+    return device
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jinn_slope.charts",
+                                     description="draw the gm/ID charts of the user guide")
+    parser.add_argument("--tables", default="build/tables")
+    parser.add_argument("--out", default="doc/figures")
+    arguments = parser.parse_args(argv)
+
+    # read every table first, so a bad one stops the run before any file is written
+    try:
+        tables = Tables(arguments.tables)
+        devices = ("nmos", "pmos")
+        curves = {device: gather(tables, device) for device in devices}
+    except TableError as error:
+        print(f"charts: {error}", file=sys.stderr)
+        return 2
+
+    import matplotlib
+
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    header = provenance(tables, arguments.tables)
+    vds = float(tables.vds[int(np.argmin(np.abs(tables.vds - VDS_V)))])
+    manifest = tables.manifest
+    fingers = manifest.get("fingers", 1)
+    setting = (f"|VDS| = {vds:g} V, W = {manifest['width_um']:g} um in {fingers} "
+               f"finger{'s' if fingers != 1 else ''}, VSB = {manifest.get('vsb_v', 0):g} V")
+    with matplotlib.rc_context(STYLE):
+        for device in devices:
+            path = out / f"gmid_{device}.svg"
+            write(path, draw(model_name(tables, device), curves[device], header, setting))
+            print(f"charts: wrote {path} ({path.stat().st_size // 1024} kB)", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -8,10 +8,23 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 
 | Command | What it does |
 | --- | --- |
-| `make` | Checks the rated sizes of every cell, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
-| `make test` | Runs the pytest tests |
+| `make` | Prints the timing that the target implies, checks the rated sizes of every cell, sweeps the gm/ID tables (`build/tables/`), draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
+| `make test` | Sweeps the gm/ID tables if they are missing and runs the pytest tests |
 
 `.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, draws the layout and runs the sign-off.
+
+## Sizing tool
+
+The tool reads the YAML target and checks every key before it does anything else. A bad, missing or infeasible key stops it with the file and the key, a non-zero exit and nothing written.
+
+| Command | What it does |
+| --- | --- |
+| `jinn-slope timing targets/softstart_ramp.yaml` | Prints each segment's span, slope, duration and charging units, and the total ramp time (92.267 us for the locked target) |
+| `make tables` | Sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of cornerMOShv and at -40, 27 and 85 C into `build/tables/`, one ngspice run a worker |
+| `jinn-slope lookup nmos tt 27 2 0.8 --gm-id 20` | Looks up one bias point (device, corner, temperature, L in um, VDS in V) given gm/ID, ID/W or VGS |
+| `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
+
+The later steps (Pelgrom fit, solver, netlist, predictions and report) are not built yet.
 
 ## Sign-off
 
