@@ -38,6 +38,9 @@ def tables(arguments):
     if not pdk_root:
         print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
         return 2
+    if arguments.jobs < 1:
+        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
+        return 2
     try:
         build(arguments.out, arguments.jobs, pdk_root,
               f"jinn-slope tables --out {arguments.out} --jobs {arguments.jobs} --pdk-root {pdk_root}")

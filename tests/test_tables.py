@@ -369,3 +369,10 @@ def test_charts_refuse_a_missing_table(tmp_path):
     assert main(["--tables", str(tmp_path / "none"), "--out", str(tmp_path / "figures")]) == 2
     assert main(["--tables", str(folder), "--out", str(tmp_path / "figures")]) == 2
     assert not (tmp_path / "figures").exists()
+
+
+def test_tables_command_needs_a_worker(tmp_path, capsys):
+    from jinn_slope.cli import main
+
+    assert main(["tables", "--out", str(tmp_path / "tables"), "--jobs", "0", "--pdk-root", str(PDK_ROOT)]) == 2
+    assert "--jobs" in capsys.readouterr().err
