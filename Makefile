@@ -6,12 +6,13 @@ HOST_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/softstart_ramp.toml
 JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
+PELGROM := build/tables/pelgrom.json
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
-.PHONY: all timing sizes tables tables-doc gds bench test signoff
+.PHONY: all timing sizes tables tables-doc pelgrom pelgrom-doc gds bench test signoff
 
-all: timing sizes tables gds bench
+all: timing sizes tables pelgrom gds bench
 
 # install the package and its test tools in a virtual environment
 $(PYTHON): pyproject.toml
@@ -34,6 +35,17 @@ tables-doc: $(TABLES)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
 	$(PYTHON) -m jinn_slope.charts --tables build/tables --out doc/figures
 
+# fit A_VT and A_beta to Monte Carlo runs on device pairs
+pelgrom: $(PELGROM)
+
+$(PELGROM): jinn_slope/pelgrom.py | $(PYTHON)
+	$(PYTHON) -m jinn_slope.cli pelgrom --out build/tables --jobs $(JOBS) --pdk-root $(PDK_ROOT)
+
+# draw the Pelgrom chart of the user guide
+pelgrom-doc: $(PELGROM)
+	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
+	$(PYTHON) -m jinn_slope.charts --pelgrom $(PELGROM) --out doc/figures
+
 # check the rated sizes of every cell
 sizes: $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_cmp.spice ss_cmp
@@ -48,7 +60,7 @@ build/gds/ss_cmp.gds: layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn
 bench: gds
 	signoff sim $(CONFIG) cmp --corner tt
 
-test: $(PYTHON) $(TABLES)
+test: $(PYTHON) $(TABLES) $(PELGROM)
 	$(PYTHON) -m pytest -v tests
 
 signoff: gds

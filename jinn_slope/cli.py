@@ -50,6 +50,25 @@ def tables(arguments):
     return 0
 
 
+def pelgrom(arguments):
+    from jinn_slope.pelgrom import PelgromError, build
+
+    pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
+        return 2
+    if arguments.jobs < 1:
+        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
+        return 2
+    try:
+        build(arguments.out, arguments.jobs, pdk_root,
+              f"jinn-slope pelgrom --out {arguments.out} --jobs {arguments.jobs} --pdk-root {pdk_root}")
+    except PelgromError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 def lookup(arguments):
     from jinn_slope.lookup import Tables
 
@@ -80,6 +99,11 @@ def main(argv=None):
     sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     sweep.add_argument("--pdk-root")
     sweep.set_defaults(run=tables)
+    pairs = commands.add_parser("pelgrom", help="fit A_VT and A_beta to Monte Carlo runs on device pairs")
+    pairs.add_argument("--out", default="build/tables")
+    pairs.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    pairs.add_argument("--pdk-root")
+    pairs.set_defaults(run=pelgrom)
     point = commands.add_parser("lookup", help="one bias point from the gm/ID tables")
     point.add_argument("--tables", default="build/tables")
     point.add_argument("device", choices=("nmos", "pmos"))

@@ -8,8 +8,8 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 
 | Command | What it does |
 | --- | --- |
-| `make` | Prints the timing that the target implies, checks the rated sizes of every cell, sweeps the gm/ID tables (`build/tables/`), draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
-| `make test` | Sweeps the gm/ID tables if they are missing and runs the pytest tests |
+| `make` | Prints the timing that the target implies, checks the rated sizes of every cell, sweeps the gm/ID tables and fits the mismatch (`build/tables/`), draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
+| `make test` | Sweeps the gm/ID tables and fits the mismatch if they are missing, and runs the pytest tests |
 
 `.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, draws the layout and runs the sign-off.
 
@@ -23,8 +23,10 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make tables` | Sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of cornerMOShv and at -40, 27 and 85 C into `build/tables/`, one ngspice run a worker |
 | `jinn-slope lookup nmos tt 27 2 0.8 --gm-id 20` | Looks up one bias point (device, corner, temperature, L in um, VDS in V) given gm/ID, ID/W or VGS |
 | `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
+| `make pelgrom` | Runs 500 fixed-seed Monte Carlo samples of sg13_hv_nmos and sg13_hv_pmos pairs at five geometries and fits A_VT and A_beta into `build/tables/pelgrom.json` (user guide page "Pelgrom fit") |
+| `make pelgrom-doc` | Draws the Pelgrom chart of that page |
 
-The later steps (Pelgrom fit, solver, netlist, predictions and report) are not built yet.
+The later steps (solver, netlist, predictions and report) are not built yet.
 
 ## Sign-off
 
