@@ -31,8 +31,9 @@ def timing(arguments):
     return 0
 
 
-def tables(arguments):
-    from jinn_slope.tables import build
+def simulate(arguments):
+    """Run one of the kit builds (tables or pelgrom) from the command line."""
+    from jinn_slope import pelgrom, tables
 
     pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -41,29 +42,12 @@ def tables(arguments):
     if arguments.jobs < 1:
         print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
         return 2
+    name = arguments.build
+    build = {"tables": tables.build, "pelgrom": pelgrom.build}[name]
     try:
         build(arguments.out, arguments.jobs, pdk_root,
-              f"jinn-slope tables --out {arguments.out} --jobs {arguments.jobs} --pdk-root {pdk_root}")
-    except TableError as error:
-        print(f"jinn-slope: {error}", file=sys.stderr)
-        return 2
-    return 0
-
-
-def pelgrom(arguments):
-    from jinn_slope.pelgrom import PelgromError, build
-
-    pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
-        return 2
-    if arguments.jobs < 1:
-        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
-        return 2
-    try:
-        build(arguments.out, arguments.jobs, pdk_root,
-              f"jinn-slope pelgrom --out {arguments.out} --jobs {arguments.jobs} --pdk-root {pdk_root}")
-    except PelgromError as error:
+              f"jinn-slope {name} --out {arguments.out} --jobs {arguments.jobs} --pdk-root {pdk_root}")
+    except (tables.TableError, pelgrom.PelgromError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     return 0
@@ -98,12 +82,12 @@ def main(argv=None):
     sweep.add_argument("--out", default="build/tables")
     sweep.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     sweep.add_argument("--pdk-root")
-    sweep.set_defaults(run=tables)
+    sweep.set_defaults(run=simulate, build="tables")
     pairs = commands.add_parser("pelgrom", help="fit A_VT and A_beta to Monte Carlo runs on device pairs")
     pairs.add_argument("--out", default="build/tables")
     pairs.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     pairs.add_argument("--pdk-root")
-    pairs.set_defaults(run=pelgrom)
+    pairs.set_defaults(run=simulate, build="pelgrom")
     point = commands.add_parser("lookup", help="one bias point from the gm/ID tables")
     point.add_argument("--tables", default="build/tables")
     point.add_argument("device", choices=("nmos", "pmos"))

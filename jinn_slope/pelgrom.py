@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jinn_slope.tables import DEVICES, KIT, ngspice_version
+from jinn_slope.tables import DEVICES, KIT, ngspice_setup, ngspice_version
 
 GEOMETRIES_UM = ((1.0, 1.0), (2.0, 2.0), (5.0, 2.0), (5.0, 5.0), (10.0, 10.0))
 SEEDS = range(1, 501)
@@ -255,11 +255,7 @@ def hand_calculation(parameters, width, length):
 def build(output, jobs, pdk_root, command="jinn-slope pelgrom", seeds=SEEDS, geometries=GEOMETRIES_UM):
     """Run every seed, fit both devices and write pelgrom.json."""
     output = Path(output)
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise PelgromError(f"{spiceinit}: the kit's ngspice set-up is missing")
-    if shutil.which("ngspice") is None:
-        raise PelgromError("ngspice is not on the PATH")
+    spiceinit = ngspice_setup(pdk_root, PelgromError)
     if jobs < 1:
         raise PelgromError(f"jobs must be at least 1, not {jobs}")
     parameters = kit_parameters(pdk_root)

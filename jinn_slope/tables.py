@@ -146,14 +146,20 @@ def run_one(folder, device, corner, temperature, pdk_root):
         raise TableError(f"{folder}: {error}") from None
 
 
+def ngspice_setup(pdk_root, error=TableError):
+    """The kit's .spiceinit, once the kit and ngspice are both found."""
+    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise error(f"{spiceinit}: the kit's ngspice set-up is missing")
+    if shutil.which("ngspice") is None:
+        raise error("ngspice is not on the PATH")
+    return spiceinit
+
+
 def build(output, jobs, pdk_root, command="jinn-slope tables"):
     """Sweep every device, corner and temperature and write the tables."""
     output = Path(output)
-    spiceinit = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise TableError(f"{spiceinit}: the kit's ngspice set-up is missing")
-    if shutil.which("ngspice") is None:
-        raise TableError("ngspice is not on the PATH")
+    ngspice_setup(pdk_root)
     work = [(device, corner, temperature)
             for device in DEVICES for corner in CORNERS for temperature in TEMPERATURES_C]
     (output / "runs").mkdir(parents=True, exist_ok=True)
