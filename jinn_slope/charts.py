@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from jinn_slope.lookup import Tables
+from jinn_slope.lookup import Tables, conducting
 from jinn_slope.tables import TableError
 
 CORNER = "tt"
@@ -17,6 +17,8 @@ ROOM_C = 27.0
 TEMPERATURES_C = (-40.0, 27.0, 85.0)
 LENGTHS_UM = (1.0, 2.0, 5.0, 10.0)
 SPREAD_LENGTH_UM = 1.0
+FINGER_W_UM = 5.0
+VSB_V = 0.0
 LEAST_ID_W = 1e-11
 STRIDE = 2
 COLOURS = ("#1b6ca8", "#d1495b", "#2a9d5c", "#e08e0b", "#6a4c93")
@@ -51,18 +53,24 @@ def gather(tables, device):
             raise TableError(f"{tables.path}: no L of {length:g} um for device '{device}'")
     if not np.any(np.isclose(tables.vds, VDS_V)):
         raise TableError(f"{tables.path}: no VDS of {VDS_V:g} V on the axis")
+    if not np.any(np.isclose(tables.vsb, VSB_V)):
+        raise TableError(f"{tables.path}: no VSB of {VSB_V:g} V on the axis")
     column = int(np.argmin(np.abs(tables.vds - VDS_V)))
+    body = int(np.argmin(np.abs(tables.vsb - VSB_V)))
 
     # load every table the charts use
     data = {}
     for temperature in TEMPERATURES_C:
-        if (device, CORNER, temperature) not in tables.entries:
-            raise TableError(f"{tables.path}: no table for {device} {CORNER} {temperature:g} C")
-        data[temperature] = tables.load(device, CORNER, temperature)
+        if (device, CORNER, temperature, FINGER_W_UM) not in tables.entries:
+            raise TableError(f"{tables.path}: no table for {device} {CORNER} {temperature:g} C "
+                             f"with {FINGER_W_UM:g} um fingers")
+        data[temperature] = tables.load(device, CORNER, temperature, FINGER_W_UM)
 
     def row(temperature, length):
         index = int(np.argmin(np.abs(lengths - length)))
-        return {name: values[index, column] for name, values in data[temperature].items()}
+        curve = {name: values[index, body, column] for name, values in data[temperature].items()}
+        curve["peak"] = conducting(curve, temperature)[1]
+        return curve
 
     return {
         "lengths": {length: row(ROOM_C, length) for length in chosen},
@@ -79,7 +87,7 @@ def from_least_current(curve):
 
 def from_peak(curve):
     """Indices of the branch above the gm/ID peak, the one a lookup inverts."""
-    return curve_points(len(curve["gm_id"]), int(np.argmax(curve["gm_id"])))
+    return curve_points(len(curve["gm_id"]), curve["peak"])
 
 
 def render(figure, header):
@@ -251,10 +259,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     header = provenance(tables, arguments.tables)
     vds = float(tables.vds[int(np.argmin(np.abs(tables.vds - VDS_V)))])
-    manifest = tables.manifest
-    fingers = manifest.get("fingers", 1)
-    setting = (f"|VDS| = {vds:g} V, W = {manifest['width_um']:g} um in {fingers} "
-               f"finger{'s' if fingers != 1 else ''}, VSB = {manifest.get('vsb_v', 0):g} V")
+    setting = f"|VDS| = {vds:g} V, W = {FINGER_W_UM:g} um in one finger, VSB = {VSB_V:g} V"
     with matplotlib.rc_context(STYLE):
         for device in devices:
             path = out / f"gmid_{device}.svg"

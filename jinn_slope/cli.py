@@ -59,7 +59,8 @@ def lookup(arguments):
     given = {"gm_id": arguments.gm_id, "id_w": arguments.id_w, "vgs": arguments.vgs}
     try:
         point = Tables(arguments.tables).point(arguments.device, arguments.corner, arguments.temperature,
-                                               arguments.length, arguments.vds, **given)
+                                               arguments.length, arguments.vds, vsb_v=arguments.vsb,
+                                               w_um=arguments.finger_w, **given)
     except TableError as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
@@ -95,6 +96,8 @@ def main(argv=None):
     point.add_argument("temperature", type=float, help="C")
     point.add_argument("length", type=float, help="L in um")
     point.add_argument("vds", type=float, help="|VDS| in V")
+    point.add_argument("--vsb", type=float, required=True, help="|VSB| in V, the body's reverse bias")
+    point.add_argument("--finger-w", type=float, required=True, help="width of one finger in um")
     key = point.add_mutually_exclusive_group(required=True)
     key.add_argument("--gm-id", type=float, help="1/V")
     key.add_argument("--id-w", type=float, help="A/um")

@@ -9,7 +9,12 @@ import numpy as np
 from jinn_slope.tables import FORMAT, QUANTITIES, TableError
 
 KEYS = ("gm_id", "id_w", "vgs")
-MANIFEST_KEYS = ("format", "kit", "width_um", "axes", "shape", "units", "tables")
+MANIFEST_KEYS = ("format", "kit", "axes", "shape", "units", "tables")
+SHAPE = ["l_um", "vsb_v", "vds_v", "vgs_v"]
+BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
+
+# Below this current the curves are leakage (junction, GIDL), so no answer is given there.
+FLOOR_ID_W = 1e-12
 
 
 def bracket(axis, value, name, where, unit=""):
@@ -34,6 +39,26 @@ def crossing(curve, target):
     if shifted[index] == 0:
         return float(index)
     return index + shifted[index] / (shifted[index] - shifted[index + 1])
+
+
+def conducting(curves, temperature):
+    """The first VGS index of the conducting branch above the current floor, and its gm/ID peak.
+
+    The branch starts at the least current, because at high VDS gate-induced leakage makes the
+    current fall with VGS first. The peak is searched where gm/ID stays below 1/UT, the bound of
+    weak inversion, because the curve is not physical beyond it.
+    """
+    id_w, gm_id = curves["id_w"], curves["gm_id"]
+    least = int(np.argmin(id_w))
+    above = np.nonzero(id_w[least:] >= FLOOR_ID_W)[0]
+    if len(above) == 0:
+        return None, None
+    first = least + int(above[0])
+    bound = 1 / (BOLTZMANN_OVER_Q * (temperature + 273.15))
+    physical = np.where(gm_id[first:] < bound, gm_id[first:], -np.inf)
+    if not np.isfinite(physical.max()):
+        return first, None
+    return first, first + int(np.argmax(physical))
 
 
 def sample(curve, position):
@@ -61,46 +86,53 @@ class Tables:
                 raise TableError(f"{path}: key '{key}' is missing")
         if manifest["format"] != FORMAT:
             raise TableError(f"{path}: key 'format' is {manifest['format']!r}, expected {FORMAT}")
-        if manifest["shape"] != ["l_um", "vds_v", "vgs_v"]:
-            raise TableError(f"{path}: key 'shape' is {manifest['shape']!r}, expected l_um, vds_v, vgs_v")
+        if manifest["shape"] != SHAPE:
+            raise TableError(f"{path}: key 'shape' is {manifest['shape']!r}, expected {', '.join(SHAPE)}")
         self.manifest = manifest
         self.path = path
         axes = manifest["axes"]
         try:
             self.lengths = {device: np.array(values, dtype=float) for device, values in axes["l_um"].items()}
             self.vds = np.array(axes["vds_v"], dtype=float)
+            self.vsb = np.array(axes["vsb_v"], dtype=float)
+            self.widths = np.array(axes["finger_w_um"], dtype=float)
             vgs = axes["vgs_v"]
             steps = int(round((vgs["stop"] - vgs["start"]) / vgs["step"]))
             self.vgs = vgs["start"] + np.arange(steps + 1) * vgs["step"]
         except (KeyError, TypeError, ValueError) as error:
             raise TableError(f"{path}: key 'axes' is garbled ({error!r})") from None
+        if len(self.vsb) < 3 or np.any(np.diff(self.vsb) <= 0):
+            raise TableError(f"{path}: key 'axes.vsb_v' must rise through at least three values")
         self.entries = {}
         for number, entry in enumerate(manifest["tables"]):
             try:
-                key = (entry["device"], entry["corner"], float(entry["temperature_c"]))
+                key = (entry["device"], entry["corner"], float(entry["temperature_c"]),
+                       float(entry["finger_w_um"]))
                 self.entries[key] = self.folder / entry["file"]
             except (KeyError, TypeError, ValueError):
                 raise TableError(f"{path}: key 'tables[{number}]' is garbled") from None
         self.cache = {}
 
     def devices(self):
-        return sorted({device for device, _, _ in self.entries})
+        return sorted({key[0] for key in self.entries})
 
     def corners(self, device):
-        return sorted({corner for name, corner, _ in self.entries if name == device})
+        return sorted({key[1] for key in self.entries if key[0] == device})
 
-    def temperatures(self, device, corner):
-        return np.array(sorted(temperature for name, skew, temperature in self.entries
-                               if (name, skew) == (device, corner)))
+    def temperatures(self, device, corner, width):
+        return np.array(sorted(key[2] for key in self.entries if (key[0], key[1], key[3]) == (device, corner, width)))
 
-    def load(self, device, corner, temperature):
-        """The quantities of one stored table, in axis order L, VDS, VGS."""
-        key = (device, corner, temperature)
+    def finger_widths(self, device, corner):
+        return sorted({key[3] for key in self.entries if key[:2] == (device, corner)})
+
+    def load(self, device, corner, temperature, width):
+        """The quantities of one stored table, in axis order L, VSB, VDS, VGS."""
+        key = (device, corner, temperature, width)
         if key in self.cache:
             return self.cache[key]
         path = self.entries[key]
         lengths, order = self.axis(device)
-        shape = (len(lengths), len(self.vds), len(self.vgs))
+        shape = (len(lengths), len(self.vsb), len(self.vds), len(self.vgs))
         try:
             with np.load(path) as stored:
                 data = {name: np.array(stored[name], dtype=float) for name in QUANTITIES}
@@ -125,9 +157,13 @@ class Tables:
         order = np.argsort(stored)
         return stored[order], order
 
-    def point(self, device, corner, temperature, l_um, vds_v, **given):
-        """Every stored quantity at one bias point, given one of gm_id, id_w or vgs."""
-        where = f"{self.folder}: {device} {corner} {temperature:g} C L {l_um:g} um"
+    def point(self, device, corner, temperature, l_um, vds_v, *, vsb_v, w_um, **given):
+        """Every stored quantity at one bias point, given one of gm_id, id_w or vgs.
+
+        vsb_v is the magnitude of the reverse body bias and w_um the width of one finger.
+        """
+        where = (f"{self.folder}: {device} {corner} {temperature:g} C L {l_um:g} um "
+                 f"finger {w_um:g} um VSB {vsb_v:g} V VDS {vds_v:g} V")
         keys = [key for key in given if given[key] is not None]
         if len(keys) != 1 or keys[0] not in KEYS:
             raise TableError(f"{where}: give exactly one of {', '.join(KEYS)}, not {sorted(given)}")
@@ -137,25 +173,41 @@ class Tables:
             raise TableError(f"{where}: no table for device '{device}'")
         if corner not in self.corners(device):
             raise TableError(f"{where}: no table for corner '{corner}'")
-        curves = self.curves(device, corner, float(temperature), float(l_um), float(vds_v), where)
+        widths = self.finger_widths(device, corner)
+        width = next((stored for stored in widths if abs(stored - float(w_um)) < 1e-9), None)
+        if width is None:
+            raise TableError(f"{where}: finger width {w_um:g} um is not tabulated "
+                             f"(the tables hold {', '.join(f'{stored:g}' for stored in widths)} um)")
+        curves = self.curves(device, corner, float(temperature), width, float(l_um), float(vsb_v),
+                             float(vds_v), where)
+        first, peak = conducting(curves, float(temperature))
+        if first is None:
+            raise TableError(f"{where}: the current never reaches the floor of {FLOOR_ID_W:g} A/um")
+        branch = curves["id_w"][first:]
 
-        # find the VGS of the request on the interpolated curves
+        # find the VGS of the request on the conducting branch of the interpolated curves
         if key == "vgs":
             bracket(self.vgs, value, "VGS", where, " V")
             position = crossing(self.vgs, value)
+            if position < first:
+                raise TableError(f"{where}: VGS {value:g} V is below the conducting branch, which starts "
+                                 f"at {self.vgs[first]:g} V ({FLOOR_ID_W:g} A/um)")
         elif key == "id_w":
             if value <= 0:
                 raise TableError(f"{where}: ID/W must be positive, not {value:g}")
-            position = crossing(np.log(curves["id_w"]), math.log(value))
+            if value < FLOOR_ID_W:
+                raise TableError(f"{where}: ID/W {value:g} A/um is below the floor of {FLOOR_ID_W:g} A/um")
+            position = crossing(np.log(branch), math.log(value))
             if position is None:
                 raise TableError(f"{where}: ID/W {value:g} A/um is outside the table's "
-                                 f"{curves['id_w'].min():.3g} to {curves['id_w'].max():.3g} A/um")
+                                 f"{branch.min():.3g} to {branch.max():.3g} A/um")
+            position += first
         else:
             gm_id = curves["gm_id"]
-            peak = int(np.argmax(gm_id))
-            if value > gm_id[peak]:
+            if peak is None or value > gm_id[peak]:
+                largest = "none" if peak is None else f"{gm_id[peak]:.4g} /V"
                 raise TableError(f"{where}: gm/ID {value:g} /V is beyond weak inversion "
-                                 f"(the table's largest is {gm_id[peak]:.4g} /V)")
+                                 f"(the largest above {FLOOR_ID_W:g} A/um is {largest})")
             position = crossing(gm_id[peak:], value)
             if position is None:
                 raise TableError(f"{where}: gm/ID {value:g} /V is beyond the table's strong inversion "
@@ -167,26 +219,55 @@ class Tables:
             result[name] = math.exp(sample(np.log(curve), position)) if name == "id_w" else sample(curve, position)
         return result
 
-    def curves(self, device, corner, temperature, l_um, vds_v, where):
-        """The quantities against VGS, interpolated in temperature, L and VDS."""
-        temperatures = self.temperatures(device, corner)
+    def curves(self, device, corner, temperature, width, l_um, vsb_v, vds_v, where):
+        """The quantities against VGS, interpolated in temperature, L, VSB and VDS."""
+        temperatures = self.temperatures(device, corner, width)
         lengths, _ = self.axis(device)
         low_t, high_t, weight_t = bracket(temperatures, temperature, "temperature", where, " C")
         bracket(lengths, l_um, "L", where, " um")
         low_l, high_l, weight_l = bracket(np.log(lengths), math.log(l_um), "ln L", where)
+        low_b, high_b, weight_b = bracket(self.vsb, vsb_v, "VSB", where, " V")
         low_v, high_v, weight_v = bracket(self.vds, vds_v, "VDS", where, " V")
-        combined = {}
-        for index_t, factor_t in ((low_t, 1 - weight_t), (high_t, weight_t)):
-            data = self.load(device, corner, float(temperatures[index_t]))
-            for index_l, factor_l in ((low_l, 1 - weight_l), (high_l, weight_l)):
-                for index_v, factor_v in ((low_v, 1 - weight_v), (high_v, weight_v)):
-                    factor = factor_t * factor_l * factor_v
-                    if factor == 0:
-                        continue
-                    for name in QUANTITIES:
-                        curve = data[name][index_l, index_v]
-                        if name == "id_w":
-                            curve = np.log(curve)
-                        combined[name] = combined.get(name, 0) + factor * curve
+
+        def side(index_b):
+            """The curves at one body bias, interpolated in temperature, L and VDS."""
+            mixed = {}
+            for index_t, factor_t in ((low_t, 1 - weight_t), (high_t, weight_t)):
+                data = self.load(device, corner, float(temperatures[index_t]), width)
+                for index_l, factor_l in ((low_l, 1 - weight_l), (high_l, weight_l)):
+                    for index_v, factor_v in ((low_v, 1 - weight_v), (high_v, weight_v)):
+                        factor = factor_t * factor_l * factor_v
+                        if factor == 0:
+                            continue
+                        for name in QUANTITIES:
+                            curve = data[name][index_l, index_b, index_v]
+                            if name == "id_w":
+                                curve = np.log(curve)
+                            mixed[name] = mixed.get(name, 0) + factor * curve
+            return mixed
+
+        if weight_b == 0:
+            combined = side(low_b)
+        else:
+            # Shift both sides along VGS to the threshold at VSB before they are mixed, because the
+            # body bias moves the curves along VGS. Mixed at equal VGS they gave 6 % too little
+            # current at VSB 1.75 V in moderate inversion. The threshold is taken from a parabola
+            # through three grid points, because it bends with VSB.
+            first = min(max(low_b - 1, 0), len(self.vsb) - 3)
+            grid = self.vsb[first:first + 3]
+            curves = {index: side(index) for index in range(first, first + 3)}
+            levels = [float(np.mean(curves[index]["vt"])) for index in range(first, first + 3)]
+            threshold = 0.0
+            for number, level in enumerate(levels):
+                others = [grid[other] for other in range(3) if other != number]
+                threshold += level * math.prod((vsb_v - other) / (grid[number] - other) for other in others)
+            combined = {}
+            for index, factor in ((low_b, 1 - weight_b), (high_b, weight_b)):
+                shift = threshold - float(np.mean(curves[index]["vt"]))
+                for name, curve in curves[index].items():
+                    if name != "vt":
+                        curve = np.interp(self.vgs - shift, self.vgs, curve)
+                    combined[name] = combined.get(name, 0) + factor * curve
+            combined["vt"] = combined["vt"] + threshold - float(np.mean(combined["vt"]))
         combined["id_w"] = np.exp(combined["id_w"])
         return combined

@@ -19,9 +19,10 @@ LENGTHS_UM = {
     "pmos": (0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
 }
 VDS_V = (0.1, 0.2, 0.4, 0.8, 1.65, 3.3)
+VSB_V = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 VGS_STEP_V = 0.01
 VGS_MAX_V = 3.3
-WIDTH_UM = 5.0
+FINGER_WIDTHS_UM = (0.5, 1.0, 2.0, 2.5, 5.0, 10.0)
 MODEL_PARAMETERS = ("ids", "gm", "gds", "cgg", "vth")
 QUANTITIES = {
     "id_w": "A/um",
@@ -31,7 +32,7 @@ QUANTITIES = {
     "vt": "V",
     "ft": "Hz",
 }
-FORMAT = 1
+FORMAT = 2
 
 
 class TableError(Exception):
@@ -43,37 +44,46 @@ def vgs_axis():
     return np.round(np.arange(steps + 1) * VGS_STEP_V, 6)
 
 
-def table_name(device, corner, temperature):
-    return f"{device}_{corner}_{temperature:+d}C"
+def table_name(device, corner, temperature, width):
+    return f"{device}_{corner}_{temperature:+d}C_{width:g}um"
 
 
 def vector(device, index, parameter):
     return f"@n.x{index}.n{DEVICES[device]}[{parameter}]"
 
 
-def deck(device, corner, temperature):
-    """An ngspice deck that sweeps VGS at every L and VDS of one table."""
+def sweep_name(vsb_index, vds_index):
+    return f"vsb{vsb_index}_vds{vds_index}.txt"
+
+
+def deck(device, corner, temperature, width):
+    """An ngspice deck that sweeps VGS at every L, VSB and VDS of one table."""
     sign = -1 if device == "pmos" else 1
     lengths = LENGTHS_UM[device]
     lines = [
-        f"gm/ID sweep {DEVICES[device]} {corner} {temperature} C",
+        f"gm/ID sweep {DEVICES[device]} {corner} {temperature} C, {width:g} um fingers",
         f".lib cornerMOShv.lib mos_{corner}",
         f".temp {temperature}",
         f"VD d 0 {sign * VDS_V[0]}",
         "VG g 0 0",
+        "VB b 0 0",
     ]
     for index, length in enumerate(lengths):
-        lines.append(f"X{index} d g 0 0 {DEVICES[device]} w={WIDTH_UM}u l={length}u ng=1")
+        lines.append(f"X{index} d g 0 b {DEVICES[device]} w={width:g}u l={length}u ng=1")
     vectors = [vector(device, index, parameter)
                for index in range(len(lengths)) for parameter in MODEL_PARAMETERS]
     for start in range(0, len(vectors), 8):
         lines.append(".save " + " ".join(vectors[start:start + 8]))
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "option numdgt=9"]
-    for index, vds in enumerate(VDS_V):
-        lines.append(f"alter VD dc={sign * vds}")
-        lines.append(f"dc VG 0 {sign * VGS_MAX_V} {sign * VGS_STEP_V}")
-        lines.append(f"wrdata vds{index}.txt " + " ".join(vectors))
+
+    # reverse-bias the bulk, below the source for the NMOS and above it for the PMOS
+    for vsb_index, vsb in enumerate(VSB_V):
+        lines.append(f"alter VB dc={-sign * vsb:g}")
+        for vds_index, vds in enumerate(VDS_V):
+            lines.append(f"alter VD dc={sign * vds:g}")
+            lines.append(f"dc VG 0 {sign * VGS_MAX_V} {sign * VGS_STEP_V}")
+            lines.append(f"wrdata {sweep_name(vsb_index, vds_index)} " + " ".join(vectors))
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -107,27 +117,27 @@ def read_sweep(path, device):
     return data[:, 1:].T.reshape(len(lengths), len(MODEL_PARAMETERS), len(vgs))
 
 
-def quantities(parameters):
+def quantities(parameters, width):
     """The stored quantities from model parameters shaped (..., parameter, VGS)."""
     ids, gm, gds, cgg, vth = (np.abs(parameters[..., index, :]) for index in range(5))
     if np.any(ids <= 0) or np.any(cgg <= 0) or np.any(gds <= 0):
         raise TableError("a sweep holds a zero drain current, gds or gate capacitance")
     return {
-        "id_w": ids / WIDTH_UM,
+        "id_w": ids / width,
         "gm_id": gm / ids,
         "gm_gds": gm / gds,
-        "cgg_w": cgg / WIDTH_UM,
+        "cgg_w": cgg / width,
         "vt": vth,
         "ft": gm / (2 * math.pi * cgg),
     }
 
 
-def run_one(folder, device, corner, temperature, pdk_root):
-    """Run one table's sweep in its own folder and return the quantities."""
+def run_one(folder, device, corner, temperature, width, pdk_root):
+    """Run one table's sweeps in its own folder and return the quantities."""
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("vds*.txt"):
+    for stale in folder.glob("vsb*.txt"):
         stale.unlink()
-    (folder / "sweep.sp").write_text(deck(device, corner, temperature))
+    (folder / "sweep.sp").write_text(deck(device, corner, temperature, width))
     shutil.copyfile(Path(pdk_root) / KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "sweep.sp", "-o", "sweep.log"], cwd=folder,
@@ -138,10 +148,13 @@ def run_one(folder, device, corner, temperature, pdk_root):
     for line in log.splitlines():
         if line.lower().startswith("error"):
             raise TableError(f"{folder / 'sweep.log'}: {line.strip()}")
-    sweeps = np.stack([read_sweep(folder / f"vds{index}.txt", device)
-                       for index in range(len(VDS_V))], axis=1)
+
+    # stack the sweeps into L, VSB, VDS, parameter, VGS
+    sweeps = np.stack([np.stack([read_sweep(folder / sweep_name(vsb_index, vds_index), device)
+                                 for vds_index in range(len(VDS_V))], axis=1)
+                       for vsb_index in range(len(VSB_V))], axis=1)
     try:
-        return quantities(sweeps)
+        return quantities(sweeps, width)
     except TableError as error:
         raise TableError(f"{folder}: {error}") from None
 
@@ -157,11 +170,11 @@ def ngspice_setup(pdk_root, error=TableError):
 
 
 def build(output, jobs, pdk_root, command="jinn-slope tables"):
-    """Sweep every device, corner and temperature and write the tables."""
+    """Sweep every device, corner, temperature and finger width and write the tables."""
     output = Path(output)
     ngspice_setup(pdk_root)
-    work = [(device, corner, temperature)
-            for device in DEVICES for corner in CORNERS for temperature in TEMPERATURES_C]
+    work = [(device, corner, temperature, width) for device in DEVICES for corner in CORNERS
+            for temperature in TEMPERATURES_C for width in FINGER_WIDTHS_UM]
     (output / "runs").mkdir(parents=True, exist_ok=True)
     manifest_path = output / "manifest.json"
     manifest_path.unlink(missing_ok=True)
@@ -169,41 +182,42 @@ def build(output, jobs, pdk_root, command="jinn-slope tables"):
     done = 0
 
     def task(item):
-        device, corner, temperature = item
-        name = table_name(device, corner, temperature)
-        tables = run_one(output / "runs" / name, device, corner, temperature, pdk_root)
-        np.savez(output / f"{name}.npz", **tables)
+        name = table_name(*item)
+        stored = run_one(output / "runs" / name, *item, pdk_root)
+        np.savez(output / f"{name}.npz", **{key: values.astype(np.float32) for key, values in stored.items()})
         return item
 
     # run one ngspice a worker thread, in its own folder
     entries = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for device, corner, temperature in pool.map(task, work):
+        for device, corner, temperature, width in pool.map(task, work):
             done += 1
-            name = table_name(device, corner, temperature)
+            name = table_name(device, corner, temperature, width)
             print(f"tables: {done}/{len(work)} {name} ({time.monotonic() - started:.1f} s)", flush=True)
             entries.append({"device": device, "model": DEVICES[device], "corner": corner,
-                            "temperature_c": temperature, "file": f"{name}.npz"})
+                            "temperature_c": temperature, "finger_w_um": width, "file": f"{name}.npz"})
 
     # write the manifest last, so a partial build has none
     manifest = {
         "format": FORMAT,
         "kit": KIT,
         "library": "cornerMOShv.lib",
-        "width_um": WIDTH_UM,
         "fingers": 1,
-        "vsb_v": 0.0,
         "axes": {
             "l_um": {device: list(LENGTHS_UM[device]) for device in DEVICES},
+            "finger_w_um": list(FINGER_WIDTHS_UM),
+            "vsb_v": list(VSB_V),
             "vds_v": list(VDS_V),
             "vgs_v": {"start": 0.0, "stop": VGS_MAX_V, "step": VGS_STEP_V},
         },
-        "shape": ["l_um", "vds_v", "vgs_v"],
+        "shape": ["l_um", "vsb_v", "vds_v", "vgs_v"],
         "units": QUANTITIES,
         "definitions": {
             "ft": "gm / (2 pi Cgg)",
             "vgs_v": "magnitude of VGS (the PMOS is swept with negative gate and drain)",
             "vds_v": "magnitude of VDS",
+            "vsb_v": "magnitude of the reverse bias from source to bulk",
+            "finger_w_um": "width of the single finger that each table is taken on",
         },
         "command": command,
         "ngspice": ngspice_version(),

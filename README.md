@@ -20,8 +20,8 @@ The tool reads the YAML target and checks every key before it does anything else
 | Command | What it does |
 | --- | --- |
 | `jinn-slope timing targets/softstart_ramp.yaml` | Prints each segment's span, slope, duration and charging units, and the total ramp time (92.267 us for the locked target) |
-| `make tables` | Sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of cornerMOShv and at -40, 27 and 85 C into `build/tables/`, one ngspice run a worker |
-| `jinn-slope lookup nmos tt 27 2 0.8 --gm-id 20` | Looks up one bias point (device, corner, temperature, L in um, VDS in V) given gm/ID, ID/W or VGS |
+| `make tables` | Sweeps sg13_hv_nmos and sg13_hv_pmos in ngspice at every corner of cornerMOShv, at -40, 27 and 85 C and at six finger widths, over L, body bias, VDS and VGS, into `build/tables/`, one ngspice run a worker |
+| `jinn-slope lookup nmos tt 27 2 0.8 --vsb 0 --finger-w 5 --gm-id 20` | Looks up one bias point (device, corner, temperature, L in um, VDS in V, body bias and finger width) given gm/ID, ID/W or VGS, on the conducting branch only |
 | `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
 | `make pelgrom` | Runs 500 fixed-seed Monte Carlo samples of sg13_hv_nmos and sg13_hv_pmos pairs at five geometries and fits A_VT and A_beta into `build/tables/pelgrom.json` (user guide page "Pelgrom fit") |
 | `make pelgrom-doc` | Draws the Pelgrom chart of that page |
