@@ -67,7 +67,7 @@ With EN high the tail carries the full leg and the trickle leg, and the second s
 Figures
 -------
 
-The testbench holds four instances of the cell. The first takes INP through a ramp of 2.5 mV/us across a 0.16 V tap and of 9.4 mV/us across a 0.28 V tap, and its EN is low from 62 us to 75 us. Its tap sits at 0.16 V from the start, so the figures at 0 V input are taken with INP at 0 V and INN at 0.16 V. The second and third instances hold INP on 10 pF and raise or drop EN. The fourth holds VDD at 3.6 V with VDDL at 0 V, EN low and no bias current.
+The testbench holds four instances of the cell. The first takes INP through a ramp of 2.5 mV/us across a 0.16 V tap and of 9.4 mV/us across a 0.28 V tap, and its EN is low from 62 us to 75 us. Its tap sits at 0.16 V from the start, so the figures at 0 V input are taken with INP at 0 V and INN at 0.16 V. The second and third instances hold INP on 10 pF and raise or drop EN at 20 us. Their INP is held at 0.16 V through a switch that opens at 15 us, so the operating point sets the input whatever way ngspice finds it. The bench fails (the kick figures are not measured) unless, 0.2 us before the edge, the switch is open, both inputs are within 1 mV of 0.16 V and OUT of the third instance is high. ``tests/test_cmp_bench.py`` runs copies of the bench on the schematic at tt with one source changed each, and requires the kick figures to fail with an input held 1.1 mV off, with the third instance's tap above its input or with the switch left closed, and to be measured with an input held 0.9 mV off. The fourth holds VDD at 3.6 V with VDDL at 0 V, EN low and no bias current. Its tail diode node is then held only by leakage, and with ngspice's default sparse solver the operating point of the extracted cell at fs_cold fell back to a transient that had not settled, so the bench solves with KLU (``.options klu``). The operating point then converges at every corner and in every sample.
 
 .. list-table::
    :header-rows: 1
@@ -168,16 +168,16 @@ It simulates the netlist that Magic extracts from the layout and that LVS matche
      - -0.5 to 0.5 mV
      - -0.316 mV
      - -0.335 to -0.303 mV
-     - -0.287 mV (fs_cold) to -0.187 mV
+     - -0.221 mV (ff_hot_highrc) to -0.187 mV
      - -0.230 to -0.199 mV
    * - cmp_cas_vgd
      - at most 3.3 V
      - 2.36 V
      - no sample row
-     - 2.00 to 2.39 V (sf_hot)
+     - 2.15 to 2.39 V (sf_hot)
      - no sample row
 
-The cmp_out_0 figure reads 10 %, its largest value, because OUT sits at VSS with INP below the tap. The extracted cell trips later than the schematic, as the section "Layout" explains.
+The cmp_out_0 figure reads 10 %, its largest value, because OUT sits at VSS with INP below the tap. It therefore tells only whether the row is met, and ``signoff run`` notes that it never moves. A figure with a continuous margin is not built yet and stands in the pending list as jinn:cmp_out_0_figure. Before the bench held its kick inputs through a switch and solved with KLU, the fs_cold column of the extracted run came from a transient that had not settled, with cmp_kick_off at -0.287 mV and cmp_cas_vgd at 2.00 V. They are now -0.193 mV and 2.18 V. The extracted cell trips later than the schematic, as the section "Layout" explains.
 
 Trickle current
 ---------------

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes and of the review of the first cell (findings R1 to R19 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes" and "Review of the first cell"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
+This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell and of the review of the tables (findings R1 to R23 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell" and "Review of the tables and the signed-off comparator"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
 
 The only covering runs that exist now are those of the comparator cell. Its layout is drawn from the schematic ``cells/ss_cmp.spice``, and ``signoff run signoff/softstart_ramp.toml`` checks it in DRC and LVS, extracts it and simulates the extracted netlist in the bench ``benches/cmp.sp`` at the seven corners and over 40 mismatch samples at tt. The bench's rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_out_0, cmp_kick_on and cmp_kick_off, each with an _mc twin, and cmp_cas_vgd, which has none.
 
@@ -109,6 +109,26 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - Over 40 samples at tt the trickle current had a mean of 112 nA and a standard deviation of 14 nA, so the mean plus 3 sigma was 154 nA against 0.15 uA, and ff_hot_highrc and sf_hot sat at 120 nA nominal. The row passed on its largest sample, 144 nA. The 0.4 um by 4 um trickle device has about 5.5 mV of threshold spread, which moves its weak-inversion current by about 13 % ahead of the x8 mirror.
      - The trickle device is 1 um by 10 um and its reference 2.5 um by 10 um, at the same W/L as before. The other NMOS mirrors off IBIAS (the full tail leg and the second-stage bias) moved to L = 10 um at the same ratios.
      - cmp_idd_trickle and its _mc twin, on the extracted layout at the seven corners and over 40 samples. Over the 40 samples the mean plus 3 sigma is 0.120 uA, as given in "Comparator (ss_cmp)", section "Trickle current".
+   * - R20
+     - high
+     - The lookup took the peak of the whole gm/ID curve. For the PMOS at \|VDS\| 3.3 V (and 1.65 V at -40 C) that peak sits at VGS = 0 on the leakage branch, so pmos tt 27 C, L 2 um, \|VDS\| 2.9 V, gm/ID 20 gave VGS 0.031 V and 8.9e-15 A/um (0.636 V and 1.9e-8 A/um at 0.8 V).
+     - The lookup answers on the conducting branch only. It starts at the least current of the curve and then at the first point of 1e-12 A/um or more, and the gm/ID peak is searched there among points below 1/UT. A VGS below that branch or an ID/W below 1e-12 A/um is refused.
+     - Lookup tests at \|VDS\| 2.9 and 3.3 V for both devices at -40, 27 and 85 C (``test_gm_id_at_high_vds_is_on_the_conducting_branch``), where the same request now gives VGS 0.636 V and 1.94e-8 A/um. Synthetic tables with a larger and a smaller leakage hump, and with a gm/ID above 1/UT (``test_leakage_branch_is_never_answered``, ``test_gm_id_above_one_over_ut_is_no_peak``).
+   * - R21
+     - high
+     - The tables were at VSB = 0, but the comparator pair and A1's pair have their wells on VDD, about 1.85 V above their sources. At the comparator's trip point the cell's VSG is 1.289 V at gm/ID 24.1, where the table gave 0.594 V for the same current.
+     - Every table has a body axis, \|VSB\| 0 to 3 V in seven steps, and the lookup requires VSB (``--vsb``, ``vsb_v``). Between grid points the curves are shifted along VGS to a threshold taken from a parabola through three grid points before they are mixed.
+     - Second-simulation tests at \|VSB\| 2 V (pmos tt 27 C), 1.75 V (nmos ff 85 C) and 1.2 V (pmos fs -40 C), within 1 % in ID/W and gm/ID (``test_table_matches_operating_point``). The lookup gives 1.288 V for the comparator pair at 1.85 V and gm/ID 24.1. The comparator's predicted VSG and headroom against ``signoff`` come with the predictions (order of work 4).
+   * - R22
+     - medium
+     - The tables held 5 um fingers only. At L = 10 um and equal VGS, 1 um fingers carry 21 to 23 % less current per um and 2.5 um fingers 6 to 7 % less, so a mirror whose fingers differ from its reference was predicted about 15 % wrong.
+     - Finger width is an axis of the tables (0.5, 1, 2, 2.5, 5 and 10 um) and part of every lookup request (``--finger-w``, ``w_um``). A width that has no table is refused.
+     - Second-simulation tests at L = 10 um with 1 um and 2.5 um fingers (``test_table_matches_operating_point``), and refusals just beside a tabulated width (``test_request_outside_the_table_fails``).
+   * - R23
+     - medium
+     - At fs_cold the operating point of the comparator bench failed and ngspice started from a transient. The kick inputs, held only through 1 TOhm, started at 20 mV instead of 0.16 V, and the cascode row read 2.00 V where its DC value is about 2.18 V. Nothing checked the state before the enable edge.
+     - The kick inputs are held through a switch that opens at 15 us. The kick figures are measured only if both inputs are within 1 mV of 0.16 V and OUT of the third instance is high 0.2 us before the edge. The bench solves with KLU, with which the operating point converges at every corner.
+     - cmp_kick_on, cmp_kick_off and cmp_cas_vgd on the extracted layout at the seven corners and over 40 samples, with no transient fallback noted by ``signoff run``. At fs_cold cmp_kick_off is -0.193 mV and cmp_cas_vgd 2.18 V.
 
 Deviation from the plan
 -----------------------
