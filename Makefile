@@ -10,9 +10,9 @@ PELGROM := build/tables/pelgrom.json
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
-.PHONY: all timing sizes tables tables-doc pelgrom pelgrom-doc gds bench test signoff
+.PHONY: all timing sizes tables tables-doc pelgrom pelgrom-doc predictions check-predictions gds bench test signoff
 
-all: timing sizes tables pelgrom gds bench
+all: timing sizes tables pelgrom check-predictions gds bench
 
 # install the package and its test tools in a virtual environment
 $(PYTHON): pyproject.toml
@@ -45,6 +45,15 @@ $(PELGROM): jinn_slope/pelgrom.py | $(PYTHON)
 pelgrom-doc: $(PELGROM)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
 	$(PYTHON) -m jinn_slope.charts --pelgrom $(PELGROM) --out doc/figures
+
+# Print the comparator figures that the tables predict at every corner. Neither target remakes the
+# tables or the environment, because a planted fault runs them in a copy whose file times are new.
+predictions:
+	$(PYTHON) -m jinn_slope.cli predict
+
+# hold the predicted figures to ngspice on the schematic at every corner
+check-predictions:
+	$(PYTHON) -m jinn_slope.cli check-predictions --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 
 # check the rated sizes of every cell
 sizes: $(PYTHON)

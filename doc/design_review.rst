@@ -118,7 +118,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - The tables were at VSB = 0, but the comparator pair and A1's pair have their wells on VDD, about 1.85 V above their sources. At the comparator's trip point the cell's VSG is 1.289 V at gm/ID 24.1, where the table gave 0.594 V for the same current.
      - Every table has a body axis, \|VSB\| 0 to 3 V in seven steps, and the lookup requires VSB (``--vsb``, ``vsb_v``). Between grid points the curves are shifted along VGS to a threshold taken from a parabola through three grid points before they are mixed.
-     - Second-simulation tests at \|VSB\| 2 V (pmos tt 27 C), 1.75 V (nmos ff 85 C) and 1.2 V (pmos fs -40 C), within 1 % in ID/W and gm/ID (``test_table_matches_operating_point``). The lookup gives 1.288 V for the comparator pair at 1.85 V and gm/ID 24.1. The comparator's predicted VSG and headroom against ``signoff`` come with the predictions (order of work 4).
+     - Second-simulation tests at \|VSB\| 2 V (pmos tt 27 C), 1.75 V (nmos ff 85 C), 1.2 V (pmos fs -40 C) and 2.6 V (pmos ff -40 C), within 1 % in ID/W and gm/ID (``test_table_matches_operating_point``). The lookup gives 1.288 V for the comparator pair at 1.85 V and gm/ID 24.1. ``make check-predictions`` holds the comparator's predicted input headroom (cmp_vsd_margin_160 and cmp_vsd_margin_0), which rests on the pair's VSG with its well on VDD, to ngspice on the schematic at the seven corners within 30 mV. The largest difference is 4.1 mV (see "Predicted figures").
    * - R22
      - medium
      - The tables held 5 um fingers only. At L = 10 um and equal VGS, 1 um fingers carry 21 to 23 % less current per um and 2.5 um fingers 6 to 7 % less, so a mirror whose fingers differ from its reference was predicted about 15 % wrong.

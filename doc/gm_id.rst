@@ -29,7 +29,7 @@ Every table is taken on a single device in one finger, with its source at 0 V an
    * - \|VSB\|
      - 0, 0.5, 1, 1.5, 2, 2.5 and 3 V
    * - \|VDS\|
-     - 0.1, 0.2, 0.4, 0.8, 1.65 and 3.3 V
+     - 0.1, 0.2, 0.4, 0.8, 1.65, 2.4 and 3.3 V
    * - \|VGS\|
      - 0 to 3.3 V in 10 mV steps (331 points)
 
@@ -68,9 +68,9 @@ You build the tables with::
 
    make tables
 
-It runs ``jinn-slope tables --out build/tables --jobs N --pdk-root PDK_ROOT``, with N the number of cores and PDK_ROOT defaulting to ``/opt/pdk``. Each table is one ngspice deck, ``sweep.sp``, that places every length of the device side by side at one finger width and sweeps VGS once for each VSB and VDS (42 sweeps). The build runs one ngspice (batch mode, one thread) on each of its workers. Every deck runs in its own folder under ``build/tables/runs`` (for example ``build/tables/runs/nmos_tt_+27C``), with a copy of the kit's ``.spiceinit`` beside it and PDK=ihp-sg13g2 in its environment. The ``.spiceinit`` loads the PSP models and finds the model library through PDK_ROOT and PDK, and the build passes ``--pdk-root`` to ngspice as PDK_ROOT. The build stops with an error if ngspice exits with a non-zero status or writes an error line into ``sweep.log``.
+It runs ``jinn-slope tables --out build/tables --jobs N --pdk-root PDK_ROOT``, with N the number of cores and PDK_ROOT defaulting to ``/opt/pdk``. Each table is one ngspice deck, ``sweep.sp``, that places every length of the device side by side at one finger width and sweeps VGS once for each VSB and VDS (49 sweeps). The build runs one ngspice (batch mode, one thread) on each of its workers. Every deck runs in its own folder under ``build/tables/runs`` (for example ``build/tables/runs/nmos_tt_+27C_5um``), with a copy of the kit's ``.spiceinit`` beside it and PDK=ihp-sg13g2 in its environment. The ``.spiceinit`` loads the PSP models and finds the model library through PDK_ROOT and PDK, and the build passes ``--pdk-root`` to ngspice as PDK_ROOT. The build stops with an error if ngspice exits with a non-zero status or writes an error line into ``sweep.log``. Once a table is stored, the text files of its sweeps are deleted, and its folder keeps the deck and the log.
 
-The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 1.2 MB). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 2 minutes.
+The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 5 MB, 0.9 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 2 minutes.
 
 Looking up a point
 ------------------
@@ -193,8 +193,14 @@ Checks against the simulator
      - 2 um
      - 2 um
      - 1.2 V
-     - -0.24 %
-     - -0.07 %
+     - -0.23 %
+     - -0.08 %
+   * - pmos ff -40 C
+     - 1 um
+     - 5 um
+     - 2.6 V
+     - -0.04 %
+     - -0.02 %
 
 The same tests hold the answer to a gm/ID of 15 /V at \|VDS\| = 2.9 and 3.3 V, for both devices at -40, 27 and 85 C, within 50 mV of VGS of the answer at 0.8 V.
 

@@ -35,9 +35,8 @@ def simulate(arguments):
     """Run one of the kit builds (tables or pelgrom) from the command line."""
     from jinn_slope import pelgrom, tables
 
-    pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
+    pdk_root = kit_root(arguments)
     if not pdk_root:
-        print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
         return 2
     if arguments.jobs < 1:
         print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
@@ -66,6 +65,77 @@ def lookup(arguments):
         return 2
     for name, value in point.items():
         print(f"{name:8} {value:.6g}")
+    return 0
+
+
+def kit_root(arguments):
+    pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
+    return pdk_root
+
+
+def predict(arguments):
+    from jinn_slope import comparator, report
+    from jinn_slope.lookup import Tables
+
+    try:
+        predicted = comparator.predict(Tables(arguments.tables), arguments.schematic,
+                                       report.corners(arguments.limits))
+    except (TableError, comparator.ModelError, report.ReportError) as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    print("| Corner | Figure | Predicted | Tolerance |")
+    print("|---|---|---|---|")
+    refused = 0
+    for corner, figures in predicted.items():
+        for name, (unit, tolerance, kind) in comparator.FIGURES.items():
+            value = figures[name]
+            if isinstance(value, Exception):
+                refused += 1
+                print(f"| {corner} | {name} | not predicted: {value} | |")
+                continue
+            print(f"| {corner} | {name} | {value:.4g} {unit} | {tolerance:g} {'%' if kind == 'pct' else unit} |")
+    if refused:
+        print(f"jinn-slope: {refused} figures not predicted", file=sys.stderr)
+        return 1
+    return 0
+
+
+def check_predictions(arguments):
+    from jinn_slope import report
+    from jinn_slope.lookup import Tables
+
+    pdk_root = kit_root(arguments)
+    if not pdk_root:
+        return 2
+    if arguments.jobs < 1:
+        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
+        return 2
+    command = (f"jinn-slope check-predictions --tables {arguments.tables} --schematic {arguments.schematic} "
+               f"--bench {arguments.bench} --limits {arguments.limits} --out {arguments.out}")
+    try:
+        rows = report.check(Tables(arguments.tables), arguments.schematic, arguments.bench, arguments.limits,
+                            arguments.out, arguments.jobs, pdk_root, command)
+    except (TableError, report.ReportError) as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    for row in rows:
+        if row["refused"]:
+            print(f"{row['corner']:14} {row['figure']:18} not predicted: {row['refused']}")
+            continue
+        status = "within" if row["met"] else "OUTSIDE"
+        print(f"{row['corner']:14} {row['figure']:18} predicted {row['predicted']:10.4g} "
+              f"ngspice {row['simulated']:10.4g} {row['difference']:>11} {status}")
+    refused = [row for row in rows if row["refused"]]
+    outside = [row for row in rows if not row["met"] and not row["refused"]]
+    if refused:
+        print(f"check-predictions: {len(refused)} of {len(rows)} figures not predicted")
+    if outside:
+        print(f"check-predictions: {len(outside)} of {len(rows)} figures outside tolerance")
+    if refused or outside:
+        return 1
+    print(f"check-predictions: all {len(rows)} figures within tolerance")
     return 0
 
 
@@ -103,6 +173,19 @@ def main(argv=None):
     key.add_argument("--id-w", type=float, help="A/um")
     key.add_argument("--vgs", type=float, help="|VGS| in V")
     point.set_defaults(run=lookup)
+    for name, run, text in (("predict", predict, "predicted comparator figures at every corner"),
+                            ("check-predictions", check_predictions,
+                             "hold the predicted comparator figures to ngspice at every corner")):
+        step = commands.add_parser(name, help=text)
+        step.add_argument("--tables", default="build/tables")
+        step.add_argument("--schematic", default="cells/ss_cmp.spice")
+        step.add_argument("--limits", default="signoff/softstart_ramp.limits.toml")
+        if name == "check-predictions":
+            step.add_argument("--bench", default="benches/cmp.sp")
+            step.add_argument("--out", default="build/report")
+            step.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+            step.add_argument("--pdk-root")
+        step.set_defaults(run=run)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -18,7 +18,7 @@ LENGTHS_UM = {
     "nmos": (0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
     "pmos": (0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0),
 }
-VDS_V = (0.1, 0.2, 0.4, 0.8, 1.65, 3.3)
+VDS_V = (0.1, 0.2, 0.4, 0.8, 1.65, 2.4, 3.3)
 VSB_V = (0.0, 0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 VGS_STEP_V = 0.01
 VGS_MAX_V = 3.3
@@ -153,6 +153,10 @@ def run_one(folder, device, corner, temperature, width, pdk_root):
     sweeps = np.stack([np.stack([read_sweep(folder / sweep_name(vsb_index, vds_index), device)
                                  for vds_index in range(len(VDS_V))], axis=1)
                        for vsb_index in range(len(VSB_V))], axis=1)
+
+    # drop the text sweeps once read, because the 180 run folders would hold 3.3 GB
+    for sweep in folder.glob("vsb*.txt"):
+        sweep.unlink()
     try:
         return quantities(sweeps, width)
     except TableError as error:

@@ -116,6 +116,7 @@ def write_deck(folder, text):
     ("nmos", "tt", 27, 10.0, 1.0, 0.8, 0.0, 0.603),
     ("nmos", "tt", 27, 10.0, 2.5, 0.8, 0.0, 0.603),
     ("pmos", "fs", -40, 2.0, 2.0, 2.9, 1.2, 0.955),
+    ("pmos", "ff", -40, 1.0, 5.0, 0.6, 2.6, 1.25),
 ])
 def test_table_matches_operating_point(tmp_path, device, corner, temperature, length, width, vds, vsb, vgs):
     print(f"direct operating point of {device} {corner} {temperature} C L {length} um, "

@@ -1,0 +1,143 @@
+Predicted figures
+=================
+
+jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. The comparator ``ss_cmp`` is the first cell that it predicts. Its figures are those of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input.
+
+Comparator model
+----------------
+
+The model reads the sizes of ``cells/ss_cmp.spice`` and solves the cell's operating point device by device on the tables, with each device's own L and finger width. No simulator runs in this step.
+
+1. The diode XNB carries IBIAS (25 nA, as in the bench). Its VGS is found with VDS equal to VGS.
+2. The legs XNTM, XNTT and XNLM are read at that VGS, each from the table of its own finger width (2.5 um for XNTM and XNLM, 1 um for XNTT).
+3. The PMOS diode XPB carries the leg current (XNTM and XNTT with EN high, XNTT alone with EN low), and XPT is read at its VSG with its drain on the pair's common source.
+4. The input device XM1 is solved with its n-well on VDD, so its body bias is VDD less the common source. Its drain sits on the load diode XN1. The common source is the input voltage plus the VSG of XM1, and steps 3 and 4 are repeated until it settles within 1 uV.
+
+At 0.16 V input each input device carries half the tail. At 0 V input, with INN at 0.16 V, XM1 carries all of it. The margin is VSD of XM1 less 4 UT + 50 mV, with UT at the corner's temperature. The supply current with EN high adds IBIAS, the leg, the tail and twice the second-stage bias (the VDDL diode XPL and its mirror XP2, which conducts while OUT is high). With EN low it adds IBIAS, the trickle leg and its tail.
+
+The bench does not set the drain voltages of the NMOS legs, so the model takes them from the operating point of the schematic at tt: 0.45 V for XNTM, 0.49 V for XNTT and 0.46 V for XNLM. Over the seven corners these drains sit between 0.23 and 0.57 V, and at L = 10 um a change of 0.1 V in VDS moves a leg's current by about 0.4 %.
+
+Figures and tolerances
+----------------------
+
+Each figure carries the tolerance that the model claims. A relative tolerance is taken against the ngspice value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50 20
+
+   * - Figure
+     - Row of the bench
+     - Tolerance
+   * - idd_on_ua
+     - cmp_idd_on
+     - 5 %
+   * - idd_trickle_ua
+     - cmp_idd_trickle
+     - 5 %
+   * - vsd_margin_160_mv
+     - cmp_vsd_margin_160
+     - 30 mV
+   * - vsd_margin_0_mv
+     - cmp_vsd_margin_0
+     - 30 mV
+
+You print the predictions at the seven corners of the specification with::
+
+   make predictions
+
+which runs ``jinn-slope predict``. A figure whose lookup is refused (outside a table's range, or below its current floor) is printed as not predicted with the refusal, and the command exits with status 1.
+
+Check against ngspice
+---------------------
+
+You hold the predictions to ngspice with::
+
+   make check-predictions
+
+It runs ``jinn-slope check-predictions``, which writes the bench at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematic (the corner's section of cornerMOShv.lib, its temperature, VDD and VDDL), runs it in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the four figures from the log. A figure that is missing, printed twice or not a number stops the check with exit status 2 and no report. Otherwise it writes ``build/report/ss_cmp.md`` and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 15 s on 8 cores.
+
+The table below is the report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 12 12 12 12 12 8
+
+   * - Corner
+     - idd_on_ua, predicted (uA)
+     - idd_on_ua, difference
+     - idd_trickle_ua, difference
+     - vsd_margin_160_mv, predicted (mV)
+     - vsd_margin_160_mv, difference
+     - vsd_margin_0_mv, predicted (mV)
+     - vsd_margin_0_mv, difference
+   * - tt
+     - 2.109
+     - +0.00 %
+     - -0.05 %
+     - 530.9
+     - +0.01 mV
+     - 341.0
+     - -1.53 mV
+   * - ss_cold_lowrc
+     - 2.093
+     - +0.65 %
+     - +0.11 %
+     - 495.3
+     - -0.55 mV
+     - 310.6
+     - -1.01 mV
+   * - ff_hot_highrc
+     - 2.117
+     - +0.01 %
+     - -0.13 %
+     - 427.7
+     - -0.07 mV
+     - 233.5
+     - -3.24 mV
+   * - ss_hot_highrc
+     - 2.112
+     - +0.21 %
+     - +0.02 %
+     - 436.4
+     - -0.27 mV
+     - 240.0
+     - -4.05 mV
+   * - ff_cold_lowrc
+     - 2.103
+     - -0.24 %
+     - -0.19 %
+     - 620.6
+     - +0.18 mV
+     - 435.9
+     - +0.00 mV
+   * - sf_hot
+     - 2.115
+     - +0.16 %
+     - -0.02 %
+     - 379.7
+     - -0.20 mV
+     - 182.5
+     - -3.62 mV
+   * - fs_cold
+     - 2.100
+     - -0.13 %
+     - -0.13 %
+     - 684.8
+     - +0.09 mV
+     - 501.0
+     - -0.15 mV
+
+Every figure is within its tolerance. The margin at 0 V input is predicted up to 4.1 mV low at the hot corners, where the whole tail runs through one input device.
+
+The tests in ``tests/test_report.py`` hold the predicted supply currents at tt to the drawn mirror ratios by hand (IBIAS times 1 + 0.4 + 8 x 0.4 with EN low, and 1 + 8.4 + 8 x 8.4 + 2 x 4 with EN high, 0.115 and 2.115 uA). The predictions are 0.1034 and 2.109 uA. The trickle leg XNTT, in a 1 um finger against the 2.5 um of XNB, carries 0.35 rather than 0.4 of IBIAS, so the trickle figure is 10 % below its hand figure.
+
+Planted fault
+-------------
+
+The fault gmid_axes_swapped (``tests/faults/gmid_axes_swapped.patch``) makes the lookup read every stored table with its VSB and VDS axes swapped. ``signoff run`` plants it in a copy of the project and requires ``make check-predictions`` to fail with "figures outside tolerance". In the copy of ``signoff run signoff/softstart_ramp.toml``, 23 of the 28 figures were outside tolerance (the input headroom by more than 1.5 V), 4 were not predicted, because the swapped tables could not reach the current asked of them, and one was within tolerance.
+
+Not predicted yet
+-----------------
+
+The model does not predict the comparator's trip error, its offset spread or its kicks, and the ramp's own rows (slopes, ratios, trips, steps and supply current) wait for the solver and the generated netlist. Both stand in the pending list under jinn:predictions and jinn:report.

@@ -1,0 +1,180 @@
+# Comparator predictions and their check against ngspice
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from jinn_slope import comparator, report
+from jinn_slope.comparator import Corner, IBIAS_A
+from jinn_slope.lookup import Tables
+from jinn_slope.report import ReportError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "softstart_ramp.limits.toml"
+SCHEMATIC = ROOT / "cells" / "ss_cmp.spice"
+BENCH = ROOT / "benches" / "cmp.sp"
+TT = Corner("tt", "tt", 3.3, 1.2, 27.0)
+
+
+def built():
+    folder = ROOT / "build" / "tables"
+    if not (folder / "manifest.json").is_file():
+        pytest.fail(f"{folder} has no manifest; run 'make tables' first")
+    return Tables(folder)
+
+
+# corners of the specification
+def test_corners_of_the_specification():
+    found = report.corners(LIMITS)
+    print(f"{len(found)} corners: {', '.join(corner.name for corner in found)}")
+    assert len(found) == 7
+    assert found[0] == TT
+    assert Corner("fs_cold", "fs", 3.6, 1.32, -40.0) in found
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[[corner]\nname =", "not TOML"),
+    ("kind = 'analog'\n", "no \\[\\[corner\\]\\]"),
+    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\ntemp = 27\n", r"corner\[0\]"),
+    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 'high'\ntemp = 27\nparams = {vddl = 1.2}\n", r"corner\[0\]"),
+])
+def test_garbled_limits_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ReportError, match=message):
+        report.corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ReportError, match="limits.toml"):
+        report.corners(tmp_path / "limits.toml")
+
+
+# figures printed by ngspice
+LOG = "idd_on_ua = 2.1\nidd_trickle_ua = 1.0e-01\nvsd_margin_160_mv = 530\nvsd_margin_0_mv = 342.5\n"
+
+
+def test_figures_are_read():
+    figures = report.read_figures(LOG, comparator.FIGURES, "log")
+    assert figures == {"idd_on_ua": 2.1, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 530.0,
+                       "vsd_margin_0_mv": 342.5}
+
+
+@pytest.mark.parametrize("text, message", [
+    (LOG.replace("idd_on_ua = 2.1\n", ""), "idd_on_ua is printed 0 times"),
+    (LOG + "idd_on_ua = 2.2\n", "idd_on_ua is printed 2 times"),
+    (LOG.replace("= 530", "= failed"), "vsd_margin_160_mv reads 'failed'"),
+    (LOG.replace("= 342.5", "= nan"), "vsd_margin_0_mv is not finite"),
+    ("", "printed 0 times"),
+])
+def test_missing_or_garbled_figures_fail(text, message):
+    with pytest.raises(ReportError, match=message):
+        report.read_figures(text, comparator.FIGURES, "log")
+
+
+# tolerances, a case just past each in both senses
+def rows(idd, margin):
+    predicted = {"tt": {"idd_on_ua": idd, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": margin,
+                        "vsd_margin_0_mv": 300.0}}
+    simulated = {"tt": {"idd_on_ua": 2.0, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 500.0,
+                        "vsd_margin_0_mv": 300.0}}
+    return {row["figure"]: row["met"] for row in report.compare(predicted, simulated)}
+
+
+@pytest.mark.parametrize("idd, met", [(2.1002, False), (2.0998, True), (1.8998, False), (1.9002, True)])
+def test_relative_tolerance(idd, met):
+    assert rows(idd, 500.0)["idd_on_ua"] is met
+
+
+@pytest.mark.parametrize("margin, met", [(530.01, False), (529.99, True), (469.99, False), (470.01, True)])
+def test_absolute_tolerance(margin, met):
+    assert rows(2.0, margin)["vsd_margin_160_mv"] is met
+
+
+def test_missing_simulated_figure_fails():
+    predicted = {"tt": {name: 1.0 for name in comparator.FIGURES}}
+    simulated = {"tt": {name: 1.0 for name in comparator.FIGURES if name != "vsd_margin_0_mv"}}
+    with pytest.raises(ReportError, match="vsd_margin_0_mv is missing"):
+        report.compare(predicted, simulated)
+
+
+def test_deck_sets_the_corner():
+    text = report.deck(BENCH, SCHEMATIC, Corner("fs_cold", "fs", 3.6, 1.32, -40.0))
+    lines = text.splitlines()
+    assert lines[0] == BENCH.read_text().splitlines()[0]
+    assert ".lib cornerMOShv.lib mos_fs" in lines and ".temp -40" in lines
+    assert ".param vdd=3.6 vddl=1.32 vref=0.4" in lines
+
+
+def test_bench_bias_is_the_model_bias():
+    assert "ibias=25n" in BENCH.read_text() and IBIAS_A == 25e-9
+
+
+# hand figures: the drawn mirror ratios with IBIAS of 25 nA
+def test_supply_currents_against_the_drawn_ratios():
+    figures = comparator.predict(built(), SCHEMATIC, [TT])["tt"]
+    trickle = 25e-3 * (1 + 0.4 + 8 * 0.4)
+    enabled = 25e-3 * (1 + 8.4 + 8 * 8.4 + 2 * 4)
+    print(f"trickle {figures['idd_trickle_ua']:.4f} uA against {trickle:.4f} uA by hand, "
+          f"enabled {figures['idd_on_ua']:.4f} uA against {enabled:.4f} uA")
+    assert figures["idd_trickle_ua"] == pytest.approx(trickle, rel=0.15)
+    assert figures["idd_on_ua"] == pytest.approx(enabled, rel=0.05)
+
+
+def test_cell_without_a_bias_device_is_refused(tmp_path):
+    path = tmp_path / "ss_cmp.spice"
+    path.write_text("\n".join(line for line in SCHEMATIC.read_text().splitlines()
+                              if not line.startswith("XNTT")) + "\n")
+    with pytest.raises(comparator.ModelError, match="no device XNTT"):
+        comparator.predict(built(), path, [TT])
+
+
+# the whole check, on the schematic at every corner
+def run_check(out, bench=BENCH):
+    return subprocess.run([sys.executable, "-m", "jinn_slope.cli", "check-predictions", "--bench", str(bench),
+                           "--out", str(out), "--tables", str(ROOT / "build" / "tables"),
+                           "--schematic", str(SCHEMATIC), "--limits", str(LIMITS),
+                           "--pdk-root", os.environ.get("PDK_ROOT", "/opt/pdk")],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_check_passes_and_writes_its_report(tmp_path):
+    result = run_check(tmp_path)
+    print(result.stdout[-3000:], result.stderr[-2000:])
+    assert result.returncode == 0
+    assert "all 28 figures within tolerance" in result.stdout
+    text = (tmp_path / "ss_cmp.md").read_text()
+    assert text.startswith("<!-- Generated by jinn-slope check-predictions")
+    assert text.count("| within |") == 28
+
+
+def test_check_without_a_figure_writes_no_report(tmp_path):
+    bench = tmp_path / "cmp.sp"
+    bench.write_text(BENCH.read_text().replace(".meas tran idd_on_ua", ".meas tran idd_enabled_ua"))
+    result = run_check(tmp_path / "report", bench)
+    assert result.returncode == 2
+    assert "idd_on_ua is printed 0 times" in result.stderr
+    assert not (tmp_path / "report" / "ss_cmp.md").exists()
+
+
+def test_refused_prediction_is_a_failed_row():
+    predicted = {"tt": {"idd_on_ua": comparator.ModelError("ss_cmp tt: idd_on_ua: refused"),
+                        "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 500.0, "vsd_margin_0_mv": 300.0}}
+    simulated = {"tt": {"idd_on_ua": 2.0, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 500.0,
+                        "vsd_margin_0_mv": 300.0}}
+    found = {row["figure"]: row for row in report.compare(predicted, simulated)}
+    assert found["idd_on_ua"]["met"] is False and "refused" in found["idd_on_ua"]["refused"]
+    assert found["idd_trickle_ua"]["met"] is True
+    assert "| tt | idd_on_ua | not predicted |" in report.table(list(found.values()), "# report")
+
+
+def test_predict_command(capsys):
+    from jinn_slope.cli import main
+
+    assert main(["predict", "--tables", str(ROOT / "build" / "tables")]) == 0
+    out = capsys.readouterr().out
+    assert out.count("| vsd_margin_0_mv |") == 7
+    assert main(["predict", "--tables", str(ROOT / "build" / "none")]) == 2
+    assert "make tables" in capsys.readouterr().err
