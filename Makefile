@@ -10,9 +10,9 @@ PELGROM := build/tables/pelgrom.json
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
-.PHONY: all timing sizes tables tables-doc pelgrom pelgrom-doc predictions check-predictions gds bench test signoff
+.PHONY: all timing sizes tables tables-doc pelgrom pelgrom-doc predictions check-predictions device-limits gds bench test signoff
 
-all: timing sizes tables pelgrom check-predictions gds bench
+all: timing sizes tables pelgrom check-predictions device-limits gds bench
 
 # install the package and its test tools in a virtual environment
 $(PYTHON): pyproject.toml
@@ -54,6 +54,11 @@ predictions:
 # hold the predicted figures to ngspice on the schematic at every corner
 check-predictions:
 	$(PYTHON) -m jinn_slope.cli check-predictions --jobs $(JOBS) --pdk-root $(PDK_ROOT)
+
+# hold every gate voltage of the comparator to its rating in every state
+device-limits: | $(PYTHON)
+	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/cmp_limits.sp --schematic cells/ss_cmp.spice \
+		--cell ss_cmp --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 
 # check the rated sizes of every cell
 sizes: $(PYTHON)

@@ -18,7 +18,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - At VDD = 3.6 V the level shifters, the HV inverter after the comparator and an off steering PMOS put 3.6 V across a gate, above the 3.3 V rating. The plan also allowed gate lengths below the rated 0.6 um (NMOS) and 0.5 um (PMOS).
      - Switch gates and logic nets swing within VDDL, the comparator second stage runs from VDDL and the level shifters are removed. Nodes on VDD are guarded by cascodes in shutdown, and L is at least 0.6 um (NMOS) and 0.5 um (PMOS).
-     - Not built yet. Device-limit check, solver step (order of work 4).
+     - For the comparator cell, ``make device-limits`` (page "Device-limit check") holds every device's \|VGS\| and \|VGD\| to 3.3 V at VDD 3.6 V in six states, at every process at -40 and 85 C, and ``make sizes`` holds L and the finger widths. The block's device-limit check waits for its schematic (order of work 6).
    * - R2
      - high
      - With POR_N already high, RST fell while A1, the string and the comparators were still starting. A start-up edge of CMP1 set S1, segment 1 charged on two units and trip1 read about 160 mV low.
@@ -78,7 +78,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - With EN low at VDD = 3.6 V the starved PMOS gate nodes float close to VDD. A PMOS protection cascode with its gate at VSS then leaves 3.38 to 3.57 V from gate to drain on the pass device, the array cascode and the comparator tails.
      - An HV NMOS cascode with its gate on VCAS (about 1.2 V, made from VDD) sits above each NMOS whose drain can reach VDD in shutdown, and n-wells are on VDD. The comparator cell has this cascode above the NMOS that feeds the tail's PMOS diode (see R17 and the deviation below).
-     - Not built yet, for the comparator as for the block. Shutdown gate-rating check at 3.6 V, device-limit check (order of work 4). The comparator's cascode with VDDL at 0 V is covered by cmp_cas_vgd (R17).
+     - For the comparator cell, ``make device-limits`` with EN low at VDD 3.6 V, with VDDL at 1.32 V and at 0 V, at sf and fs among the five processes at -40 and 85 C. The largest gate voltage is 2.58 V (XPT, VDDL at 0 V, no bias, sf, 85 C). The block's check waits for its schematic (order of work 6). The comparator's cascode with VDDL at 0 V is also covered by cmp_cas_vgd (R17).
    * - R14
      - high
      - An unpowered CMP1 reads low, so READY and "CMP1 reads low" were met together and the start-up glitch of CMP1 set S1 after RST fell. Short POR_N pulses still released RST with C2 charged.
@@ -98,7 +98,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - With VDD at 3.6 V, VDDL at 0 V, EN low and IBIAS at 0 or 25 nA, the diode node of the comparator's tail PMOS floats to 3.34 to 3.59 V (ss at -40 C to sf at 85 C). The HV NMOS cascode above the bias NMOS had its gate on VDDL, so it saw the same 3.34 to 3.59 V from gate to drain. The planned device-limit check ran VDDL at 1.32 V only and would have missed this state.
      - The cascode gate is a new port VCAS, a node of about 1.2 V in the VDD domain that exists whenever VDD is up (1.2 V from a source in the bench). The device-limit check adds the state with VDD at 3.6 V and VDDL at 0 V.
-     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). The device-limit check, for the cell and for the block, and the clamp that makes VCAS are not built yet (order of work 4).
+     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). ``make device-limits`` holds every device of the cell in the same state and four others, and finds the cascode at 2.388 V (sf, 85 C). The block's device-limit check and the clamp that makes VCAS are not built yet.
    * - R18
      - medium
      - The headroom figure at 0 V input was taken with the tap also at 0 V, so the pair was balanced. With INP at 0 V and INN at the tap, the whole tail runs through the input device, and the margin is 182 mV at sf_hot (258 mV reported) and 342 mV at tt (408 mV reported). The bench never checked that OUT is low there, and with both inputs at 0 V the cell reads high (offset -0.43 to -0.59 mV).

@@ -1,0 +1,87 @@
+Device-limit check
+==================
+
+The device-limit check holds the gate of every HV device to its rating of 3.3 V, against its source (VGS) and against its drain (VGD), in every state that the block can be in at the highest supply. The rating is that of the SG13G2 Process Specification (sections 2.4 and 2.5). The rated lengths and finger widths are held by ``make sizes`` (``jinn-slope check-sizes``).
+
+How it works
+------------
+
+You give the check a states deck, the schematic and the name of the cell. The deck is a plain ngspice deck that instantiates the cell several times, each instance held in one state, and ends with its own ``.tran``. The check then:
+
+1. reads every instance of the cell in the deck and maps the drain, gate, source and bulk of each device of the cell to a node of the deck (a port's net, or ``x1.d1`` for a net inside instance X1),
+2. runs the deck at every process of cornerMOShv.lib (tt, ss, ff, sf, fs) at -40 and 85 C, one ngspice a worker, each in its own folder under ``build/limits/runs``,
+3. writes every node voltage over the whole run with ``wrdata`` and takes, for each device, the largest \|VGS\| and \|VGD\| over all instances, runs and time points.
+
+A device over 3.3 V fails the check (exit status 1). A deck without an instance of the cell, an instance with the wrong number of nets, an ngspice error, or an output file that is missing, garbled or short of a node stops it with exit status 2. The report ``build/limits/CELL.md`` lists every device and quantity, worst first, with the instance, process, temperature and time of its worst value.
+
+Comparator states
+-----------------
+
+The states deck of the comparator is ``benches/cmp_limits.sp``. Every instance has VDD at 3.6 V, IBIAS at 25 nA and VCAS at 1.2 V unless the table says otherwise, and INN is held at 0.16 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Instance
+     - State
+   * - X1
+     - VDDL 1.32 V, EN high, INP at 0 V (OUT low)
+   * - X2
+     - VDDL 1.32 V, EN high, INP at 0.4 V (OUT high)
+   * - X3
+     - VDDL 1.32 V, EN low (trickle tail), INP at 0 V
+   * - X4
+     - VDDL at 0 V, EN low, no bias current (the state of review finding R17)
+   * - X5
+     - VDDL at 0 V, EN low, IBIAS at 25 nA
+   * - X6
+     - VDD rising from 0 to 3.6 V in 10 us with VDDL at 1.32 V and VCAS following VDD up to 1.2 V, then EN high from 20 to 40 us and INP at 0.4 V from 25 to 35 us
+
+You run it with::
+
+   make device-limits
+
+which runs ``jinn-slope device-limits --deck benches/cmp_limits.sp --schematic cells/ss_cmp.spice --cell ss_cmp``. It takes about 8 s on 8 cores. In that run every one of the 40 gate voltages (20 devices, VGS and VGD) is within the rating. The largest are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 14 48
+
+   * - Device
+     - Quantity
+     - Worst
+     - Where
+     - Why it is high
+   * - XPT
+     - \|VGD\|
+     - 2.584 V
+     - X4, sf, 85 C
+     - The tail's gate floats near VDD with no bias, while its drain, the pair's common source, sits low
+   * - XNTC
+     - \|VGD\|
+     - 2.388 V
+     - X4, sf, 85 C
+     - The cascode's drain is the same floating node, with its gate on VCAS
+   * - XN5
+     - \|VGS\|
+     - 1.818 V
+     - X6, ss, -40 C
+     - The first stage's output, in the VDD domain, rises to about 1.8 V when INP is above the tap
+   * - XM2
+     - \|VGS\|
+     - 1.660 V
+     - X6, ss, -40 C
+     - The input pair's common source follows INP at 0.4 V
+
+The cascode figure is the same quantity as the comparator bench's cmp_cas_vgd, which the sign-off run reads at 2.39 V (sf_hot) on the extracted layout. ``tests/test_device_limits.py`` runs both decks at fs and -40 C on the schematic and requires them to agree within 5 mV (2.1817 V in the check and 2.1818 V in the bench).
+
+Tests
+-----
+
+The tests run the check on a cell of one NMOS (``tests/cases/limits/gate_edge.spice``) with decks that put its gate 1 mV inside and 1 mV over the rating, over the rating only after a step at 5 us, and over the rating against the drain only. They also give it two instances with unequal gate voltages in either order and require the larger one and its instance, and they feed the output reader empty, short, ragged, non-numeric and non-finite files.
+
+Not covered yet
+---------------
+
+The check runs on the comparator cell only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.
