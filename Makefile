@@ -7,12 +7,15 @@ CONFIG := signoff/softstart_ramp.toml
 JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
 PELGROM := build/tables/pelgrom.json
+SIZING := build/sizing/softstart_ramp.json
+GENERATED := ss_string ss_c2
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
-.PHONY: all timing sizes tables tables-doc pelgrom pelgrom-doc predictions check-predictions device-limits gds bench test signoff
+.PHONY: all timing sizing netlist views sizes tables tables-doc pelgrom pelgrom-doc predictions check-predictions \
+	device-limits gds bench test signoff
 
-all: timing sizes tables pelgrom check-predictions device-limits gds bench
+all: timing sizing netlist sizes tables pelgrom check-predictions device-limits gds bench
 
 # install the package and its test tools in a virtual environment
 $(PYTHON): pyproject.toml
@@ -46,6 +49,19 @@ pelgrom-doc: $(PELGROM)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
 	$(PYTHON) -m jinn_slope.charts --pelgrom $(PELGROM) --out doc/figures
 
+# size the reference string, C2 and the mirror ratio
+sizing: $(SIZING)
+
+$(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/target.py | $(PYTHON)
+	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
+
+# write the sized cells into build/netlist, and copy them into cells/ as the committed views
+netlist: $(SIZING)
+	$(PYTHON) -m jinn_slope.cli netlist $(SIZING) --out build/netlist
+
+views: netlist
+	cp $(GENERATED:%=build/netlist/%.spice) cells/
+
 # Print the comparator figures that the tables predict at every corner. Neither target remakes the
 # tables or the environment, because a planted fault runs them in a copy whose file times are new.
 predictions:
@@ -74,7 +90,7 @@ build/gds/ss_cmp.gds: layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn
 bench: gds
 	signoff sim $(CONFIG) cmp --corner tt
 
-test: $(PYTHON) $(TABLES) $(PELGROM)
+test: $(PYTHON) $(TABLES) $(PELGROM) $(SIZING)
 	$(PYTHON) -m pytest -v tests
 
 signoff: gds

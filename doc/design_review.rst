@@ -38,7 +38,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - C2 drawn as one 81 um square exceeds the MIM.g area limit for one MIM device, so DRC fails.
      - C2 is tiled in pieces of at most 75 um square.
-     - Not built yet. Tile test of the solver (order of work 4) and block layout DRC (order of work 8).
+     - The solver draws C2 as two tiles of 57.68 um, and ``tests/test_solver.py`` holds a C2 just under one tile's largest value (75 um, 8.45 pF) to one tile and one just over it to two. Block layout DRC is not built yet (order of work 8).
    * - R6
      - medium
      - The trip3 error over 40 samples reached 10.1 to 12.1 mV against 10 mV once A1's offset and the comparator delay term are counted. More comparator current to cut the delay puts four comparators over the 10 uA supply row.
@@ -53,7 +53,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - The corner models vary only the rppd sheet resistance. The line-width spread at 0.5 um width adds up to 6 %, which takes the silicon slope outside the 25 % band.
      - String units are 2 um wide, I_REF is about 1 uA and the string is placed under C2.
-     - Not built yet. Solver prediction with the width delta, solver step (order of work 4).
+     - The solver centres the slope with the line-width delta on top of the corners (page "Reference path sizing"): 0.9633 of the target and 22.20 % either way, against 0.9632 and 22.22 % by hand in ``tests/test_solver.py``. The string's placement under C2 waits for the layout (order of work 7).
    * - R9
      - medium
      - Holding the dump node at the 0.20 V tap sends the switched units into the string in segment 1, which moves tap 1 by 7.7 to 15.4 mV and pushes ratio4 to its limit.

@@ -1,7 +1,7 @@
 Predicted figures
 =================
 
-jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. The comparator ``ss_cmp`` is the first cell that it predicts. Its figures are those of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input.
+jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Two parts are predicted so far. For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
 
 Comparator model
 ----------------
@@ -16,6 +16,11 @@ The model reads the sizes of ``cells/ss_cmp.spice`` and solves the cell's operat
 At 0.16 V input each input device carries half the tail. At 0 V input, with INN at 0.16 V, XM1 carries all of it. The margin is VSD of XM1 less 4 UT + 50 mV, with UT at the corner's temperature. The supply current with EN high adds IBIAS, the leg, the tail and twice the second-stage bias (the VDDL diode XPL and its mirror XP2, which conducts while OUT is high). With EN low it adds IBIAS, the trickle leg and its tail.
 
 The bench does not set the drain voltages of the NMOS legs, so the model takes them from the operating point of the schematic at tt: 0.45 V for XNTM, 0.49 V for XNTT and 0.46 V for XNLM. Over the seven corners these drains sit between 0.23 and 0.57 V, and at L = 10 um a change of 0.1 V in VDS moves a leg's current by about 0.4 %.
+
+Reference path model
+--------------------
+
+The reference path is predicted from the sizing file ``build/sizing/softstart_ramp.json`` with the kit's equations for rppd and cap_cmim at each corner's resistor and capacitor corner and temperature. Its bench, ``benches/reference.sp``, forces VREF (0.4 V) onto the top of ``ss_string`` and feeds C2 (``ss_c2``) from 0 V with the string current over the mirror ratio, through an ideal current-controlled source. A1 and the mirrors are therefore left out, and the bench holds the passives, the taps and the arithmetic of the slope.
 
 Figures and tolerances
 ----------------------
@@ -41,8 +46,20 @@ Each figure carries the tolerance that the model claims. A relative tolerance is
    * - vsd_margin_0_mv
      - cmp_vsd_margin_0
      - 30 mV
+   * - string_kohm
+     - none, the string's resistance from VREF and its current
+     - 0.5 %
+   * - tap1_mv, tap2_mv, tap3_mv
+     - none, the taps at 4, 5 and 7 units
+     - 0.2 mV
+   * - c2_pf
+     - none, C2 from the slope of one unit
+     - 0.5 %
+   * - slope1_mv_per_us
+     - none, the slope of one unit with an ideal mirror
+     - 0.5 %
 
-You print the predictions at the seven corners of the specification with::
+You print the comparator's predictions at the seven corners of the specification with::
 
    make predictions
 
@@ -55,9 +72,9 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes the bench at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematic (the corner's section of cornerMOShv.lib, its temperature, VDD and VDDL), runs it in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the four figures from the log. A figure that is missing, printed twice or not a number stops the check with exit status 2 and no report. Otherwise it writes ``build/report/ss_cmp.md`` and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 15 s on 8 cores.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes ``build/report/ss_cmp.md`` and ``build/report/ss_reference.md`` and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 15 s on 8 cores.
 
-The table below is the report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
+The table below is the comparator's report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +145,8 @@ The table below is the report of ``make check-predictions`` on 8 cores with the 
      - 501.0
      - -0.15 mV
 
+In the same run every figure of the reference path is within 0.01 % or 0.01 mV of ngspice at all seven corners. The slope of one unit is 2.408 mV/us at tt, 3.001 mV/us at ss_cold_lowrc and ff_cold_lowrc (bcs, -40 C) and 1.968 mV/us at ff_hot_highrc and ss_hot_highrc (wcs, 85 C), which is 0.963, 1.200 and 0.787 of the target of 2.5 mV/us before the line-width delta.
+
 Every figure is within its tolerance. The margin at 0 V input is predicted up to 4.1 mV low at the hot corners, where the whole tail runs through one input device.
 
 The tests in ``tests/test_report.py`` hold the predicted supply currents at tt to the drawn mirror ratios by hand (IBIAS times 1 + 0.4 + 8 x 0.4 with EN low, and 1 + 8.4 + 8 x 8.4 + 2 x 4 with EN high, 0.115 and 2.115 uA). The predictions are 0.1034 and 2.109 uA. The trickle leg XNTT, in a 1 um finger against the 2.5 um of XNB, carries 0.35 rather than 0.4 of IBIAS, so the trickle figure is 10 % below its hand figure.
@@ -140,4 +159,4 @@ The fault gmid_axes_swapped (``tests/faults/gmid_axes_swapped.patch``) makes the
 Not predicted yet
 -----------------
 
-The model does not predict the comparator's trip error, its offset spread or its kicks, and the ramp's own rows (slopes, ratios, trips, steps and supply current) wait for the solver and the generated netlist. Both stand in the pending list under jinn:predictions and jinn:report.
+The model does not predict the comparator's trip error, its offset spread or its kicks, and the ramp's own rows (slopes, ratios, trips, steps and supply current) wait for the rest of the solver and the block's netlist. Both stand in the pending list under jinn:predictions and jinn:report.

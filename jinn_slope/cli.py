@@ -113,20 +113,20 @@ def check_predictions(arguments):
     if arguments.jobs < 1:
         print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
         return 2
-    command = (f"jinn-slope check-predictions --tables {arguments.tables} --schematic {arguments.schematic} "
-               f"--bench {arguments.bench} --limits {arguments.limits} --out {arguments.out}")
+    command = (f"jinn-slope check-predictions --tables {arguments.tables} --sizing {arguments.sizing} "
+               f"--limits {arguments.limits} --out {arguments.out}")
     try:
-        rows = report.check(Tables(arguments.tables), arguments.schematic, arguments.bench, arguments.limits,
-                            arguments.out, arguments.jobs, pdk_root, command)
+        rows = report.check(Tables(arguments.tables), arguments.sizing, arguments.limits, arguments.out,
+                            arguments.jobs, pdk_root, command)
     except (TableError, report.ReportError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     for row in rows:
         if row["refused"]:
-            print(f"{row['corner']:14} {row['figure']:18} not predicted: {row['refused']}")
+            print(f"{row['cell']:12} {row['corner']:14} {row['figure']:18} not predicted: {row['refused']}")
             continue
         status = "within" if row["met"] else "OUTSIDE"
-        print(f"{row['corner']:14} {row['figure']:18} predicted {row['predicted']:10.4g} "
+        print(f"{row['cell']:12} {row['corner']:14} {row['figure']:18} predicted {row['predicted']:10.4g} "
               f"ngspice {row['simulated']:10.4g} {row['difference']:>11} {status}")
     refused = [row for row in rows if row["refused"]]
     outside = [row for row in rows if not row["met"] and not row["refused"]]
@@ -137,6 +137,44 @@ def check_predictions(arguments):
     if refused or outside:
         return 1
     print(f"check-predictions: all {len(rows)} figures within tolerance")
+    return 0
+
+
+def size(arguments):
+    from jinn_slope import solver
+
+    command = f"jinn-slope size {arguments.target} --out {arguments.out}"
+    try:
+        sizing = solver.solve(read_target(arguments.target))
+    except (TargetError, solver.SolverError) as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    solver.write(sizing, arguments.out, command)
+    string, c2, mirror = sizing["string"], sizing["c2"], sizing["mirror"]
+    print(f"string: {string['units']} units of {string['w_um']:g} by {string['l_um']:g} um, "
+          f"{string['total_ohm'] / 1e3:.2f} kOhm, taps at {', '.join(str(tap) for tap in string['taps'])} units")
+    print(f"C2: {c2['tiles']} tiles of {c2['w_um']:g} by {c2['l_um']:g} um, {c2['farad'] * 1e12:.3f} pF")
+    print(f"mirror: {mirror['ratio']} = {mirror['first']} x {mirror['second']}, "
+          f"I_REF {sizing['currents']['reference_a'] * 1e6:.4f} uA, I_U {sizing['currents']['unit_a'] * 1e9:.3f} nA")
+    slope = sizing["slope"]
+    print(f"slope: centred at {slope['centring']:.4f} of the target, passives spread it by "
+          f"{slope['spread_pct']:.2f} %, typical {', '.join(f'{value:.3f}' for value in slope['typical_mv_per_us'])} mV/us")
+    print(f"size: wrote {arguments.out}")
+    return 0
+
+
+def netlist(arguments):
+    from jinn_slope import generate
+
+    command = f"jinn-slope netlist {arguments.sizing} --out {arguments.out}"
+    try:
+        texts = generate.render(generate.read_sizing(arguments.sizing), arguments.sizing, command)
+    except generate.GenerateError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    generate.write(texts, arguments.out)
+    for cell in texts:
+        print(f"netlist: wrote {Path(arguments.out) / f'{cell}.spice'}")
     return 0
 
 
@@ -204,6 +242,14 @@ def main(argv=None):
     key.add_argument("--id-w", type=float, help="A/um")
     key.add_argument("--vgs", type=float, help="|VGS| in V")
     point.set_defaults(run=lookup)
+    sizer = commands.add_parser("size", help="size the reference string, C2 and the mirror ratio from a target")
+    sizer.add_argument("target")
+    sizer.add_argument("--out", default="build/sizing/softstart_ramp.json")
+    sizer.set_defaults(run=size)
+    writer = commands.add_parser("netlist", help="write the netlists of the sized cells")
+    writer.add_argument("sizing")
+    writer.add_argument("--out", default="build/netlist")
+    writer.set_defaults(run=netlist)
     rating = commands.add_parser("device-limits", help="hold every gate voltage of a cell to its rating in every state")
     rating.add_argument("--deck", required=True)
     rating.add_argument("--schematic", required=True)
@@ -217,10 +263,11 @@ def main(argv=None):
                              "hold the predicted comparator figures to ngspice at every corner")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--tables", default="build/tables")
-        step.add_argument("--schematic", default="cells/ss_cmp.spice")
         step.add_argument("--limits", default="signoff/softstart_ramp.limits.toml")
+        if name == "predict":
+            step.add_argument("--schematic", default="cells/ss_cmp.spice")
         if name == "check-predictions":
-            step.add_argument("--bench", default="benches/cmp.sp")
+            step.add_argument("--sizing", default="build/sizing/softstart_ramp.json")
             step.add_argument("--out", default="build/report")
             step.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
             step.add_argument("--pdk-root")

@@ -37,6 +37,8 @@ class Corner:
     vdd: float
     vddl: float
     temp: float
+    res: str = "typ"
+    cap: str = "typ"
 
 
 def sizes(path):

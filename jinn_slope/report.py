@@ -1,4 +1,5 @@
 # Predicted figures against ngspice
+import json
 import math
 import os
 import re
@@ -8,9 +9,11 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import comparator
+from jinn_slope import comparator, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.tables import KIT, ngspice_setup
+
+RES_CAP_CORNERS = ("typ", "bcs", "wcs")
 
 
 class ReportError(Exception):
@@ -29,23 +32,31 @@ def corners(path):
     found = []
     for number, entry in enumerate(data.get("corner", [])):
         try:
-            found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                float(entry["params"]["vddl"]), float(entry["temp"])))
-        except (KeyError, TypeError, ValueError):
+            corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vddl"]),
+                            float(entry["temp"]), entry.get("res", "typ"), entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError, AttributeError):
             raise ReportError(f"{path}: key 'corner[{number}]' lacks name, process, vdd, temp or params.vddl") from None
+        if corner.res not in RES_CAP_CORNERS or corner.cap not in RES_CAP_CORNERS:
+            raise ReportError(f"{path}: key 'corner[{number}]': res and cap must each be one of "
+                              f"{', '.join(RES_CAP_CORNERS)}")
+        found.append(corner)
     if not found:
         raise ReportError(f"{path}: no [[corner]]")
     return found
 
 
-def deck(bench, schematic, corner):
-    """The bench at one corner on the schematic, as signoff would run it."""
+def deck(bench, schematics, corner, params=""):
+    """The bench at one corner on the schematics, as signoff would run it."""
+    if isinstance(schematics, (str, Path)):
+        schematics = [schematics]
     title, body = Path(bench).read_text().split("\n", 1)
     header = [title,
               f".lib cornerMOShv.lib mos_{corner.process}",
+              f".lib cornerRES.lib res_{corner.res}",
+              f".lib cornerCAP.lib cap_{corner.cap}",
               f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g} vddl={corner.vddl:g} vref=0.4",
-              f".include {Path(schematic).resolve()}"]
+              f".param vdd={corner.vdd:g} vddl={corner.vddl:g} vref=0.4 {params}".rstrip()]
+    header += [f".include {Path(schematic).resolve()}" for schematic in schematics]
     return "\n".join(header) + "\n" + body
 
 
@@ -66,25 +77,26 @@ def read_figures(text, names, where):
     return found
 
 
-def simulate(folder, bench, schematic, corner, pdk_root):
+def simulate(folder, text, figures, pdk_root):
+    """Run one bench in its own folder and read the named figures."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "bench.log").unlink(missing_ok=True)
     shutil.copyfile(ngspice_setup(pdk_root, ReportError), folder / ".spiceinit")
-    (folder / "bench.sp").write_text(deck(bench, schematic, corner))
+    (folder / "bench.sp").write_text(text)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "bench.sp", "-o", "bench.log"], cwd=folder, env=environment,
                             stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     log = folder / "bench.log"
     if result.returncode != 0:
         raise ReportError(f"{log}: ngspice exited with status {result.returncode}")
-    return read_figures(log.read_text(errors="replace"), comparator.FIGURES, log)
+    return read_figures(log.read_text(errors="replace"), figures, log)
 
 
-def compare(predicted, simulated):
+def compare(predicted, simulated, spec=comparator.FIGURES):
     """One row for each corner and figure, with its difference and whether it is within tolerance."""
     rows = []
     for corner, figures in predicted.items():
-        for name, (unit, tolerance, kind) in comparator.FIGURES.items():
+        for name, (unit, tolerance, kind) in spec.items():
             if name not in figures or name not in simulated.get(corner, {}):
                 raise ReportError(f"{corner}: figure {name} is missing from the predictions or the simulation")
             guess, value = figures[name], simulated[corner][name]
@@ -122,27 +134,56 @@ def table(rows, header):
     return "\n".join(lines) + "\n"
 
 
-def check(tables, schematic, bench, limits, out, jobs, pdk_root, command):
-    """Predict, simulate every corner, and write the report. Returns the rows."""
-    out = Path(out)
+def parts(tables, sizing_path, limits):
+    """Each cell that is predicted: its figures, predictions, bench, schematics and parameters."""
     corner_list = corners(limits)
     try:
-        predicted = comparator.predict(tables, schematic, corner_list)
+        predicted = comparator.predict(tables, "cells/ss_cmp.spice", corner_list)
     except ModelError as error:
         raise ReportError(str(error)) from None
+    sizing_path = Path(sizing_path)
+    try:
+        sizing = json.loads(sizing_path.read_text())
+        ratio = sizing["mirror"]["ratio"]
+        reference = solver.predict(sizing, corner_list, 0.4)
+    except OSError as error:
+        raise ReportError(f"{sizing_path}: {error.strerror}; run 'make sizing' first") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{sizing_path}: the sizing is garbled ({error!r})") from None
+    return corner_list, [
+        {"cell": comparator.CELL, "figures": comparator.FIGURES, "predicted": predicted, "bench": "benches/cmp.sp",
+         "schematics": ["cells/ss_cmp.spice"], "params": "", "title": "input headroom and supply currents"},
+        {"cell": "ss_reference", "figures": solver.FIGURES, "predicted": reference, "bench": "benches/reference.sp",
+         "schematics": ["cells/ss_string.spice", "cells/ss_c2.spice"], "params": f"ratio={ratio}",
+         "title": "string, taps, C2 and the slope of one unit with an ideal mirror"},
+    ]
+
+
+def check(tables, sizing_path, limits, out, jobs, pdk_root, command):
+    """Predict, simulate every part at every corner, and write one report a part. Returns the rows."""
+    out = Path(out)
+    corner_list, found = parts(tables, sizing_path, limits)
 
     # run one ngspice a worker, in its own folder
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {corner.name: pool.submit(simulate, out / "runs" / f"cmp_{corner.name}", bench, schematic,
-                                            corner, pdk_root) for corner in corner_list}
-        simulated = {name: future.result() for name, future in futures.items()}
-    rows = compare(predicted, simulated)
+        futures = {}
+        for part in found:
+            for corner in corner_list:
+                text = deck(part["bench"], part["schematics"], corner, part["params"])
+                folder = out / "runs" / f"{part['cell']}_{corner.name}"
+                futures[part["cell"], corner.name] = pool.submit(simulate, folder, text, part["figures"], pdk_root)
+        simulated = {key: future.result() for key, future in futures.items()}
 
     # write through a temporary name, so a failed run leaves no report
-    path = out / f"{comparator.CELL}.md"
-    header = (f"<!-- Generated by {command}. Do not edit. -->\n\n"
-              f"# {comparator.CELL}: predicted figures against ngspice on the schematic")
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(table(rows, header))
-    os.replace(temporary, path)
+    rows = []
+    for part in found:
+        results = {corner.name: simulated[part["cell"], corner.name] for corner in corner_list}
+        part_rows = compare(part["predicted"], results, part["figures"])
+        path = out / f"{part['cell']}.md"
+        header = (f"<!-- Generated by {command}. Do not edit. -->\n\n"
+                  f"# {part['cell']}: {part['title']}, predicted against ngspice on the schematic")
+        temporary = path.with_name(f".{path.name}.tmp")
+        temporary.write_text(table(part_rows, header))
+        os.replace(temporary, path)
+        rows += [{**row, "cell": part["cell"]} for row in part_rows]
     return rows

@@ -1,0 +1,69 @@
+# Netlists of the sized cells
+import json
+import os
+from pathlib import Path
+
+import jinja2
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+CELLS = ("ss_string", "ss_c2")
+
+
+class GenerateError(Exception):
+    pass
+
+
+def read_sizing(path):
+    path = Path(path)
+    try:
+        sizing = json.loads(path.read_text())
+    except OSError as error:
+        raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
+    except ValueError as error:
+        raise GenerateError(f"{path}: not JSON ({error})") from None
+    for key in ("string", "c2"):
+        if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
+            raise GenerateError(f"{path}: key '{key}' is missing")
+    return sizing
+
+
+def string_nodes(units, taps):
+    """Bottom and top node of every unit, from VSS up, with the taps named."""
+    names = {tap: f"TAP{index + 1}" for index, tap in enumerate(taps)}
+    names[units] = "TOP"
+    nodes = ["VSS"] + [names.get(level, f"N{level}") for level in range(1, units + 1)]
+    return list(zip(nodes, nodes[1:]))
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def render(sizing, sizing_path, command):
+    """Text of every generated cell, keyed by cell name."""
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    try:
+        string, c2 = sizing["string"], sizing["c2"]
+        values = {
+            "ss_string": {"taps": string["taps"], "units": string["units"], "dummies": string["dummies"],
+                          "w_um": number(string["w_um"]), "l_um": number(string["l_um"]),
+                          "nodes": string_nodes(string["units"], string["taps"])},
+            "ss_c2": {"tiles": c2["tiles"], "w_um": number(c2["w_um"]), "l_um": number(c2["l_um"])},
+        }
+    except (KeyError, TypeError, ValueError) as error:
+        raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None
+    return {cell: environment.get_template(f"{cell}.spice.j2").render(command=command, sizing_path=sizing_path,
+                                                                        **values[cell])
+            for cell in CELLS}
+
+
+def write(texts, folder):
+    """Write every cell through a temporary name, only once all are rendered."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for cell, text in texts.items():
+        path = folder / f"{cell}.spice"
+        temporary = path.with_name(f".{path.name}.tmp")
+        temporary.write_text(text)
+        os.replace(temporary, path)

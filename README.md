@@ -8,7 +8,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 
 | Command | What it does |
 | --- | --- |
-| `make` | Prints the timing that the target implies, checks the rated sizes of every cell, sweeps the gm/ID tables and fits the mismatch (`build/tables/`), holds the comparator's predicted figures to ngspice and its gate voltages to their rating, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
+| `make` | Prints the timing that the target implies, sizes the reference path and writes its netlists, checks the rated sizes of every cell, sweeps the gm/ID tables and fits the mismatch (`build/tables/`), holds the comparator's predicted figures to ngspice and its gate voltages to their rating, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
 | `make test` | Sweeps the gm/ID tables and fits the mismatch if they are missing, and runs the pytest tests |
 
 `.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, the prediction check and the device-limit check, draws the layout and runs the sign-off.
@@ -25,11 +25,13 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
 | `make pelgrom` | Runs 500 fixed-seed Monte Carlo samples of sg13_hv_nmos and sg13_hv_pmos pairs at five geometries and fits A_VT and A_beta into `build/tables/pelgrom.json` (user guide page "Pelgrom fit") |
 | `make pelgrom-doc` | Draws the Pelgrom chart of that page |
+| `make sizing` | Sizes the reference string, C2 and the mirror ratio from the target into `build/sizing/softstart_ramp.json` (user guide page "Reference path sizing") |
+| `make netlist` | Writes the sized string and C2 from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
 | `make predictions` | Prints the comparator's supply currents and input headroom that the tables predict at every corner of the specification |
 | `make device-limits` | Holds the gate of every device of the comparator to 3.3 V against its source and drain in six states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/ss_cmp.md` (user guide page "Device-limit check") |
-| `make check-predictions` | Runs the comparator's bench on its schematic at every corner in ngspice, writes `build/report/ss_cmp.md` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
+| `make check-predictions` | Runs the comparator's bench and the reference path's bench on their schematics at every corner in ngspice, writes `build/report/ss_cmp.md` and `build/report/ss_reference.md` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
 
-The predictions cover the comparator only. The solver, the generated netlist and the predictions of the ramp's own rows are not built yet.
+The solver sizes the reference path only, and the predictions cover the comparator and the reference path. A1, the mirrors, the current array, the block's netlist and the predictions of the ramp's own rows are not built yet.
 
 ## Sign-off
 
