@@ -17,6 +17,18 @@ At 0.16 V input each input device carries half the tail. At 0 V input, with INN 
 
 The bench does not set the drain voltages of the NMOS legs, so the model takes them from the operating point of the schematic at tt: 0.45 V for XNTM, 0.49 V for XNTT and 0.46 V for XNLM. Over the seven corners these drains sit between 0.23 and 0.57 V, and at L = 10 um a change of 0.1 V in VDS moves a leg's current by about 0.4 %.
 
+Offset model
+------------
+
+The comparator's input offset is predicted at tt from the Pelgrom fit (``build/tables/pelgrom.json``, page "Pelgrom fit") and the operating point of the model above. The fit's A_VT and A_beta are pair figures, so they are used as they are. The input pair (XM1, XM2) and the load mirror (XN1, XN2) each contribute their threshold spread, the load's scaled by its gm over the input device's gm, and their current-factor spread divided by the input device's gm/ID:
+
+.. math::
+
+   \sigma_{in}^2 = \frac{A_{VT,p}^2}{W_p L_p} + \left(\frac{g_{m,n}}{g_{m,p}}\right)^2 \frac{A_{VT,n}^2}{W_n L_n}
+   + \frac{1}{(g_m/I_D)_p^2} \left(\frac{A_{\beta,p}^2}{W_p L_p} + \frac{A_{\beta,n}^2}{W_n L_n}\right)
+
+With A_VT 6.61 and 10.24 mV um, A_beta 0.83 and 0.96 % um, 40 um by 1 um and 4 um by 8 um, this gives 1.237 mV. ``tests/test_report.py`` holds it to the hand figure of "Comparator (ss_cmp)", section "Input offset", 1.19 mV from the kit's per-device parameters, within 10 %. The check compares it with the standard deviation of trip1 over seeds 1 to 40 of the kit's mismatch section at tt, from the short bench ``benches/cmp_trip.sp`` (the first instance of the comparator bench, stopped at 45 us), with a tolerance of 30 %. Forty samples estimate a standard deviation within about 22 % at 95 % confidence.
+
 Reference path model
 --------------------
 
@@ -58,6 +70,9 @@ Each figure carries the tolerance that the model claims. A relative tolerance is
    * - slope1_mv_per_us
      - none, the slope of one unit with an ideal mirror
      - 0.5 %
+   * - trip1_sigma_mv
+     - cmp_trip1_mc, as a standard deviation
+     - 30 %
 
 You print the comparator's predictions at the seven corners of the specification with::
 
@@ -72,7 +87,7 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes ``build/report/ss_cmp.md`` and ``build/report/ss_reference.md`` and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 15 s on 8 cores.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes ``build/report/ss_cmp.md``, ``build/report/ss_cmp_offset.md`` and ``build/report/ss_reference.md`` and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 40 s on 8 cores, most of it in the 40 mismatch samples.
 
 The table below is the comparator's report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
 
@@ -145,7 +160,7 @@ The table below is the comparator's report of ``make check-predictions`` on 8 co
      - 501.0
      - -0.15 mV
 
-In the same run every figure of the reference path is within 0.01 % or 0.01 mV of ngspice at all seven corners. The slope of one unit is 2.408 mV/us at tt, 3.001 mV/us at ss_cold_lowrc and ff_cold_lowrc (bcs, -40 C) and 1.968 mV/us at ff_hot_highrc and ss_hot_highrc (wcs, 85 C), which is 0.963, 1.200 and 0.787 of the target of 2.5 mV/us before the line-width delta.
+In the same run the offset sigma was 1.342 mV over the 40 samples, 7.9 % above the prediction of 1.237 mV, and every figure of the reference path is within 0.01 % or 0.01 mV of ngspice at all seven corners. The slope of one unit is 2.408 mV/us at tt, 3.001 mV/us at ss_cold_lowrc and ff_cold_lowrc (bcs, -40 C) and 1.968 mV/us at ff_hot_highrc and ss_hot_highrc (wcs, 85 C), which is 0.963, 1.200 and 0.787 of the target of 2.5 mV/us before the line-width delta.
 
 Every figure is within its tolerance. The margin at 0 V input is predicted up to 4.1 mV low at the hot corners, where the whole tail runs through one input device.
 
@@ -159,4 +174,4 @@ The fault gmid_axes_swapped (``tests/faults/gmid_axes_swapped.patch``) makes the
 Not predicted yet
 -----------------
 
-The model does not predict the comparator's trip error, its offset spread or its kicks, and the ramp's own rows (slopes, ratios, trips, steps and supply current) wait for the rest of the solver and the block's netlist. Both stand in the pending list under jinn:predictions and jinn:report.
+The model does not predict the comparator's mean trip error (its delay) or its kicks, and the ramp's own rows (slopes, ratios, trips, steps and supply current) wait for the rest of the solver and the block's netlist. Both stand in the pending list under jinn:predictions and jinn:report.

@@ -39,9 +39,6 @@ def simulate(arguments):
     pdk_root = kit_root(arguments)
     if not pdk_root:
         return 2
-    if arguments.jobs < 1:
-        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
-        return 2
     name = arguments.build
     build = {"tables": tables.build, "pelgrom": pelgrom.build}[name]
     try:
@@ -70,9 +67,14 @@ def lookup(arguments):
 
 
 def kit_root(arguments):
+    """The kit root of a command that runs ngspice, or None once the reason is printed."""
     pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
         print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
+        return None
+    if arguments.jobs < 1:
+        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
+        return None
     return pdk_root
 
 
@@ -110,14 +112,11 @@ def check_predictions(arguments):
     pdk_root = kit_root(arguments)
     if not pdk_root:
         return 2
-    if arguments.jobs < 1:
-        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
-        return 2
     command = (f"jinn-slope check-predictions --tables {arguments.tables} --sizing {arguments.sizing} "
-               f"--limits {arguments.limits} --out {arguments.out}")
+               f"--fit {arguments.fit} --limits {arguments.limits} --out {arguments.out}")
     try:
-        rows = report.check(Tables(arguments.tables), arguments.sizing, arguments.limits, arguments.out,
-                            arguments.jobs, pdk_root, command)
+        rows = report.check(Tables(arguments.tables), arguments.sizing, arguments.limits, arguments.fit,
+                            arguments.out, arguments.jobs, pdk_root, command)
     except (TableError, report.ReportError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
@@ -183,9 +182,6 @@ def device_limits(arguments):
 
     pdk_root = kit_root(arguments)
     if not pdk_root:
-        return 2
-    if arguments.jobs < 1:
-        print(f"jinn-slope: --jobs must be at least 1, not {arguments.jobs}", file=sys.stderr)
         return 2
     try:
         rows = limits.check(arguments.deck, arguments.schematic, arguments.cell, arguments.out, arguments.jobs,
@@ -268,6 +264,7 @@ def main(argv=None):
             step.add_argument("--schematic", default="cells/ss_cmp.spice")
         if name == "check-predictions":
             step.add_argument("--sizing", default="build/sizing/softstart_ramp.json")
+            step.add_argument("--fit", default="build/tables/pelgrom.json")
             step.add_argument("--out", default="build/report")
             step.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
             step.add_argument("--pdk-root")

@@ -1,4 +1,6 @@
 # Comparator figures from the gm/ID tables
+import json
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -108,17 +110,34 @@ class Model:
         return self.gate("pmos", "XM1", current, vds=max(source - load, 0.1),
                          vsb=self.corner.vdd - source) | {"load": load}
 
-    def margin(self, current, gate_v):
-        """VSD of the input device over 4 UT + 50 mV, in mV."""
+    def settle(self, current, gate_v):
+        """Common source and input device point with gate_v on the input's gate."""
         source = gate_v + 1.0
         for _ in range(ITERATIONS):
             point = self.pair(current, source)
             moved = gate_v + point["vgs"]
             if abs(moved - source) < SETTLED_V:
-                thermal = BOLTZMANN_OVER_Q * (self.corner.temp + 273.15)
-                return (moved - point["load"] - 4 * thermal - HEADROOM_V) * 1000
+                return moved, point
             source = moved
         raise ModelError(f"{CELL} {self.corner.name}: the input device does not settle")
+
+    def margin(self, current, gate_v):
+        """VSD of the input device over 4 UT + 50 mV, in mV."""
+        source, point = self.settle(current, gate_v)
+        thermal = BOLTZMANN_OVER_Q * (self.corner.temp + 273.15)
+        return (source - point["load"] - 4 * thermal - HEADROOM_V) * 1000
+
+    def offset(self, fit):
+        """Input-referred offset sigma in mV of the first stage, from the pair figures of the fit."""
+        half = self.tail(True)[2] / 2
+        _, point = self.settle(half, TAP_V)
+        load = self.gate("nmos", "XN1", half)
+        pair, mirror = self.cell["XM1"], self.cell["XN1"]
+        pair_area, mirror_area = pair["w"] * pair["l"], mirror["w"] * mirror["l"]
+        threshold = (fit["pmos"]["a_vt_mv_um"] ** 2 / pair_area
+                     + (load["gm_id"] / point["gm_id"]) ** 2 * fit["nmos"]["a_vt_mv_um"] ** 2 / mirror_area)
+        factor = (fit["pmos"]["a_beta_pct_um"] ** 2 / pair_area + fit["nmos"]["a_beta_pct_um"] ** 2 / mirror_area)
+        return math.sqrt(threshold + factor * (10 / point["gm_id"]) ** 2)
 
     def idd_on(self):
         bias, leg, tail = self.tail(True)
@@ -144,6 +163,32 @@ class Model:
             except (TableError, ModelError) as error:
                 found[name] = ModelError(f"{CELL} {self.corner.name}: {name}: {error}")
         return found
+
+
+TYPICAL = Corner("tt", "tt", 3.3, 1.2, 27.0)
+OFFSET_FIGURES = {"trip1_sigma_mv": ("mV", 30.0, "pct")}
+
+
+def read_fit(path):
+    """A_VT and A_beta of both devices from the Pelgrom fit."""
+    path = Path(path)
+    try:
+        devices_fit = json.loads(path.read_text())["devices"]
+        return {device: {key: float(devices_fit[device][key]["a"]) for key in ("a_vt_mv_um", "a_beta_pct_um")}
+                for device in ("nmos", "pmos")}
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}; run 'make pelgrom' first") from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ModelError(f"{path}: the fit is garbled ({error!r})") from None
+
+
+def predict_offset(tables, schematic, fit):
+    """Trip sigma at the typical corner, or the error that stopped it."""
+    model = Model(tables, sizes(Path(schematic)), TYPICAL)
+    try:
+        return {TYPICAL.name: {"trip1_sigma_mv": float(model.offset(fit))}}
+    except (TableError, ModelError) as error:
+        return {TYPICAL.name: {"trip1_sigma_mv": ModelError(f"{CELL} tt: trip1_sigma_mv: {error}")}}
 
 
 def predict(tables, schematic, corners):

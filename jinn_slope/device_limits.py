@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jinn_slope.files import replace_text
 from jinn_slope.netlist import NetlistError, devices, ports
 from jinn_slope.tables import CORNERS, KIT, ngspice_setup
 
@@ -159,9 +160,4 @@ def table(rows, header):
 
 
 def write(rows, path, header):
-    """Write through a temporary name, so a failed run leaves no report."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(table(rows, header))
-    os.replace(temporary, path)
+    replace_text(path, table(rows, header))

@@ -1,9 +1,10 @@
 # Netlists of the sized cells
 import json
-import os
 from pathlib import Path
 
 import jinja2
+
+from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 CELLS = ("ss_string", "ss_c2")
@@ -59,11 +60,5 @@ def render(sizing, sizing_path, command):
 
 
 def write(texts, folder):
-    """Write every cell through a temporary name, only once all are rendered."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     for cell, text in texts.items():
-        path = folder / f"{cell}.spice"
-        temporary = path.with_name(f".{path.name}.tmp")
-        temporary.write_text(text)
-        os.replace(temporary, path)
+        replace_text(Path(folder) / f"{cell}.spice", text)

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
+from jinn_slope.files import replace_text
 from jinn_slope.tables import DEVICES, KIT, ngspice_setup, ngspice_version
 
 GEOMETRIES_UM = ((1.0, 1.0), (2.0, 2.0), (5.0, 2.0), (5.0, 5.0), (10.0, 10.0))
@@ -353,9 +354,7 @@ def build(output, jobs, pdk_root, command="jinn-slope pelgrom", seeds=SEEDS, geo
         "ngspice": ngspice_version(),
         "devices": devices,
     }
-    temporary = output / ".pelgrom.json.tmp"
-    temporary.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(temporary, result_path)
+    replace_text(result_path, json.dumps(record, indent=1) + "\n")
     print(f"pelgrom: wrote {result_path} in {time.monotonic() - started:.1f} s", flush=True)
     return result_path
 

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import shutil
+import statistics
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -11,9 +12,11 @@ from pathlib import Path
 
 from jinn_slope import comparator, solver
 from jinn_slope.comparator import Corner, ModelError
+from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, ngspice_setup
 
 RES_CAP_CORNERS = ("typ", "bcs", "wcs")
+OFFSET_SEEDS = range(1, 41)
 
 
 class ReportError(Exception):
@@ -45,17 +48,20 @@ def corners(path):
     return found
 
 
-def deck(bench, schematics, corner, params=""):
-    """The bench at one corner on the schematics, as signoff would run it."""
+def deck(bench, schematics, corner, params="", seed=None):
+    """The bench at one corner on the schematics, as signoff would run it, with mismatch if seeded."""
     if isinstance(schematics, (str, Path)):
         schematics = [schematics]
     title, body = Path(bench).read_text().split("\n", 1)
+    section = "_mismatch" if seed is not None else ""
     header = [title,
-              f".lib cornerMOShv.lib mos_{corner.process}",
+              f".lib cornerMOShv.lib mos_{corner.process}{section}",
               f".lib cornerRES.lib res_{corner.res}",
               f".lib cornerCAP.lib cap_{corner.cap}",
               f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g} vddl={corner.vddl:g} vref=0.4 {params}".rstrip()]
+    if seed is not None:
+        header.append(f".option seed={seed}")
     header += [f".include {Path(schematic).resolve()}" for schematic in schematics]
     return "\n".join(header) + "\n" + body
 
@@ -134,7 +140,15 @@ def table(rows, header):
     return "\n".join(lines) + "\n"
 
 
-def parts(tables, sizing_path, limits):
+def spread(samples, name):
+    """Sample standard deviation of one figure over the mismatch samples."""
+    values = [sample[name] for sample in samples]
+    if len(values) < 2:
+        raise ReportError(f"figure {name}: {len(values)} samples, a spread needs two or more")
+    return statistics.stdev(values)
+
+
+def parts(tables, sizing_path, limits, fit_path):
     """Each cell that is predicted: its figures, predictions, bench, schematics and parameters."""
     corner_list = corners(limits)
     try:
@@ -150,40 +164,56 @@ def parts(tables, sizing_path, limits):
         raise ReportError(f"{sizing_path}: {error.strerror}; run 'make sizing' first") from None
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{sizing_path}: the sizing is garbled ({error!r})") from None
+    try:
+        offset = comparator.predict_offset(tables, "cells/ss_cmp.spice", comparator.read_fit(fit_path))
+    except ModelError as error:
+        raise ReportError(str(error)) from None
     return corner_list, [
         {"cell": comparator.CELL, "figures": comparator.FIGURES, "predicted": predicted, "bench": "benches/cmp.sp",
          "schematics": ["cells/ss_cmp.spice"], "params": "", "title": "input headroom and supply currents"},
+        {"cell": "ss_cmp_offset", "figures": comparator.OFFSET_FIGURES, "predicted": offset,
+         "bench": "benches/cmp_trip.sp", "schematics": ["cells/ss_cmp.spice"], "params": "",
+         "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"trip1_sigma_mv": "trip1_mv"},
+         "title": f"input offset sigma over {len(OFFSET_SEEDS)} mismatch samples at tt"},
         {"cell": "ss_reference", "figures": solver.FIGURES, "predicted": reference, "bench": "benches/reference.sp",
          "schematics": ["cells/ss_string.spice", "cells/ss_c2.spice"], "params": f"ratio={ratio}",
          "title": "string, taps, C2 and the slope of one unit with an ideal mirror"},
     ]
 
 
-def check(tables, sizing_path, limits, out, jobs, pdk_root, command):
+def check(tables, sizing_path, limits, fit_path, out, jobs, pdk_root, command):
     """Predict, simulate every part at every corner, and write one report a part. Returns the rows."""
     out = Path(out)
-    corner_list, found = parts(tables, sizing_path, limits)
+    corner_list, found = parts(tables, sizing_path, limits, fit_path)
 
-    # run one ngspice a worker, in its own folder
+    # run one ngspice a worker, in its own folder, and every seed of a sampled part
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {}
         for part in found:
-            for corner in corner_list:
-                text = deck(part["bench"], part["schematics"], corner, part["params"])
-                folder = out / "runs" / f"{part['cell']}_{corner.name}"
-                futures[part["cell"], corner.name] = pool.submit(simulate, folder, text, part["figures"], pdk_root)
+            names = list(part.get("sampled", {}).values()) or part["figures"]
+            for corner in part.get("corners", corner_list):
+                for seed in part.get("seeds", [None]):
+                    text = deck(part["bench"], part["schematics"], corner, part["params"], seed)
+                    label = f"{part['cell']}_{corner.name}" + ("" if seed is None else f"_seed{seed}")
+                    futures[part["cell"], corner.name, seed] = pool.submit(simulate, out / "runs" / label, text,
+                                                                           names, pdk_root)
         simulated = {key: future.result() for key, future in futures.items()}
 
-    # write through a temporary name, so a failed run leaves no report
-    rows = []
+    # compare every part before any report is written
+    rows, reports = [], {}
     for part in found:
-        results = {corner.name: simulated[part["cell"], corner.name] for corner in corner_list}
+        results = {}
+        for corner in part.get("corners", corner_list):
+            if "seeds" in part:
+                samples = [simulated[part["cell"], corner.name, seed] for seed in part["seeds"]]
+                results[corner.name] = {figure: spread(samples, name) for figure, name in part["sampled"].items()}
+            else:
+                results[corner.name] = simulated[part["cell"], corner.name, None]
         part_rows = compare(part["predicted"], results, part["figures"])
-        path = out / f"{part['cell']}.md"
         header = (f"<!-- Generated by {command}. Do not edit. -->\n\n"
                   f"# {part['cell']}: {part['title']}, predicted against ngspice on the schematic")
-        temporary = path.with_name(f".{path.name}.tmp")
-        temporary.write_text(table(part_rows, header))
-        os.replace(temporary, path)
+        reports[out / f"{part['cell']}.md"] = table(part_rows, header)
         rows += [{**row, "cell": part["cell"]} for row in part_rows]
+    for path, text in reports.items():
+        replace_text(path, text)
     return rows

@@ -1,9 +1,8 @@
 # Closed-form sizing of the ramp's reference path
 import json
 import math
-import os
-from pathlib import Path
 
+from jinn_slope.files import replace_text
 from jinn_slope.target import implied_timing
 
 NOMINAL_C = 27.0
@@ -201,9 +200,4 @@ def predict(sizing, corners, vref):
 
 
 def write(sizing, path, command):
-    """Write the sizing through a temporary name, so a failed run leaves none."""
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.tmp")
-    temporary.write_text(json.dumps({"generated_by": command, **sizing}, indent=1) + "\n")
-    os.replace(temporary, path)
+    replace_text(path, json.dumps({"generated_by": command, **sizing}, indent=1) + "\n")

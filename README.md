@@ -29,9 +29,9 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make netlist` | Writes the sized string and C2 from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
 | `make predictions` | Prints the comparator's supply currents and input headroom that the tables predict at every corner of the specification |
 | `make device-limits` | Holds the gate of every device of the comparator to 3.3 V against its source and drain in six states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/ss_cmp.md` (user guide page "Device-limit check") |
-| `make check-predictions` | Runs the comparator's bench and the reference path's bench on their schematics at every corner in ngspice, writes `build/report/ss_cmp.md` and `build/report/ss_reference.md` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
+| `make check-predictions` | Runs the comparator's bench and the reference path's bench on their schematics at every corner in ngspice, and a short comparator bench over 40 mismatch samples at tt, writes `build/report/ss_cmp.md`, `ss_cmp_offset.md` and `ss_reference.md` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
 
-The solver sizes the reference path only, and the predictions cover the comparator and the reference path. A1, the mirrors, the current array, the block's netlist and the predictions of the ramp's own rows are not built yet.
+The solver sizes the reference path only, and the predictions cover the comparator (currents, headroom and offset) and the reference path. A1, the mirrors, the current array, the block's netlist and the predictions of the ramp's own rows are not built yet.
 
 ## Sign-off
 
