@@ -58,7 +58,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - Holding the dump node at the 0.20 V tap sends the switched units into the string in segment 1, which moves tap 1 by 7.7 to 15.4 mV and pushes ratio4 to its limit.
      - Switched units are steered to VSS.
-     - Not built yet. Ratio rows of the ramp bench (order of work 6).
+     - The current array (``cells/ss_array.spice``, page "Current array (ss_array)") steers each switched unit to VSS and not to a tap, and ``make check-predictions`` finds five units on RAMP within 0.01 % of five times one at every corner. The ratio rows of the ramp bench are not built yet (order of work 6).
    * - R10
      - medium
      - After shutdown the pass gate sits at VDD with no current to pull it down, so I_REF and I_U stay at zero. An operating point found with EN high would hide this.

@@ -42,7 +42,7 @@ You run it with::
 
    make device-limits
 
-which runs ``jinn-slope device-limits --deck benches/cmp_limits.sp --schematic cells/ss_cmp.spice --cell ss_cmp``. It takes about 8 s on 8 cores. In that run every one of the 40 gate voltages (20 devices, VGS and VGD) is within the rating. The largest are these.
+which runs ``jinn-slope device-limits --deck benches/cmp_limits.sp --schematic cells/ss_cmp.spice --cell ss_cmp`` and the same command for the current array. The comparator takes about 8 s on 8 cores. In that run every one of the 40 gate voltages (20 devices, VGS and VGD) is within the rating. The largest are these.
 
 .. list-table::
    :header-rows: 1
@@ -76,6 +76,11 @@ which runs ``jinn-slope device-limits --deck benches/cmp_limits.sp --schematic c
 
 The cascode figure is the same quantity as the comparator bench's cmp_cas_vgd, which the sign-off run reads at 2.39 V (sf_hot) on the extracted layout. ``tests/test_device_limits.py`` runs both decks at fs and -40 C on the schematic and requires them to agree within 5 mV (2.1817 V in the check and 2.1818 V in the bench).
 
+Current array
+-------------
+
+``make device-limits`` also runs the current array's states deck, ``benches/array_limits.sp``. Its states and results are given in "Current array (ss_array)", section "Gate ratings". The largest of its 64 gate voltages is 2.616 V.
+
 Tests
 -----
 
@@ -84,4 +89,4 @@ The tests run the check on a cell of one NMOS (``tests/cases/limits/gate_edge.sp
 Not covered yet
 ---------------
 
-The check runs on the comparator cell only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.
+The check runs on the comparator and the current array only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.

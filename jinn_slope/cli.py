@@ -140,12 +140,20 @@ def check_predictions(arguments):
 
 
 def size(arguments):
-    from jinn_slope import solver
+    from jinn_slope import array, comparator, report, solver
+    from jinn_slope.lookup import Tables
 
-    command = f"jinn-slope size {arguments.target} --out {arguments.out}"
+    command = (f"jinn-slope size {arguments.target} --tables {arguments.tables} --fit {arguments.fit} "
+               f"--limits {arguments.limits} --out {arguments.out}")
     try:
         sizing = solver.solve(read_target(arguments.target))
-    except (TargetError, solver.SolverError) as error:
+        sizing["array"] = array.size(sizing, Tables(arguments.tables), comparator.read_fit(arguments.fit),
+                                     report.corners(arguments.limits))
+    except array.ArrayError as error:
+        print(f"jinn-slope: {arguments.target}: slopes_mv_per_us[0]: the unit current of the array: {error}",
+              file=sys.stderr)
+        return 2
+    except (TargetError, solver.SolverError, TableError, comparator.ModelError, report.ReportError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     solver.write(sizing, arguments.out, command)
@@ -158,6 +166,11 @@ def size(arguments):
     slope = sizing["slope"]
     print(f"slope: centred at {slope['centring']:.4f} of the target, passives spread it by "
           f"{slope['spread_pct']:.2f} %, typical {', '.join(f'{value:.3f}' for value in slope['typical_mv_per_us'])} mV/us")
+    cells = sizing["array"]
+    worst = min(cells["compliance_mv"], key=cells["compliance_mv"].get)
+    print(f"array: {cells['reference_units']} reference units and {cells['sources']} sources, mirror devices "
+          f"{cells['mirror']['w_um']:g} by {cells['mirror']['l_um']:g} um ({cells['mirror']['sigma_pct']:.2f} % a unit), "
+          f"cascode compliance {cells['compliance_mv'][worst]:.0f} mV over 4 UT at {worst}")
     print(f"size: wrote {arguments.out}")
     return 0
 
@@ -241,6 +254,9 @@ def main(argv=None):
     sizer = commands.add_parser("size", help="size the reference string, C2 and the mirror ratio from a target")
     sizer.add_argument("target")
     sizer.add_argument("--out", default="build/sizing/softstart_ramp.json")
+    sizer.add_argument("--tables", default="build/tables")
+    sizer.add_argument("--fit", default="build/tables/pelgrom.json")
+    sizer.add_argument("--limits", default="signoff/softstart_ramp.limits.toml")
     sizer.set_defaults(run=size)
     writer = commands.add_parser("netlist", help="write the netlists of the sized cells")
     writer.add_argument("sizing")

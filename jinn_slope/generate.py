@@ -7,7 +7,7 @@ import jinja2
 from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ("ss_string", "ss_c2")
+CELLS = ("ss_string", "ss_c2", "ss_array")
 
 
 class GenerateError(Exception):
@@ -22,7 +22,7 @@ def read_sizing(path):
         raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
     except ValueError as error:
         raise GenerateError(f"{path}: not JSON ({error})") from None
-    for key in ("string", "c2"):
+    for key in ("string", "c2", "array", "mirror"):
         if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
             raise GenerateError(f"{path}: key '{key}' is missing")
     return sizing
@@ -34,6 +34,18 @@ def string_nodes(units, taps):
     names[units] = "TOP"
     nodes = ["VSS"] + [names.get(level, f"N{level}") for level in range(1, units + 1)]
     return list(zip(nodes, nodes[1:]))
+
+
+def array_values(array, units):
+    """Template values of the array: its enables and the enable that steers each source."""
+    enables = [f"E{index}" for index in range(len(units))]
+    steered = [enables[0]] * units[0]
+    for index, (earlier, later) in enumerate(zip(units, units[1:]), start=1):
+        steered += [enables[index]] * (later - earlier)
+    return {"enables": enables, "units": steered, "reference_units": array["reference_units"],
+            "mirror_w": number(array["mirror"]["w_um"]), "mirror_l": number(array["mirror"]["l_um"]),
+            "cascode_w": number(array["cascode"]["w_um"]), "cascode_l": number(array["cascode"]["l_um"]),
+            "switch_w": number(array["switch"]["w_um"]), "switch_l": number(array["switch"]["l_um"])}
 
 
 def number(value):
@@ -51,6 +63,7 @@ def render(sizing, sizing_path, command):
                           "w_um": number(string["w_um"]), "l_um": number(string["l_um"]),
                           "nodes": string_nodes(string["units"], string["taps"])},
             "ss_c2": {"tiles": c2["tiles"], "w_um": number(c2["w_um"]), "l_um": number(c2["l_um"])},
+            "ss_array": array_values(sizing["array"], sizing["mirror"]["units"]),
         }
     except (KeyError, TypeError, ValueError) as error:
         raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None

@@ -10,7 +10,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import comparator, solver
+from jinn_slope import array, comparator, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, ngspice_setup
@@ -140,12 +140,18 @@ def table(rows, header):
     return "\n".join(lines) + "\n"
 
 
-def spread(samples, name):
-    """Sample standard deviation of one figure over the mismatch samples."""
+def spread(samples, name, relative=False):
+    """Sample standard deviation of one figure over the mismatch samples, or in % of their mean."""
     values = [sample[name] for sample in samples]
     if len(values) < 2:
         raise ReportError(f"figure {name}: {len(values)} samples, a spread needs two or more")
-    return statistics.stdev(values)
+    sigma = statistics.stdev(values)
+    if not relative:
+        return sigma
+    mean = statistics.mean(values)
+    if mean == 0:
+        raise ReportError(f"figure {name}: the mean is 0, so no relative spread")
+    return sigma / abs(mean) * 100
 
 
 def parts(tables, sizing_path, limits, fit_path):
@@ -160,6 +166,9 @@ def parts(tables, sizing_path, limits, fit_path):
         sizing = json.loads(sizing_path.read_text())
         ratio = sizing["mirror"]["ratio"]
         reference = solver.predict(sizing, corner_list, 0.4)
+        units = array.predict(sizing, tables, corner_list)
+        sink = array.bench_reference(sizing)
+        unit_spread = array.predict_sigma(sizing)
     except OSError as error:
         raise ReportError(f"{sizing_path}: {error.strerror}; run 'make sizing' first") from None
     except (ValueError, KeyError, TypeError) as error:
@@ -178,6 +187,13 @@ def parts(tables, sizing_path, limits, fit_path):
         {"cell": "ss_reference", "figures": solver.FIGURES, "predicted": reference, "bench": "benches/reference.sp",
          "schematics": ["cells/ss_string.spice", "cells/ss_c2.spice"], "params": f"ratio={ratio}",
          "title": "string, taps, C2 and the slope of one unit with an ideal mirror"},
+        {"cell": "ss_array", "figures": array.FIGURES, "predicted": units, "bench": "benches/array.sp",
+         "schematics": ["cells/ss_array.spice"], "params": f"iref={sink:.6g}",
+         "title": "unit current, ratio, output conductance and compliance from an ideal reference current"},
+        {"cell": "ss_array_mismatch", "figures": array.SIGMA_FIGURES, "predicted": unit_spread,
+         "bench": "benches/array.sp", "schematics": ["cells/ss_array.spice"], "params": f"iref={sink:.6g}",
+         "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"unit_sigma_pct": "unit_na"},
+         "relative": True, "title": f"spread of one unit's current over {len(OFFSET_SEEDS)} mismatch samples at tt"},
     ]
 
 
@@ -206,7 +222,8 @@ def check(tables, sizing_path, limits, fit_path, out, jobs, pdk_root, command):
         for corner in part.get("corners", corner_list):
             if "seeds" in part:
                 samples = [simulated[part["cell"], corner.name, seed] for seed in part["seeds"]]
-                results[corner.name] = {figure: spread(samples, name) for figure, name in part["sampled"].items()}
+                results[corner.name] = {figure: spread(samples, name, part.get("relative", False))
+                                        for figure, name in part["sampled"].items()}
             else:
                 results[corner.name] = simulated[part["cell"], corner.name, None]
         part_rows = compare(part["predicted"], results, part["figures"])

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from jinn_slope import generate, solver
+from jinn_slope import array, comparator, generate, report, solver
 from jinn_slope.cli import main
+from jinn_slope.lookup import Tables
 from jinn_slope.netlist import subcircuit
 from jinn_slope.solver import SolverError
 from jinn_slope.target import read_target
@@ -13,11 +14,17 @@ from jinn_slope.target import read_target
 ROOT = Path(__file__).resolve().parent.parent
 TARGET = ROOT / "targets" / "softstart_ramp.yaml"
 CASES = ROOT / "tests" / "cases" / "targets"
+TABLES = ROOT / "build" / "tables"
+FIT = TABLES / "pelgrom.json"
+LIMITS = ROOT / "signoff" / "softstart_ramp.limits.toml"
+BUILT = ["--tables", str(TABLES), "--fit", str(FIT), "--limits", str(LIMITS)]
 
 
 @pytest.fixture(scope="module")
 def sizing():
-    return solver.solve(read_target(TARGET))
+    found = solver.solve(read_target(TARGET))
+    found["array"] = array.size(found, Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
+    return found
 
 
 # hand figure: the spread of 1/(R C) with the line-width delta on the bcs and wcs corners
@@ -110,7 +117,7 @@ def test_slope_tolerance_just_past_is_refused():
 ])
 def test_size_command_refuses_bad_targets(tmp_path, capsys, case, key):
     out = tmp_path / "sizing.json"
-    assert main(["size", str(CASES / case), "--out", str(out)]) == 2
+    assert main(["size", str(CASES / case), "--out", str(out), *BUILT]) == 2
     error = capsys.readouterr().err
     print(error)
     assert key in error and str(CASES / case) in error
@@ -119,9 +126,10 @@ def test_size_command_refuses_bad_targets(tmp_path, capsys, case, key):
 
 def test_size_and_netlist_commands(tmp_path):
     out = tmp_path / "sizing.json"
-    assert main(["size", str(TARGET), "--out", str(out)]) == 0
+    assert main(["size", str(TARGET), "--out", str(out), *BUILT]) == 0
     written = json.loads(out.read_text())
     assert written["generated_by"].startswith("jinn-slope size")
+    assert written["array"]["sources"] == 5 and written["array"]["reference_units"] == 6
     assert main(["netlist", str(out), "--out", str(tmp_path / "cells")]) == 0
     for cell in generate.CELLS:
         text = (tmp_path / "cells" / f"{cell}.spice").read_text()
@@ -132,7 +140,7 @@ def test_size_and_netlist_commands(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("{not json", "not JSON"),
     ("[]", "key 'string' is missing"),
-    ('{"string": {}, "c2": {}}', "missing or garbled"),
+    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}}', "missing or garbled"),
 ])
 def test_netlist_command_refuses_a_bad_sizing(tmp_path, capsys, text, message):
     path = tmp_path / "sizing.json"
@@ -140,6 +148,17 @@ def test_netlist_command_refuses_a_bad_sizing(tmp_path, capsys, text, message):
     assert main(["netlist", str(path), "--out", str(tmp_path / "cells")]) == 2
     assert message in capsys.readouterr().err
     assert not (tmp_path / "cells").exists()
+
+
+@pytest.mark.parametrize("option, message", [("--tables", "make tables"), ("--fit", "make pelgrom")])
+def test_size_command_needs_the_tables_and_the_fit(tmp_path, capsys, option, message):
+    arguments = dict(zip(BUILT[::2], BUILT[1::2]))
+    arguments[option] = str(tmp_path / "none")
+    out = tmp_path / "sizing.json"
+    flat = [word for pair in arguments.items() for word in pair]
+    assert main(["size", str(TARGET), "--out", str(out), *flat]) == 2
+    assert message in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_netlist_of_a_missing_sizing(tmp_path, capsys):

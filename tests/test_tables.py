@@ -189,7 +189,7 @@ def test_manifest_lists_every_table():
                 assert list(lookup.temperatures(device, corner, width)) == [-40, 27, 85]
     assert lookup.vsb[0] == 0 and lookup.vsb[-1] >= 3.0
     assert lookup.axis("nmos")[0][0] == 0.6 and lookup.axis("pmos")[0][0] == 0.5
-    assert lookup.axis("nmos")[0][-1] == 10.0 and len(lookup.vds) >= 3
+    assert lookup.axis("nmos")[0][-1] == 40.0 and len(lookup.vds) >= 3
     assert "tables" in lookup.manifest["command"] and lookup.manifest["units"]["id_w"] == "A/um"
 
 
@@ -428,7 +428,7 @@ def test_sweep_reader_reads_a_good_file(tmp_path):
     path = tmp_path / "vds0.txt"
     path.write_text(sweep_text())
     data = tables.read_sweep(path, "nmos")
-    assert data.shape == (13, 5, 331)
+    assert data.shape == (15, 5, 331)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -25,13 +25,13 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
 | `make pelgrom` | Runs 500 fixed-seed Monte Carlo samples of sg13_hv_nmos and sg13_hv_pmos pairs at five geometries and fits A_VT and A_beta into `build/tables/pelgrom.json` (user guide page "Pelgrom fit") |
 | `make pelgrom-doc` | Draws the Pelgrom chart of that page |
-| `make sizing` | Sizes the reference string, C2 and the mirror ratio from the target into `build/sizing/softstart_ramp.json` (user guide page "Reference path sizing") |
-| `make netlist` | Writes the sized string and C2 from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
+| `make sizing` | Sizes the reference string, C2, the mirror ratio and the current array from the target, the tables and the Pelgrom fit into `build/sizing/softstart_ramp.json` (user guide pages "Reference path sizing" and "Current array (ss_array)") |
+| `make netlist` | Writes the sized string, C2 and current array from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
 | `make predictions` | Prints the comparator's supply currents and input headroom that the tables predict at every corner of the specification |
-| `make device-limits` | Holds the gate of every device of the comparator to 3.3 V against its source and drain in six states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/ss_cmp.md` (user guide page "Device-limit check") |
-| `make check-predictions` | Runs the comparator's bench and the reference path's bench on their schematics at every corner in ngspice, and a short comparator bench over 40 mismatch samples at tt, writes `build/report/ss_cmp.md`, `ss_cmp_offset.md` and `ss_reference.md` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
+| `make device-limits` | Holds the gate of every device of the comparator and the current array to 3.3 V against its source and drain in six states each at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/` (user guide page "Device-limit check") |
+| `make check-predictions` | Runs the benches of the comparator, the reference path and the current array on their schematics at every corner in ngspice, and the comparator and the array over 40 mismatch samples at tt, writes one report a part into `build/report/` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
 
-The solver sizes the reference path only, and the predictions cover the comparator (currents, headroom and offset) and the reference path. A1, the mirrors, the current array, the block's netlist and the predictions of the ramp's own rows are not built yet.
+The solver sizes the reference path and the current array, and the predictions cover those and the comparator (currents, headroom and offset). A1, the first mirror stage, the block's netlist and the predictions of the ramp's own rows are not built yet.
 
 ## Sign-off
 
