@@ -53,7 +53,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - The corner models vary only the rppd sheet resistance. The line-width spread at 0.5 um width adds up to 6 %, which takes the silicon slope outside the 25 % band.
      - String units are 2 um wide, I_REF is about 1 uA and the string is placed under C2.
-     - The solver centres the slope with the line-width delta on top of the corners (page "Reference path sizing"): 0.9633 of the target and 22.20 % either way, against 0.9632 and 22.22 % by hand in ``tests/test_solver.py``. The string's placement under C2 waits for the layout (order of work 7).
+     - The solver centres the slope with the line-width delta on top of the corners (page "Reference path sizing"): 0.9633 of the target and 22.20 % either way, against a hand calculation of 0.9632 and 22.22 % in ``tests/test_solver.py``. The string's placement under C2 waits for the layout (order of work 7).
    * - R9
      - medium
      - Holding the dump node at the 0.20 V tap sends the switched units into the string in segment 1, which moves tap 1 by 7.7 to 15.4 mV and pushes ratio4 to its limit.

@@ -21,9 +21,9 @@ Every table is taken on a single device in one finger, with its source at 0 V an
    * - Temperature
      - -40, 27 and 85 C
    * - L, NMOS
-     - 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0 and 10 um
+     - 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10, 20 and 40 um
    * - L, PMOS
-     - 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0 and 10 um
+     - 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10, 20 and 40 um
    * - Finger width
      - 0.5, 1, 2, 2.5, 5 and 10 um
    * - \|VSB\|
@@ -33,7 +33,7 @@ Every table is taken on a single device in one finger, with its source at 0 V an
    * - \|VGS\|
      - 0 to 3.3 V in 10 mV steps (331 points)
 
-The shortest lengths are the rated minimums of the two devices. The finger width is an axis because narrow fingers carry less current per um at the same bias (nmos tt 27 C, L = 10 um, VGS = 0.603 V: a 1 um finger carries 15.8 % less current per um than a 5 um one, and a 2.5 um finger 4.9 % less), so a mirror is sized from the table of its own finger width. The body axis serves devices whose well sits away from their source, such as the comparator's input pair with its n-well on VDD, about 1.85 V above the pair's common source. For that pair (pmos tt 27 C, L = 1 um, 5 um fingers, \|VDS\| = 1 V, gm/ID 24.1 /V) the lookup gives \|VGS\| = 1.288 V at \|VSB\| = 1.85 V and 0.548 V at VSB = 0. The operating point of the comparator cell at its trip point has 1.289 V. The quantities are computed from the model's operating-point values ids, gm, gds, cgg and vth, taken as magnitudes. Each is stored in single precision as an array over L, VSB, VDS and VGS, in that order.
+The shortest lengths are the rated minimums of the two devices, and the longest serve the current array's mirror devices, which weak inversion at 24 nA would otherwise make too unequal. The finger width is an axis because narrow fingers carry less current per um at the same bias (nmos tt 27 C, L = 10 um, VGS = 0.603 V: a 1 um finger carries 15.8 % less current per um than a 5 um one, and a 2.5 um finger 4.9 % less), so a mirror is sized from the table of its own finger width. The body axis serves devices whose well sits away from their source, such as the comparator's input pair with its n-well on VDD, about 1.85 V above the pair's common source. For that pair (pmos tt 27 C, L = 1 um, 5 um fingers, \|VDS\| = 1 V, gm/ID 24.1 /V) the lookup gives \|VGS\| = 1.288 V at \|VSB\| = 1.85 V and 0.548 V at VSB = 0. The operating point of the comparator cell at its trip point has 1.289 V. The quantities are computed from the model's operating-point values ids, gm, gds, cgg and vth, taken as magnitudes. Each is stored in single precision as an array over L, VSB, VDS and VGS, in that order.
 
 .. list-table::
    :header-rows: 1
@@ -70,7 +70,7 @@ You build the tables with::
 
 It runs ``jinn-slope tables --out build/tables --jobs N --pdk-root PDK_ROOT``, with N the number of cores and PDK_ROOT defaulting to ``/opt/pdk``. Each table is one ngspice deck, ``sweep.sp``, that places every length of the device side by side at one finger width and sweeps VGS once for each VSB and VDS (49 sweeps). The build runs one ngspice (batch mode, one thread) on each of its workers. Every deck runs in its own folder under ``build/tables/runs`` (for example ``build/tables/runs/nmos_tt_+27C_5um``), with a copy of the kit's ``.spiceinit`` beside it and PDK=ihp-sg13g2 in its environment. The ``.spiceinit`` loads the PSP models and finds the model library through PDK_ROOT and PDK, and the build passes ``--pdk-root`` to ngspice as PDK_ROOT. The build stops with an error if ngspice exits with a non-zero status or writes an error line into ``sweep.log``. Once a table is stored, the text files of its sweeps are deleted, and its folder keeps the deck and the log.
 
-The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 5 MB, 0.9 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 2 minutes.
+The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 6 MB, 1.1 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 2 minutes.
 
 Looking up a point
 ------------------

@@ -1,7 +1,7 @@
 Predicted figures
 =================
 
-jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Three cells are predicted so far, the comparator, the reference path and the current array (its figures are given in "Current array (ss_array)"). For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
+jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Three parts are predicted so far, the comparator, the reference path and the current array (its figures are given in "Current array (ss_array)"). For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
 
 Comparator model
 ----------------
@@ -164,7 +164,7 @@ In the same run the offset sigma was 1.342 mV over the 40 samples, 7.9 % above t
 
 Every figure is within its tolerance. The margin at 0 V input is predicted up to 4.1 mV low at the hot corners, where the whole tail runs through one input device.
 
-The tests in ``tests/test_report.py`` hold the predicted supply currents at tt to the drawn mirror ratios by hand (IBIAS times 1 + 0.4 + 8 x 0.4 with EN low, and 1 + 8.4 + 8 x 8.4 + 2 x 4 with EN high, 0.115 and 2.115 uA). The predictions are 0.1034 and 2.109 uA. The trickle leg XNTT, in a 1 um finger against the 2.5 um of XNB, carries 0.35 rather than 0.4 of IBIAS, so the trickle figure is 10 % below its hand figure.
+The tests in ``tests/test_report.py`` hold the predicted supply currents at tt to a hand calculation from the drawn mirror ratios (IBIAS times 1 + 0.4 + 8 x 0.4 with EN low, and 1 + 8.4 + 8 x 8.4 + 2 x 4 with EN high, 0.115 and 2.115 uA). The predictions are 0.1034 and 2.109 uA. The trickle leg XNTT, in a 1 um finger against the 2.5 um of XNB, carries 0.35 rather than 0.4 of IBIAS, so the trickle figure is 10 % below its hand figure.
 
 Planted fault
 -------------

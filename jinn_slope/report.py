@@ -1,5 +1,4 @@
 # Predicted figures against ngspice
-import json
 import math
 import os
 import re
@@ -10,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import array, comparator, solver
+from jinn_slope import array, comparator, generate, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, ngspice_setup
@@ -161,16 +160,15 @@ def parts(tables, sizing_path, limits, fit_path):
         predicted = comparator.predict(tables, "cells/ss_cmp.spice", corner_list)
     except ModelError as error:
         raise ReportError(str(error)) from None
-    sizing_path = Path(sizing_path)
     try:
-        sizing = json.loads(sizing_path.read_text())
+        sizing = generate.read_sizing(sizing_path)
         ratio = sizing["mirror"]["ratio"]
         reference = solver.predict(sizing, corner_list, 0.4)
         units = array.predict(sizing, tables, corner_list)
         sink = array.bench_reference(sizing)
         unit_spread = array.predict_sigma(sizing)
-    except OSError as error:
-        raise ReportError(f"{sizing_path}: {error.strerror}; run 'make sizing' first") from None
+    except generate.GenerateError as error:
+        raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{sizing_path}: the sizing is garbled ({error!r})") from None
     try:

@@ -127,7 +127,7 @@ def test_supply_currents_against_the_drawn_ratios():
     figures = comparator.predict(built(), SCHEMATIC, [TT])["tt"]
     trickle = 25e-3 * (1 + 0.4 + 8 * 0.4)
     enabled = 25e-3 * (1 + 8.4 + 8 * 8.4 + 2 * 4)
-    print(f"trickle {figures['idd_trickle_ua']:.4f} uA against {trickle:.4f} uA by hand, "
+    print(f"trickle {figures['idd_trickle_ua']:.4f} uA against a hand figure of {trickle:.4f} uA, "
           f"enabled {figures['idd_on_ua']:.4f} uA against {enabled:.4f} uA")
     assert figures["idd_trickle_ua"] == pytest.approx(trickle, rel=0.15)
     assert figures["idd_on_ua"] == pytest.approx(enabled, rel=0.05)
@@ -167,7 +167,7 @@ def test_check_with_a_garbled_sizing_writes_no_report(tmp_path):
     sizing.write_text('{"string": {}}')
     result = run_check(tmp_path / "report", sizing)
     assert result.returncode == 2
-    assert "the sizing is garbled" in result.stderr
+    assert "key 'c2' is missing" in result.stderr
     assert not (tmp_path / "report").exists()
 
 
@@ -192,7 +192,7 @@ def test_offset_against_the_hand_figure():
     fit = comparator.read_fit(ROOT / "build" / "tables" / "pelgrom.json")
     predicted = comparator.predict_offset(built(), SCHEMATIC, fit)["tt"]["trip1_sigma_mv"]
     hand = (2 * (4.5 / 40 ** 0.5) ** 2 + 2 * (0.361 * 7.0 / 32 ** 0.5) ** 2) ** 0.5
-    print(f"offset sigma {predicted:.3f} mV predicted, {hand:.3f} mV by hand")
+    print(f"offset sigma {predicted:.3f} mV predicted, hand figure {hand:.3f} mV")
     assert predicted == pytest.approx(hand, rel=0.1)
 
 
