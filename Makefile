@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
 PELGROM := build/tables/pelgrom.json
 SIZING := build/sizing/softstart_ramp.json
-GENERATED := ss_string ss_c2 ss_array
+GENERATED := ss_string ss_c2 ss_array ss_hold
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
@@ -49,10 +49,10 @@ pelgrom-doc: $(PELGROM)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
 	$(PYTHON) -m jinn_slope.charts --pelgrom $(PELGROM) --out doc/figures
 
-# size the reference string, C2, the mirror ratio and the current array
+# size the reference string, C2, the mirror ratio, the current array, the reset switch and the clamp
 sizing: $(SIZING)
 
-$(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/target.py \
+$(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/hold.py jinn_slope/target.py \
 		$(TABLES) $(PELGROM) | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
 

@@ -140,18 +140,23 @@ def check_predictions(arguments):
 
 
 def size(arguments):
-    from jinn_slope import array, comparator, report, solver
+    from jinn_slope import array, comparator, hold, report, solver
     from jinn_slope.lookup import Tables
 
     command = (f"jinn-slope size {arguments.target} --tables {arguments.tables} --fit {arguments.fit} "
                f"--limits {arguments.limits} --out {arguments.out}")
     try:
-        sizing = solver.solve(read_target(arguments.target))
-        sizing["array"] = array.size(sizing, Tables(arguments.tables), comparator.read_fit(arguments.fit),
-                                     report.corners(arguments.limits))
+        target = read_target(arguments.target)
+        sizing = solver.solve(target)
+        tables, corners = Tables(arguments.tables), report.corners(arguments.limits)
+        sizing["array"] = array.size(sizing, tables, comparator.read_fit(arguments.fit), corners)
+        sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
     except array.ArrayError as error:
         print(f"jinn-slope: {arguments.target}: slopes_mv_per_us[0]: the unit current of the array: {error}",
               file=sys.stderr)
+        return 2
+    except hold.HoldError as error:
+        print(f"jinn-slope: {arguments.target}: vref_v: the reset switch and clamp of C2: {error}", file=sys.stderr)
         return 2
     except (TargetError, solver.SolverError, TableError, comparator.ModelError, report.ReportError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
@@ -171,6 +176,10 @@ def size(arguments):
     print(f"array: {cells['reference_units']} reference units and {cells['sources']} sources, mirror devices "
           f"{cells['mirror']['w_um']:g} by {cells['mirror']['l_um']:g} um ({cells['mirror']['sigma_pct']:.2f} % a unit), "
           f"cascode compliance {cells['compliance_mv'][worst]:.0f} mV over 4 UT at {worst}")
+    switches = sizing["hold"]
+    print(f"hold: reset switch {switches['reset']['w_um']:g} by {switches['reset']['l_um']:g} um "
+          f"({max(switches['reset']['us'].values()):.2f} us at most), clamp {switches['clamp']['w_um']:g} by "
+          f"{switches['clamp']['l_um']:g} um ({max(switches['clamp']['us'].values()):.2f} us at most)")
     print(f"size: wrote {arguments.out}")
     return 0
 

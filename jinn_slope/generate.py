@@ -7,7 +7,7 @@ import jinja2
 from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ("ss_string", "ss_c2", "ss_array")
+CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold")
 
 
 class GenerateError(Exception):
@@ -22,7 +22,7 @@ def read_sizing(path):
         raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
     except ValueError as error:
         raise GenerateError(f"{path}: not JSON ({error})") from None
-    for key in ("string", "c2", "array", "mirror"):
+    for key in ("string", "c2", "array", "mirror", "hold"):
         if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
             raise GenerateError(f"{path}: key '{key}' is missing")
     return sizing
@@ -48,6 +48,11 @@ def array_values(array, units):
             "switch_w": number(array["switch"]["w_um"]), "switch_l": number(array["switch"]["l_um"])}
 
 
+def switch_values(hold, switch):
+    device = hold[switch]
+    return {f"{switch}_w": number(device["w_um"]), f"{switch}_l": number(device["l_um"]), f"{switch}_ng": device["ng"]}
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -64,6 +69,7 @@ def render(sizing, sizing_path, command):
                           "nodes": string_nodes(string["units"], string["taps"])},
             "ss_c2": {"tiles": c2["tiles"], "w_um": number(c2["w_um"]), "l_um": number(c2["l_um"])},
             "ss_array": array_values(sizing["array"], sizing["mirror"]["units"]),
+            "ss_hold": {**switch_values(sizing["hold"], "reset"), **switch_values(sizing["hold"], "clamp")},
         }
     except (KeyError, TypeError, ValueError) as error:
         raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None

@@ -219,6 +219,20 @@ class Tables:
             result[name] = math.exp(sample(np.log(curve), position)) if name == "id_w" else sample(curve, position)
         return result
 
+    def slope_factor(self, device, corner, temperature, l_um, vds_v, *, vsb_v, w_um):
+        """n = 1 / (UT x peak gm/ID) of the conducting branch at one bias."""
+        where = f"{self.folder}: {device} {corner} {temperature:g} C L {l_um:g} um VSB {vsb_v:g} V VDS {vds_v:g} V"
+        if device not in self.devices() or corner not in self.corners(device):
+            raise TableError(f"{where}: no table for device '{device}' at corner '{corner}'")
+        if w_um not in self.finger_widths(device, corner):
+            raise TableError(f"{where}: finger width {w_um:g} um is not tabulated")
+        curves = self.curves(device, corner, float(temperature), float(w_um), float(l_um), float(vsb_v),
+                             float(vds_v), where)
+        _, peak = conducting(curves, float(temperature))
+        if peak is None:
+            raise TableError(f"{where}: no gm/ID peak above the current floor")
+        return 1 / (BOLTZMANN_OVER_Q * (temperature + 273.15) * curves["gm_id"][peak])
+
     def curves(self, device, corner, temperature, width, l_um, vsb_v, vds_v, where):
         """The quantities against VGS, interpolated in temperature, L, VSB and VDS."""
         temperatures = self.temperatures(device, corner, width)

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import array, comparator, generate, solver
+from jinn_slope import array, comparator, generate, hold, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, ngspice_setup
@@ -167,6 +167,7 @@ def parts(tables, sizing_path, limits, fit_path):
         units = array.predict(sizing, tables, corner_list)
         sink = array.bench_reference(sizing)
         unit_spread = array.predict_sigma(sizing)
+        switches = hold.predict(sizing, tables, corner_list, 0.4)
     except generate.GenerateError as error:
         raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
@@ -192,6 +193,9 @@ def parts(tables, sizing_path, limits, fit_path):
          "bench": "benches/array.sp", "schematics": ["cells/ss_array.spice"], "params": f"iref={sink:.6g}",
          "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"unit_sigma_pct": "unit_na"},
          "relative": True, "title": f"spread of one unit's current over {len(OFFSET_SEEDS)} mismatch samples at tt"},
+        {"cell": "ss_hold", "figures": hold.FIGURES, "predicted": switches, "bench": "benches/hold.sp",
+         "schematics": ["cells/ss_hold.spice", "cells/ss_c2.spice"], "params": "",
+         "title": "reset and clamp times on C2"},
     ]
 
 

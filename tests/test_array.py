@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jinn_slope import array, comparator, generate, report, solver
+from jinn_slope import array, comparator, generate, hold, report, solver
 from jinn_slope.array import ArrayError
 from jinn_slope.lookup import Tables
 from jinn_slope.netlist import devices, ports, rating_faults
@@ -19,6 +19,7 @@ def sizing():
     found = solver.solve(read_target(ROOT / "targets" / "softstart_ramp.yaml"))
     found["array"] = array.size(found, Tables(TABLES), comparator.read_fit(TABLES / "pelgrom.json"),
                                 report.corners(LIMITS))
+    found["hold"] = hold.size(found, Tables(TABLES), report.corners(LIMITS), 0.4)
     return found
 
 
