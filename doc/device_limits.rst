@@ -76,10 +76,10 @@ which runs ``jinn-slope device-limits --deck benches/cmp_limits.sp --schematic c
 
 The cascode figure is the same quantity as the comparator bench's cmp_cas_vgd, which the sign-off run reads at 2.39 V (sf_hot) on the extracted layout. ``tests/test_device_limits.py`` runs both decks at fs and -40 C on the schematic and requires them to agree within 5 mV (2.1817 V in the check and 2.1818 V in the bench).
 
-Current array
--------------
+Current array and first mirror stage
+------------------------------------
 
-``make device-limits`` also runs the current array's states deck, ``benches/array_limits.sp``. Its states and results are given in "Current array (ss_array)", section "Gate ratings". The largest of its 64 gate voltages is 2.616 V.
+``make device-limits`` also runs the states decks of the current array, ``benches/array_limits.sp``, and of the pass device with the first mirror stage, ``benches/feed_limits.sp``. The second needs the string as well, which ``--include cells/ss_string.spice`` adds to every run. Their states and results are given in "Current array (ss_array)" and "Pass device and first mirror stage (ss_feed)", sections "Gate ratings". The largest gate voltages are 2.616 V in the array and 2.40 V in the feed.
 
 Tests
 -----
@@ -89,4 +89,4 @@ The tests run the check on a cell of one NMOS (``tests/cases/limits/gate_edge.sp
 Not covered yet
 ---------------
 
-The check runs on the comparator and the current array only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.
+The check runs on the comparator, the current array and the first mirror stage only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.

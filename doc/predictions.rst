@@ -1,7 +1,7 @@
 Predicted figures
 =================
 
-jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Four parts are predicted so far, the comparator, the reference path, the current array and the switches on C2 (the last two have their figures in "Current array (ss_array)" and "Reset switch and clamp (ss_hold)"). For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
+jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Five parts are predicted so far, the comparator, the reference path, the pass device with the first mirror stage, the current array and the switches on C2 (the last three have their figures in "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)" and "Reset switch and clamp (ss_hold)"). For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
 
 Comparator model
 ----------------
@@ -87,7 +87,7 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md`` and ``ss_hold.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 40 s on 8 cores, most of it in the two sets of 40 mismatch samples.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md`` and ``ss_feed_mismatch.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about a minute on 8 cores, most of it in the three sets of 40 mismatch samples.
 
 The table below is the comparator's report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
 

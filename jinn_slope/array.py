@@ -34,37 +34,37 @@ class ArrayError(Exception):
     pass
 
 
-def diode(tables, corner, length, width, current, vsb=0.0):
-    """Point of a PMOS with its gate on its drain, carrying current."""
+def diode(tables, corner, length, width, current, vsb=0.0, device="pmos"):
+    """Point of a device with its gate on its drain, carrying current."""
     drain = DRAIN_GUESS_V
     for _ in range(ITERATIONS):
-        point = tables.point("pmos", corner.process, corner.temp, length, drain, vsb_v=vsb, w_um=width,
+        point = tables.point(device, corner.process, corner.temp, length, drain, vsb_v=vsb, w_um=width,
                              id_w=current / width)
         if abs(point["vgs"] - drain) < SETTLED_V:
             return point
         drain = point["vgs"]
-    raise ModelError(f"ss_array {corner.name}: a PMOS diode of {width:g} by {length:g} um does not settle")
+    raise ModelError(f"{corner.name}: a {device} diode of {width:g} by {length:g} um does not settle")
 
 
-def unit_sigma_pct(tables, fit, length, width, current):
+def unit_sigma_pct(tables, fit, length, width, current, device="pmos"):
     """Current sigma of one mirror device against another, in %, at the typical corner."""
-    point = diode(tables, TYPICAL, length, width, current)
+    point = diode(tables, TYPICAL, length, width, current, device=device)
     area = length * width
-    threshold = point["gm_id"] * fit["pmos"]["a_vt_mv_um"] * 1e-3
-    factor = fit["pmos"]["a_beta_pct_um"] * 1e-2
+    threshold = point["gm_id"] * fit[device]["a_vt_mv_um"] * 1e-3
+    factor = fit[device]["a_beta_pct_um"] * 1e-2
     return math.sqrt((threshold ** 2 + factor ** 2) / (2 * area)) * 100
 
 
-def mirror_size(tables, fit, current):
+def mirror_size(tables, fit, current, device="pmos"):
     """Smallest mirror device whose unit sigma is within UNIT_SIGMA_PCT."""
     chosen = None
     for length in MIRROR_LENGTHS_UM:
         for width in MIRROR_WIDTHS_UM:
-            sigma = unit_sigma_pct(tables, fit, length, width, current)
+            sigma = unit_sigma_pct(tables, fit, length, width, current, device)
             if sigma <= UNIT_SIGMA_PCT and (chosen is None or width * length < chosen[0] * chosen[1]):
                 chosen = (width, length, sigma)
     if chosen is None:
-        raise ArrayError(f"no mirror device of at most {max(MIRROR_WIDTHS_UM):g} by {max(MIRROR_LENGTHS_UM):g} um "
+        raise ArrayError(f"no {device} mirror device of at most {max(MIRROR_WIDTHS_UM):g} by {max(MIRROR_LENGTHS_UM):g} um "
                          f"keeps a unit of {current * 1e9:.1f} nA within {UNIT_SIGMA_PCT:g} %")
     return chosen
 

@@ -140,7 +140,7 @@ def check_predictions(arguments):
 
 
 def size(arguments):
-    from jinn_slope import array, comparator, hold, report, solver
+    from jinn_slope import array, comparator, feed, hold, report, solver
     from jinn_slope.lookup import Tables
 
     command = (f"jinn-slope size {arguments.target} --tables {arguments.tables} --fit {arguments.fit} "
@@ -149,11 +149,16 @@ def size(arguments):
         target = read_target(arguments.target)
         sizing = solver.solve(target)
         tables, corners = Tables(arguments.tables), report.corners(arguments.limits)
-        sizing["array"] = array.size(sizing, tables, comparator.read_fit(arguments.fit), corners)
+        fit = comparator.read_fit(arguments.fit)
+        sizing["array"] = array.size(sizing, tables, fit, corners)
         sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
+        sizing["feed"] = feed.size(sizing, tables, fit, corners)
     except array.ArrayError as error:
         print(f"jinn-slope: {arguments.target}: slopes_mv_per_us[0]: the unit current of the array: {error}",
               file=sys.stderr)
+        return 2
+    except feed.FeedError as error:
+        print(f"jinn-slope: {arguments.target}: vref_v: the first mirror stage: {error}", file=sys.stderr)
         return 2
     except hold.HoldError as error:
         print(f"jinn-slope: {arguments.target}: vref_v: the reset switch and clamp of C2: {error}", file=sys.stderr)
@@ -180,6 +185,9 @@ def size(arguments):
     print(f"hold: reset switch {switches['reset']['w_um']:g} by {switches['reset']['l_um']:g} um "
           f"({max(switches['reset']['us'].values()):.2f} us at most), clamp {switches['clamp']['w_um']:g} by "
           f"{switches['clamp']['l_um']:g} um ({max(switches['clamp']['us'].values()):.2f} us at most)")
+    stage = sizing["feed"]
+    print(f"feed: {stage['pass_units']} pass units and a copy of {stage['pmos']['w_um']:g} by {stage['pmos']['l_um']:g} um, "
+          f"sink {stage['nmos']['w_um']:g} by {stage['nmos']['l_um']:g} um, cascodes on VCAS")
     print(f"size: wrote {arguments.out}")
     return 0
 
@@ -207,7 +215,7 @@ def device_limits(arguments):
         return 2
     try:
         rows = limits.check(arguments.deck, arguments.schematic, arguments.cell, arguments.out, arguments.jobs,
-                            pdk_root)
+                            pdk_root, arguments.include)
     except limits.LimitError as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
@@ -275,6 +283,7 @@ def main(argv=None):
     rating.add_argument("--deck", required=True)
     rating.add_argument("--schematic", required=True)
     rating.add_argument("--cell", required=True)
+    rating.add_argument("--include", action="append", default=[], help="another schematic that the deck uses")
     rating.add_argument("--out", default="build/limits")
     rating.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     rating.add_argument("--pdk-root")

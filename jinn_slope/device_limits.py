@@ -88,7 +88,7 @@ def worst(device, time, voltage):
     return result
 
 
-def run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root):
+def run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root, includes=()):
     """One process and temperature: every node voltage over the deck's run."""
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("nodes*.txt"):
@@ -101,8 +101,9 @@ def run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root)
     for number, group in enumerate(groups):
         control.append(f"wrdata nodes{number}.txt " + " ".join(f"v({node})" for node in group))
     control += ["quit", ".endc", ".end", ""]
-    header = [title, f".lib cornerMOShv.lib mos_{process}", f".temp {temperature}",
-              f".include {Path(schematic).resolve()}"]
+    header = [title, f".lib cornerMOShv.lib mos_{process}", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ",
+              f".temp {temperature}"]
+    header += [f".include {Path(path).resolve()}" for path in (schematic, *includes)]
     (folder / "limits.sp").write_text("\n".join(header) + "\n" + body + "\n" + "\n".join(control))
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "limits.sp", "-o", "limits.log"], cwd=folder, env=environment,
@@ -116,7 +117,7 @@ def run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root)
     return time, voltage
 
 
-def check(deck, schematic, cell, out, jobs, pdk_root):
+def check(deck, schematic, cell, out, jobs, pdk_root, includes=()):
     """Every device at every process and temperature; returns one row a device, its worst first."""
     deck = Path(deck)
     try:
@@ -131,7 +132,7 @@ def check(deck, schematic, cell, out, jobs, pdk_root):
     def task(run):
         process, temperature = run
         folder = Path(out) / "runs" / f"{cell}_{process}_{temperature:+d}C"
-        return run, run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root)
+        return run, run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root, includes)
 
     rows = {}
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -7,7 +7,7 @@ import jinja2
 from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold")
+CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed")
 
 
 class GenerateError(Exception):
@@ -22,7 +22,7 @@ def read_sizing(path):
         raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
     except ValueError as error:
         raise GenerateError(f"{path}: not JSON ({error})") from None
-    for key in ("string", "c2", "array", "mirror", "hold"):
+    for key in ("string", "c2", "array", "mirror", "hold", "feed"):
         if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
             raise GenerateError(f"{path}: key '{key}' is missing")
     return sizing
@@ -70,6 +70,9 @@ def render(sizing, sizing_path, command):
             "ss_c2": {"tiles": c2["tiles"], "w_um": number(c2["w_um"]), "l_um": number(c2["l_um"])},
             "ss_array": array_values(sizing["array"], sizing["mirror"]["units"]),
             "ss_hold": {**switch_values(sizing["hold"], "reset"), **switch_values(sizing["hold"], "clamp")},
+            "ss_feed": {"pass_units": sizing["feed"]["pass_units"],
+                        **{f"{part}_{key}": number(sizing["feed"][part][f"{key}_um"])
+                           for part in ("pmos", "pmos_cascode", "nmos", "nmos_cascode") for key in ("w", "l")}},
         }
     except (KeyError, TypeError, ValueError) as error:
         raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import array, comparator, generate, hold, solver
+from jinn_slope import array, comparator, feed, generate, hold, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, ngspice_setup
@@ -168,6 +168,10 @@ def parts(tables, sizing_path, limits, fit_path):
         sink = array.bench_reference(sizing)
         unit_spread = array.predict_sigma(sizing)
         switches = hold.predict(sizing, tables, corner_list, 0.4)
+        string = solver.Reference(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"],
+                                  sizing["c2"]["w_um"])
+        stage = feed.predict(sizing, tables, corner_list, lambda corner: string.string_ohm(corner.res, corner.temp))
+        stage_spread = feed.predict_sigma(sizing)
     except generate.GenerateError as error:
         raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
@@ -196,6 +200,13 @@ def parts(tables, sizing_path, limits, fit_path):
         {"cell": "ss_hold", "figures": hold.FIGURES, "predicted": switches, "bench": "benches/hold.sp",
          "schematics": ["cells/ss_hold.spice", "cells/ss_c2.spice"], "params": "",
          "title": "reset and clamp times on C2"},
+        {"cell": "ss_feed", "figures": feed.FIGURES, "predicted": stage, "bench": "benches/feed.sp",
+         "schematics": ["cells/ss_feed.spice", "cells/ss_string.spice"], "params": "",
+         "title": "string current, first-stage ratio and the drains under the cascodes with an ideal A1"},
+        {"cell": "ss_feed_mismatch", "figures": feed.SIGMA_FIGURES, "predicted": stage_spread,
+         "bench": "benches/feed.sp", "schematics": ["cells/ss_feed.spice", "cells/ss_string.spice"], "params": "",
+         "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"ratio_sigma_pct": "ratio"},
+         "relative": True, "title": f"spread of the first-stage ratio over {len(OFFSET_SEEDS)} mismatch samples at tt"},
     ]
 
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from jinn_slope import array, comparator, generate, hold, report, solver
+from jinn_slope import array, comparator, feed, generate, hold, report, solver
 from jinn_slope.array import ArrayError
 from jinn_slope.lookup import Tables
 from jinn_slope.netlist import devices, ports, rating_faults
@@ -20,6 +20,8 @@ def sizing():
     found["array"] = array.size(found, Tables(TABLES), comparator.read_fit(TABLES / "pelgrom.json"),
                                 report.corners(LIMITS))
     found["hold"] = hold.size(found, Tables(TABLES), report.corners(LIMITS), 0.4)
+    found["feed"] = feed.size(found, Tables(TABLES), comparator.read_fit(TABLES / "pelgrom.json"),
+                              report.corners(LIMITS))
     return found
 
 
@@ -34,7 +36,7 @@ def test_locked_target_sizes_the_array(sizing):
 # the smallest device within the spread, with the limit just met or just missed
 @pytest.mark.parametrize("limit, chosen", [(1.0, (2.0, 10.0)), (0.9999, (2.0, 20.0))])
 def test_smallest_device_within_the_spread(monkeypatch, limit, chosen):
-    monkeypatch.setattr(array, "unit_sigma_pct", lambda tables, fit, length, width, current: 20.0 / (width * length))
+    monkeypatch.setattr(array, "unit_sigma_pct", lambda tables, fit, length, width, current, device: 20.0 / (width * length))
     monkeypatch.setattr(array, "UNIT_SIGMA_PCT", limit)
     monkeypatch.setattr(array, "MIRROR_WIDTHS_UM", (2.0, 1.0))
     width, length, _ = array.mirror_size(None, None, 24e-9)
@@ -42,8 +44,8 @@ def test_smallest_device_within_the_spread(monkeypatch, limit, chosen):
 
 
 def test_no_device_within_the_spread(monkeypatch):
-    monkeypatch.setattr(array, "unit_sigma_pct", lambda tables, fit, length, width, current: 5.0)
-    with pytest.raises(ArrayError, match="no mirror device"):
+    monkeypatch.setattr(array, "unit_sigma_pct", lambda tables, fit, length, width, current, device: 5.0)
+    with pytest.raises(ArrayError, match="no pmos mirror device"):
         array.mirror_size(None, None, 24e-9)
 
 
@@ -51,7 +53,7 @@ def test_no_device_within_the_spread(monkeypatch):
 @pytest.mark.parametrize("margins, worst", [({"tt": 99.9, "sf_hot": 500.0}, "tt"),
                                              ({"tt": 500.0, "sf_hot": 99.9}, "sf_hot")])
 def test_compliance_under_the_margin_is_refused(monkeypatch, sizing, margins, worst):
-    monkeypatch.setattr(array, "mirror_size", lambda tables, fit, current: (1.0, 20.0, 0.9))
+    monkeypatch.setattr(array, "mirror_size", lambda tables, fit, current, device="pmos": (1.0, 20.0, 0.9))
     monkeypatch.setattr(array, "compliance", lambda tables, sizes, corner, current: margins[corner.name])
     corners = [comparator.Corner(name, "tt", 3.3, 1.2, 27.0) for name in margins]
     with pytest.raises(ArrayError, match=f"99.9 mV over 4 UT at {worst}"):
@@ -59,7 +61,7 @@ def test_compliance_under_the_margin_is_refused(monkeypatch, sizing, margins, wo
 
 
 def test_compliance_at_the_margin_passes(monkeypatch, sizing):
-    monkeypatch.setattr(array, "mirror_size", lambda tables, fit, current: (1.0, 20.0, 0.9))
+    monkeypatch.setattr(array, "mirror_size", lambda tables, fit, current, device="pmos": (1.0, 20.0, 0.9))
     monkeypatch.setattr(array, "compliance", lambda tables, sizes, corner, current: 100.0)
     assert array.size(sizing, None, None, [comparator.TYPICAL])["compliance_mv"] == {"tt": 100.0}
 

@@ -120,3 +120,12 @@ def test_cascode_matches_the_comparator_bench(tmp_path):
     figure = float(re.search(r"^cas_vgd_v\s*=\s*(\S+)", result.stdout, re.M)[1])
     print(f"XNTC |VGD| {found:.4f} V in the device-limit check, cas_vgd_v {figure:.4f} V in the bench")
     assert found == pytest.approx(figure, abs=0.005)
+
+
+def test_deck_with_another_cell_needs_it_included(tmp_path):
+    with pytest.raises(LimitError, match="ngspice exited"):
+        device_limits.check(CASES / "with_helper.sp", EDGE, "gate_edge", tmp_path / "alone", 1, PDK_ROOT)
+    found = device_limits.check(CASES / "with_helper.sp", EDGE, "gate_edge", tmp_path / "included",
+                                os.cpu_count() or 1, PDK_ROOT, [CASES / "divider.spice"])
+    row = next(row for row in found if row["quantity"] == "vgs")
+    assert row["value"] == pytest.approx(3.0, abs=1e-3) and row["met"]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from jinn_slope import array, comparator, generate, hold, report, solver
+from jinn_slope import array, comparator, feed, generate, hold, report, solver
 from jinn_slope.cli import main
 from jinn_slope.lookup import Tables
 from jinn_slope.netlist import subcircuit
@@ -25,6 +25,7 @@ def sizing():
     found = solver.solve(read_target(TARGET))
     found["array"] = array.size(found, Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
     found["hold"] = hold.size(found, Tables(TABLES), report.corners(LIMITS), 0.4)
+    found["feed"] = feed.size(found, Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
     return found
 
 
@@ -141,7 +142,7 @@ def test_size_and_netlist_commands(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("{not json", "not JSON"),
     ("[]", "key 'string' is missing"),
-    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}}', "missing or garbled"),
+    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}}', "missing or garbled"),
 ])
 def test_netlist_command_refuses_a_bad_sizing(tmp_path, capsys, text, message):
     path = tmp_path / "sizing.json"

@@ -25,13 +25,13 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
 | `make pelgrom` | Runs 500 fixed-seed Monte Carlo samples of sg13_hv_nmos and sg13_hv_pmos pairs at five geometries and fits A_VT and A_beta into `build/tables/pelgrom.json` (user guide page "Pelgrom fit") |
 | `make pelgrom-doc` | Draws the Pelgrom chart of that page |
-| `make sizing` | Sizes the reference string, C2, the mirror ratio, the current array and the switches on C2 from the target, the tables and the Pelgrom fit into `build/sizing/softstart_ramp.json` (user guide pages "Reference path sizing", "Current array (ss_array)" and "Reset switch and clamp (ss_hold)") |
-| `make netlist` | Writes the sized string, C2, current array and switches from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
+| `make sizing` | Sizes the reference string, C2, the pass device and first mirror stage, the current array and the switches on C2 from the target, the tables and the Pelgrom fit into `build/sizing/softstart_ramp.json` (user guide pages "Reference path sizing", "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)" and "Reset switch and clamp (ss_hold)") |
+| `make netlist` | Writes the sized cells from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
 | `make predictions` | Prints the comparator's supply currents and input headroom that the tables predict at every corner of the specification |
-| `make device-limits` | Holds the gate of every device of the comparator and the current array to 3.3 V against its source and drain in six states each at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/` (user guide page "Device-limit check") |
-| `make check-predictions` | Runs the benches of the comparator, the reference path, the current array and the switches on their schematics at every corner in ngspice, and the comparator and the array over 40 mismatch samples at tt, writes one report a part into `build/report/` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
+| `make device-limits` | Holds the gate of every device of the comparator, the current array and the first mirror stage to 3.3 V against its source and drain in their states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/` (user guide page "Device-limit check") |
+| `make check-predictions` | Runs the benches of the comparator, the reference path, the first mirror stage, the current array and the switches on their schematics at every corner in ngspice, and three of them over 40 mismatch samples at tt, writes one report a part into `build/report/` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
 
-The solver sizes the reference path, the current array and the switches on C2, and the predictions cover those and the comparator (currents, headroom and offset). A1, the first mirror stage, the block's netlist and the predictions of the ramp's own rows are not built yet.
+The solver sizes the reference path, both mirror stages with the pass device, the current array and the switches on C2, and the predictions cover those and the comparator (currents, headroom and offset). A1, its start-up, the VCAS clamp, the block's netlist and the predictions of the ramp's own rows are not built yet.
 
 ## Sign-off
 
