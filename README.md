@@ -1,6 +1,6 @@
 # jinn-slope
 
-jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells.
+jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells. The tool sizes the reference string, C2, the pass device with both mirror stages, the current array and the switches on C2 from the target, and writes them as generated netlists (`ss_string`, `ss_c2`, `ss_feed`, `ss_array`, `ss_hold` in `cells/`), which have no layout yet.
 
 ## Set-up and use
 
@@ -8,7 +8,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 
 | Command | What it does |
 | --- | --- |
-| `make` | Prints the timing that the target implies, sizes the reference path and writes its netlists, checks the rated sizes of every cell, sweeps the gm/ID tables and fits the mismatch (`build/tables/`), holds the comparator's predicted figures to ngspice and its gate voltages to their rating, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
+| `make` | Prints the timing that the target implies, sweeps the gm/ID tables and fits the mismatch (`build/tables/`), sizes the generated cells and writes their netlists, checks the rated sizes of the comparator, holds the predicted figures to ngspice and the gate voltages to their rating, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
 | `make test` | Sweeps the gm/ID tables and fits the mismatch if they are missing, and runs the pytest tests |
 
 `.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, the prediction check and the device-limit check, draws the layout and runs the sign-off.
@@ -37,4 +37,4 @@ The solver sizes the reference path, both mirror stages with the pass device, th
 
 The project needs the command `signoff`, configured in `signoff/softstart_ramp.toml`. Only a last line of SIGNOFF PASS is signed off. Until then every unmet row and unbuilt part stands in `signoff/pending`, which CI prints.
 
-The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)".
+The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
