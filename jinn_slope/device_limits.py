@@ -1,6 +1,5 @@
 # Gate ratings of every device in every state
 import os
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +8,7 @@ import numpy as np
 
 from jinn_slope.files import replace_text
 from jinn_slope.netlist import NetlistError, devices, ports
-from jinn_slope.tables import CORNERS, KIT, ngspice_setup
+from jinn_slope.tables import CORNERS, KIT, prepare_folder
 
 TEMPERATURES_C = (-40, 85)
 GATE_LIMIT_V = 3.3
@@ -90,14 +89,13 @@ def worst(device, time, voltage):
 
 def run_one(folder, deck_text, schematic, process, temperature, nodes, pdk_root, includes=()):
     """One process and temperature: every node voltage over the deck's run."""
-    folder.mkdir(parents=True, exist_ok=True)
+    prepare_folder(folder, pdk_root, LimitError)
     for stale in folder.glob("nodes*.txt"):
         stale.unlink()
-    shutil.copyfile(ngspice_setup(pdk_root, LimitError), folder / ".spiceinit")
     title, body = deck_text.split("\n", 1)
     body = "\n".join(line for line in body.splitlines() if line.strip().lower() != ".end")
     groups = [nodes[start:start + VECTORS_A_FILE] for start in range(0, len(nodes), VECTORS_A_FILE)]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run"]
     for number, group in enumerate(groups):
         control.append(f"wrdata nodes{number}.txt " + " ".join(f"v({node})" for node in group))
     control += ["quit", ".endc", ".end", ""]

@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import shutil
 import statistics
 import subprocess
 import tomllib
@@ -12,7 +11,7 @@ from pathlib import Path
 from jinn_slope import array, comparator, feed, generate, hold, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
-from jinn_slope.tables import KIT, ngspice_setup
+from jinn_slope.tables import KIT, prepare_folder
 
 RES_CAP_CORNERS = ("typ", "bcs", "wcs")
 OFFSET_SEEDS = range(1, 41)
@@ -84,9 +83,8 @@ def read_figures(text, names, where):
 
 def simulate(folder, text, figures, pdk_root):
     """Run one bench in its own folder and read the named figures."""
-    folder.mkdir(parents=True, exist_ok=True)
+    prepare_folder(folder, pdk_root, ReportError)
     (folder / "bench.log").unlink(missing_ok=True)
-    shutil.copyfile(ngspice_setup(pdk_root, ReportError), folder / ".spiceinit")
     (folder / "bench.sp").write_text(text)
     environment = dict(os.environ, PDK_ROOT=str(pdk_root), PDK=KIT, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "bench.sp", "-o", "bench.log"], cwd=folder, env=environment,

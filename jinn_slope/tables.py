@@ -173,6 +173,13 @@ def ngspice_setup(pdk_root, error=TableError):
     return spiceinit
 
 
+def prepare_folder(folder, pdk_root, error=TableError):
+    """A run folder with the kit's .spiceinit, set to one thread so that parallel runs do not contend."""
+    setup = ngspice_setup(pdk_root, error)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(setup.read_text() + "\nset num_threads=1\n")
+
+
 def build(output, jobs, pdk_root, command="jinn-slope tables"):
     """Sweep every device, corner, temperature and finger width and write the tables."""
     output = Path(output)

@@ -1,16 +1,16 @@
 # Comparator bench, state before the enable edges
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
+from jinn_slope.tables import prepare_folder
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 # each case changes one source of a copy of the bench
 CASES = {
@@ -39,8 +39,7 @@ def bench_copy(changes):
 
 
 def kick_figures(folder, changes):
-    folder.mkdir(parents=True)
-    shutil.copyfile(KIT / ".spiceinit", folder / ".spiceinit")
+    prepare_folder(folder, PDK_ROOT)
     (folder / "bench.sp").write_text(bench_copy(changes))
     environment = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,

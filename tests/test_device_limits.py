@@ -10,6 +10,7 @@ import pytest
 from jinn_slope import device_limits, report
 from jinn_slope.comparator import Corner
 from jinn_slope.device_limits import LimitError
+from jinn_slope.tables import prepare_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "limits"
@@ -111,8 +112,7 @@ def test_cascode_matches_the_comparator_bench(tmp_path):
     found = device_limits.worst(cascode, time, voltage)["vgd"][0]
 
     bench = tmp_path / "bench"
-    bench.mkdir()
-    (bench / ".spiceinit").write_text((PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit").read_text())
+    prepare_folder(bench, PDK_ROOT)
     (bench / "cmp.sp").write_text(report.deck(ROOT / "benches" / "cmp.sp", schematic,
                                               Corner("fs_cold", "fs", 3.6, 1.32, -40.0)))
     result = subprocess.run(["ngspice", "-b", "cmp.sp"], cwd=bench, capture_output=True, text=True,
