@@ -70,7 +70,7 @@ You build the tables with::
 
 It runs ``jinn-slope tables --out build/tables --jobs N --pdk-root PDK_ROOT``, with N the number of cores and PDK_ROOT defaulting to ``/opt/pdk``. Each table is one ngspice deck, ``sweep.sp``, that places every length of the device side by side at one finger width and sweeps VGS once for each VSB and VDS (49 sweeps). The build runs one ngspice (batch mode, one thread) on each of its workers. Every deck runs in its own folder under ``build/tables/runs`` (for example ``build/tables/runs/nmos_tt_+27C_5um``), with a copy of the kit's ``.spiceinit`` beside it and PDK=ihp-sg13g2 in its environment. The ``.spiceinit`` loads the PSP models and finds the model library through PDK_ROOT and PDK, and the build passes ``--pdk-root`` to ngspice as PDK_ROOT. The build stops with an error if ngspice exits with a non-zero status or writes an error line into ``sweep.log``. Once a table is stored, the text files of its sweeps are deleted, and its folder keeps the deck and the log.
 
-The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 6 MB, 1.1 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 2 minutes.
+The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 6 MB, 1.1 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 3 minutes.
 
 Looking up a point
 ------------------

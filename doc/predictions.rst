@@ -87,7 +87,7 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md`` and ``ss_feed_mismatch.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about a minute on 8 cores, most of it in the three sets of 40 mismatch samples.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md`` and ``ss_feed_mismatch.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. It takes about 15 s on 8 cores, with one ngspice thread a run.
 
 The table below is the comparator's report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
 
