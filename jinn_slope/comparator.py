@@ -41,6 +41,7 @@ class Corner:
     temp: float
     res: str = "typ"
     cap: str = "typ"
+    vref: float = 0.4
 
 
 def sizes(path):

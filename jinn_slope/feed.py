@@ -13,7 +13,6 @@ from jinn_slope.tables import TableError
 VCAS_V = 1.2
 CASCODE_W_UM = 5.0
 CASCODE_L_UM = 2.0
-TOP_V = 0.4
 
 COMPLIANCE_MARGIN_V = 0.1
 
@@ -107,7 +106,7 @@ def predict(sizing, tables, corners, string_ohm):
     feed = sizing["feed"]
     found = {}
     for corner in corners:
-        reference = TOP_V / string_ohm(corner)
+        reference = corner.vref / string_ohm(corner)
         current = reference / feed["pass_units"]
         figures = {"reference_ua": reference * 1e6, "ratio": float(feed["pass_units"])}
         for name, device, cascode in (("pass_vsd_mv", "pmos", feed["pmos_cascode"]),

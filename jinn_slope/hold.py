@@ -7,7 +7,6 @@ from jinn_slope.tables import TableError
 
 # The reset switch must take C2 from VREF to 20 mV while RST is held, at least 2 us after release.
 # It is sized for a quarter of that, so the delay cell's spread and the extraction have room.
-RESET_FROM_V = 0.4
 RESET_TO_V = 0.02
 RESET_TARGET_US = 0.5
 RESET_L_UM = 1.0
@@ -39,14 +38,14 @@ def current(tables, corner, length, finger, fingers, vgs, vds, vsb=0.0):
     return point["id_w"] * finger * fingers, point
 
 
-def reset_us(tables, corner, fingers, farad):
+def reset_us(tables, corner, fingers, farad, vref):
     """Time for the reset switch to take C2 from VREF to 20 mV, with its gate at VDDL."""
     def on(vds):
         return current(tables, corner, RESET_L_UM, RESET_FINGER_UM, fingers, corner.vddl, vds)[0]
 
     # from VREF down to 0.1 V on the tables, by the trapezoid rule over 1/I
     low = 0.1
-    levels = [low + (RESET_FROM_V - low) * index / STEPS for index in range(STEPS + 1)]
+    levels = [low + (vref - low) * index / STEPS for index in range(STEPS + 1)]
     inverse = [1 / on(level) for level in levels]
     upper = sum((inverse[index] + inverse[index + 1]) / 2 * (levels[index + 1] - levels[index])
                 for index in range(STEPS))
@@ -90,7 +89,7 @@ def size(sizing, tables, corners, vref):
     """Reset switch and clamp for the C2 of the sizing, each within its time at every corner."""
     try:
         reset, reset_times = fingers_for(
-            lambda count: {corner.name: reset_us(tables, corner, count, capacitance(sizing, corner))
+            lambda count: {corner.name: reset_us(tables, corner, count, capacitance(sizing, corner), vref)
                            for corner in corners}, RESET_TARGET_US, "a reset switch")
         clamp, clamp_times = fingers_for(
             lambda count: {corner.name: clamp_us(tables, corner, count, capacitance(sizing, corner), vref)
@@ -103,15 +102,15 @@ def size(sizing, tables, corners, vref):
     }
 
 
-def predict(sizing, tables, corners, vref):
-    """Reset and clamp times at each corner, or the error that stopped one."""
+def predict(sizing, tables, corners):
+    """Reset and clamp times at each corner, at the corner's VREF, or the error that stopped one."""
     hold = sizing["hold"]
     found = {}
     for corner in corners:
         farad = capacitance(sizing, corner)
         figures = {}
-        for name, step in (("reset_us", lambda: reset_us(tables, corner, hold["reset"]["ng"], farad)),
-                           ("clamp_us", lambda: clamp_us(tables, corner, hold["clamp"]["ng"], farad, vref))):
+        for name, step in (("reset_us", lambda: reset_us(tables, corner, hold["reset"]["ng"], farad, corner.vref)),
+                           ("clamp_us", lambda: clamp_us(tables, corner, hold["clamp"]["ng"], farad, corner.vref))):
             try:
                 figures[name] = step()
             except (TableError, ModelError) as error:

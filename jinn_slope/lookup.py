@@ -173,11 +173,7 @@ class Tables:
             raise TableError(f"{where}: no table for device '{device}'")
         if corner not in self.corners(device):
             raise TableError(f"{where}: no table for corner '{corner}'")
-        widths = self.finger_widths(device, corner)
-        width = next((stored for stored in widths if abs(stored - float(w_um)) < 1e-9), None)
-        if width is None:
-            raise TableError(f"{where}: finger width {w_um:g} um is not tabulated "
-                             f"(the tables hold {', '.join(f'{stored:g}' for stored in widths)} um)")
+        width = self.tabulated_width(device, corner, w_um, where)
         curves = self.curves(device, corner, float(temperature), width, float(l_um), float(vsb_v),
                              float(vds_v), where)
         first, peak = conducting(curves, float(temperature))
@@ -219,14 +215,22 @@ class Tables:
             result[name] = math.exp(sample(np.log(curve), position)) if name == "id_w" else sample(curve, position)
         return result
 
+    def tabulated_width(self, device, corner, w_um, where):
+        """The stored finger width equal to w_um, or an error that lists the stored ones."""
+        widths = self.finger_widths(device, corner)
+        width = next((stored for stored in widths if abs(stored - float(w_um)) < 1e-9), None)
+        if width is None:
+            raise TableError(f"{where}: finger width {w_um:g} um is not tabulated "
+                             f"(the tables hold {', '.join(f'{stored:g}' for stored in widths)} um)")
+        return width
+
     def slope_factor(self, device, corner, temperature, l_um, vds_v, *, vsb_v, w_um):
         """n = 1 / (UT x peak gm/ID) of the conducting branch at one bias."""
         where = f"{self.folder}: {device} {corner} {temperature:g} C L {l_um:g} um VSB {vsb_v:g} V VDS {vds_v:g} V"
         if device not in self.devices() or corner not in self.corners(device):
             raise TableError(f"{where}: no table for device '{device}' at corner '{corner}'")
-        if w_um not in self.finger_widths(device, corner):
-            raise TableError(f"{where}: finger width {w_um:g} um is not tabulated")
-        curves = self.curves(device, corner, float(temperature), float(w_um), float(l_um), float(vsb_v),
+        width = self.tabulated_width(device, corner, w_um, where)
+        curves = self.curves(device, corner, float(temperature), width, float(l_um), float(vsb_v),
                              float(vds_v), where)
         _, peak = conducting(curves, float(temperature))
         if peak is None:

@@ -34,9 +34,11 @@ def corners(path):
     for number, entry in enumerate(data.get("corner", [])):
         try:
             corner = Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vddl"]),
-                            float(entry["temp"]), entry.get("res", "typ"), entry.get("cap", "typ"))
+                            float(entry["temp"]), entry.get("res", "typ"), entry.get("cap", "typ"),
+                            float(entry["params"]["vref"]))
         except (KeyError, TypeError, ValueError, AttributeError):
-            raise ReportError(f"{path}: key 'corner[{number}]' lacks name, process, vdd, temp or params.vddl") from None
+            raise ReportError(f"{path}: key 'corner[{number}]' lacks name, process, vdd, temp, params.vddl "
+                              f"or params.vref") from None
         if corner.res not in RES_CAP_CORNERS or corner.cap not in RES_CAP_CORNERS:
             raise ReportError(f"{path}: key 'corner[{number}]': res and cap must each be one of "
                               f"{', '.join(RES_CAP_CORNERS)}")
@@ -57,7 +59,7 @@ def deck(bench, schematics, corner, params="", seed=None):
               f".lib cornerRES.lib res_{corner.res}",
               f".lib cornerCAP.lib cap_{corner.cap}",
               f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g} vddl={corner.vddl:g} vref=0.4 {params}".rstrip()]
+              f".param vdd={corner.vdd:g} vddl={corner.vddl:g} vref={corner.vref:g} {params}".rstrip()]
     if seed is not None:
         header.append(f".option seed={seed}")
     header += [f".include {Path(schematic).resolve()}" for schematic in schematics]
@@ -161,11 +163,11 @@ def parts(tables, sizing_path, limits, fit_path):
     try:
         sizing = generate.read_sizing(sizing_path)
         ratio = sizing["mirror"]["ratio"]
-        reference = solver.predict(sizing, corner_list, 0.4)
+        reference = solver.predict(sizing, corner_list)
         units = array.predict(sizing, tables, corner_list)
         sink = array.bench_reference(sizing)
         unit_spread = array.predict_sigma(sizing)
-        switches = hold.predict(sizing, tables, corner_list, 0.4)
+        switches = hold.predict(sizing, tables, corner_list)
         string = solver.Reference(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"],
                                   sizing["c2"]["w_um"])
         stage = feed.predict(sizing, tables, corner_list, lambda corner: string.string_ohm(corner.res, corner.temp))

@@ -183,7 +183,7 @@ FIGURES = {
 }
 
 
-def predict(sizing, corners, vref):
+def predict(sizing, corners):
     """Reference bench figures at each corner: string, taps, C2 and the slope of one unit."""
     string, c2, ratio = sizing["string"], sizing["c2"], sizing["mirror"]["ratio"]
     reference = Reference(string["units"], string["l_um"], c2["tiles"], c2["w_um"])
@@ -192,9 +192,9 @@ def predict(sizing, corners, vref):
         ohm = reference.string_ohm(corner.res, corner.temp)
         farad = reference.c2_farad(corner.cap, corner.temp)
         figures = {"string_kohm": ohm / 1e3, "c2_pf": farad * 1e12,
-                   "slope1_mv_per_us": vref / ohm / ratio / farad * 1e-3}
+                   "slope1_mv_per_us": corner.vref / ohm / ratio / farad * 1e-3}
         for index, tap in enumerate(string["taps"]):
-            figures[f"tap{index + 1}_mv"] = vref * tap / string["units"] * 1e3
+            figures[f"tap{index + 1}_mv"] = corner.vref * tap / string["units"] * 1e3
         found[corner.name] = figures
     return found
 

@@ -39,8 +39,9 @@ def test_corners_of_the_specification():
     ("kind = 'analog'\n", "no \\[\\[corner\\]\\]"),
     ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\ntemp = 27\n", r"corner\[0\]"),
     ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 'high'\ntemp = 27\nparams = {vddl = 1.2}\n", r"corner\[0\]"),
-    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\ntemp = 27\nres = 'nokit'\nparams = {vddl = 1.2}\n",
+    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\ntemp = 27\nres = 'nokit'\nparams = {vddl = 1.2, vref = 0.4}\n",
      "res and cap"),
+    ("[[corner]]\nname = 'tt'\nprocess = 'tt'\nvdd = 3.3\ntemp = 27\nparams = {vddl = 1.2}\n", "params.vref"),
 ])
 def test_garbled_limits_fail(tmp_path, text, message):
     path = tmp_path / "limits.toml"
