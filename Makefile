@@ -8,7 +8,7 @@ JOBS ?= $(shell nproc)
 TABLES := build/tables/manifest.json
 PELGROM := build/tables/pelgrom.json
 SIZING := build/sizing/softstart_ramp.json
-GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed
+GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
@@ -49,10 +49,10 @@ pelgrom-doc: $(PELGROM)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
 	$(PYTHON) -m jinn_slope.charts --pelgrom $(PELGROM) --out doc/figures
 
-# size the reference string, C2, the mirror stages, the current array, the reset switch and the clamp
+# size the reference string, C2, the mirror stages, the current array, the switches on C2 and the bias loop
 sizing: $(SIZING)
 
-$(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/hold.py jinn_slope/feed.py \
+$(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/hold.py jinn_slope/feed.py jinn_slope/bias.py \
 		jinn_slope/target.py \
 		$(TABLES) $(PELGROM) | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
@@ -73,7 +73,7 @@ predictions:
 check-predictions:
 	$(PYTHON) -m jinn_slope.cli check-predictions --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 
-# hold every gate voltage of the comparator, the array and the feed to its rating in every state
+# hold every gate voltage of the comparator, the array, the feed and the bias loop to its rating in every state
 device-limits: | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/cmp_limits.sp --schematic cells/ss_cmp.spice \
 		--cell ss_cmp --jobs $(JOBS) --pdk-root $(PDK_ROOT)
@@ -81,10 +81,14 @@ device-limits: | $(PYTHON)
 		--cell ss_array --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/feed_limits.sp --schematic cells/ss_feed.spice \
 		--cell ss_feed --include cells/ss_string.spice --jobs $(JOBS) --pdk-root $(PDK_ROOT)
+	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/bias_limits.sp --schematic cells/ss_bias.spice \
+		--cell ss_bias --include cells/ss_string.spice --include cells/ss_feed.spice --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 
 # check the rated sizes of every cell
 sizes: $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_cmp.spice ss_cmp
+	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_bias.spice ss_bias --include cells/ss_string.spice \
+		--include cells/ss_feed.spice
 
 # draw the comparator from its schematic
 gds: build/gds/ss_cmp.gds

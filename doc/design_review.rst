@@ -53,7 +53,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - The corner models vary only the rppd sheet resistance. The line-width spread at 0.5 um width adds up to 6 %, which takes the silicon slope outside the 25 % band.
      - String units are 2 um wide, I_REF is about 1 uA and the string is placed under C2.
-     - The solver centres the slope with the line-width delta on top of the corners (page "Reference path sizing"): 0.9633 of the target and 22.20 % either way, against a hand calculation of 0.9632 and 22.22 % in ``tests/test_solver.py``. The string's placement under C2 waits for the layout (order of work 7).
+     - The solver centres the slope with the line-width delta on top of the corners (page "Reference path sizing"): 0.9633 of the target and 22.20 % either way, against a hand calculation of 0.9632 and 22.22 % in ``tests/test_solver.py``. ``tests/test_bias.py`` holds the predicted I_REF within 2 % of VREF over the string's drawn resistance worked from the kit's sheet and end resistance, and ``make check-predictions`` holds the bias bench's taps within 0.5 mV of the prediction at the seven corners. The string's placement under C2 waits for the layout (order of work 7).
    * - R9
      - medium
      - Holding the dump node at the 0.20 V tap sends the switched units into the string in segment 1, which moves tap 1 by 7.7 to 15.4 mV and pushes ratio4 to its limit.
@@ -63,12 +63,12 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - After shutdown the pass gate sits at VDD with no current to pull it down, so I_REF and I_U stay at zero. An operating point found with EN high would hide this.
      - A start-up device pulls the pass gate down until I_REF passes about 10 %. The ramp bench starts from shutdown with no initial-condition shortcut.
-     - Not built yet. Ramp bench at the seven corners (order of work 6).
+     - The bias loop (page "Bias loop (ss_bias)") has a start-up that pulls A1's output stage on while the string current is below about 30 %. ``benches/bias.sp`` starts from the shutdown operating point with no initial condition and raises EN. In ``signoff run signoff/softstart_ramp.toml --only spec`` READY follows in at most 5.68 us (bias_ready, ss_cold_lowrc) and the string top settles within 0.06 mV (bias_top) at the seven corners, on the schematic. The ramp bench from shutdown waits for the block (order of work 6).
    * - R11
      - medium
      - A single-stage PMOS-input A1 cannot drive the pass gate near VDD - 1.1 V. A folded A1 with weak-inversion mirrors drops to about 19 degrees of phase margin.
      - A1 is folded or two-stage, and its phase margin is held to 45 degrees at every corner.
-     - Not built yet. A1 phase-margin bench (order of work 6).
+     - A1 is two-stage: a PMOS pair with stacked NMOS loads, then an NMOS output stage into the pass-gate diode, compensated at the output stage's gate. ``benches/bias_ac.sp`` opens the loop at A1's output with voltage and current injection. In ``signoff run signoff/softstart_ramp.toml --only spec`` bias_pm is at least 57.8 degrees (fs_cold) at the seven corners, on the schematic, and ``make check-predictions`` holds the solver's phase margin within 10 degrees of it.
    * - R12
      - low
      - A 10 ns time step made a ramp run take 38 s, above the CI budget of 30 s a run.
@@ -78,7 +78,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - With EN low at VDD = 3.6 V the starved PMOS gate nodes float close to VDD. A PMOS protection cascode with its gate at VSS then leaves 3.38 to 3.57 V from gate to drain on the pass device, the array cascode and the comparator tails.
      - An HV NMOS cascode with its gate on VCAS (about 1.2 V, made from VDD) sits above each NMOS whose drain can reach VDD in shutdown, and n-wells are on VDD. The comparator cell has this cascode above the NMOS that feeds the tail's PMOS diode (see R17 and the deviation below).
-     - For the comparator cell, ``make device-limits`` with EN low at VDD 3.6 V, with VDDL at 1.32 V and at 0 V, at sf and fs among the five processes at -40 and 85 C. The largest gate voltage is 2.58 V (XPT, VDDL at 0 V, no bias, sf, 85 C). The block's check waits for its schematic (order of work 6). The comparator's cascode with VDDL at 0 V is also covered by cmp_cas_vgd (R17).
+     - For the comparator cell, ``make device-limits`` with EN low at VDD 3.6 V, with VDDL at 1.32 V and at 0 V, at sf and fs among the five processes at -40 and 85 C. The largest gate voltage is 2.58 V (XPT, VDDL at 0 V, no bias, sf, 85 C). For the bias loop, ``benches/bias_limits.sp`` in ``make device-limits`` holds its start-up, EN low with VDDL at 1.32 V and at 0 V, and power-up with VDDL at 0 V, at every process at -40 and 85 C: all 138 gate voltages are within 3.3 V, the largest 2.483 V (page "Device-limit check"). The block's check waits for its schematic (order of work 6). The comparator's cascode with VDDL at 0 V is also covered by cmp_cas_vgd (R17).
    * - R14
      - high
      - An unpowered CMP1 reads low, so READY and "CMP1 reads low" were met together and the start-up glitch of CMP1 set S1 after RST fell. Short POR_N pulses still released RST with C2 charged.
@@ -98,7 +98,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - With VDD at 3.6 V, VDDL at 0 V, EN low and IBIAS at 0 or 25 nA, the diode node of the comparator's tail PMOS floats to 3.34 to 3.59 V (ss at -40 C to sf at 85 C). The HV NMOS cascode above the bias NMOS had its gate on VDDL, so it saw the same 3.34 to 3.59 V from gate to drain. The planned device-limit check ran VDDL at 1.32 V only and would have missed this state.
      - The cascode gate is a new port VCAS, a node of about 1.2 V in the VDD domain that exists whenever VDD is up (1.2 V from a source in the bench). The device-limit check adds the state with VDD at 3.6 V and VDDL at 0 V.
-     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). ``make device-limits`` holds every device of the cell in the same state and four others, and finds the cascode at 2.388 V (sf, 85 C). The block's device-limit check and the clamp that makes VCAS are not built yet.
+     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). ``make device-limits`` holds every device of the cell in the same state and four others, and finds the cascode at 2.388 V (sf, 85 C). The clamp that makes VCAS is part of the bias loop (page "Bias loop (ss_bias)"): two PMOS over two NMOS composite diodes, with no enable, 1.09 to 1.42 V at the seven corners (bias_vcas on the schematic) and at most 10.9 nA with EN low at 3.6 V (bias_idd_off). The bias loop's states deck runs with VDDL at 0 V and finds every gate within 3.3 V. The block's device-limit check is not built yet.
    * - R18
      - medium
      - The headroom figure at 0 V input was taken with the tap also at 0 V, so the pair was balanced. With INP at 0 V and INN at the tap, the whole tail runs through the input device, and the margin is 182 mV at sf_hot (258 mV reported) and 342 mV at tt (408 mV reported). The bench never checked that OUT is low there, and with both inputs at 0 V the cell reads high (offset -0.43 to -0.59 mV).

@@ -81,6 +81,10 @@ Current array and first mirror stage
 
 ``make device-limits`` also runs the states decks of the current array, ``benches/array_limits.sp``, and of the pass device with the first mirror stage, ``benches/feed_limits.sp``. The second needs the string as well, which ``--include cells/ss_string.spice`` adds to every run. Their states and results are given in "Current array (ss_array)" and "Pass device and first mirror stage (ss_feed)", sections "Gate ratings". The largest gate voltages are 2.616 V in the array and 2.40 V in the feed.
 
+The bias loop's deck, ``benches/bias_limits.sp``, holds four instances of ``ss_bias`` at VDD 3.6 V: running, with EN rising at 1 us from the shutdown operating point (the start-up transient), shutdown with VDDL at 1.32 V, shutdown with VDDL and EN at 0 V, and VDD rising from 0 to 3.6 V in 10 us with VDDL at 0 V. The cell makes its own VCAS in each. ``ss_bias`` instantiates the string and the first mirror stage, so the check expands subcircuits from the files given with ``--include`` and names their devices and inner nodes as ngspice does (``XC.XF.XNC``, ``x1.xc.xf.np``). All 138 gate voltages of its 69 devices are within 3.3 V, the largest 2.483 V (A1's tail XC.XMT, from gate to drain, during the power-up at ff and 85 C).
+
+The deck carries a 1 TOhm shunt on every node, without which the shutdown operating point does not converge at -40 C. The shunt pulls the floating pass gate a few hundred millivolts below VDD at -40 C, so the start-up begins from a gentler state than on silicon. The same deck without the shunt, which ngspice solves at -40 C only through its transient operating point, also stays within 3.3 V, the largest 2.514 V. An earlier sizing with 30 um long comparator bias copies failed that run: at start-up each long copy drew its channel charge out of the node under its cascode and took it 0.71 V below VSS, 3.51 V from gate to drain. The copies are now 4 um long.
+
 Tests
 -----
 
@@ -89,4 +93,4 @@ The tests run the check on a cell of one NMOS (``tests/cases/limits/gate_edge.sp
 Not covered yet
 ---------------
 
-The check runs on the comparator, the current array and the first mirror stage only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.
+The check runs on the comparator, the current array, the first mirror stage and the bias loop only. The block's states (shutdown, reset, each segment, hold and start-up, and VDDL at 0 V) wait for the block's schematic and stand in the pending list under jinn:device_limits.

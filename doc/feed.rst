@@ -87,9 +87,9 @@ Figures
 Gate ratings
 ------------
 
-``make device-limits`` runs ``benches/feed_limits.sp`` with the string in place: running at VDD 3.6 V, in shutdown with GP and the array's reference node pulled to VDD through 1 GOhm, and while VDD and VCAS rise together. Where A1 runs it is a high-gain source behind a 1 us pole, and its output is held between VDD - 3.0 V and VDD. A first run of this deck let the stand-in's output swing to VSS and put 3.6 V from gate to source on the pass units, so A1 must keep its output within that range, a requirement that stands in the pending list as jinn:a1_output_range. With it, every one of the 38 gate voltages is within 3.3 V. The largest is the sink cascode's VGD of 2.40 V in shutdown.
+``make device-limits`` runs ``benches/feed_limits.sp`` with the string in place: running at VDD 3.6 V, in shutdown with GP and the array's reference node pulled to VDD through 1 GOhm, and while VDD and VCAS rise together. Where A1 runs it is a high-gain source behind a 1 us pole, and its output is held between VDD - 3.0 V and VDD. A first run of this deck let the stand-in's output swing to VSS and put 3.6 V from gate to source on the pass units, so A1 must keep its output within that range. The A1 of the bias loop pulls GP out of a diode of two pass units, so GP stays one diode voltage below VDD, and the bias loop's own states deck holds the pass units within their rating with the real A1 (page "Bias loop (ss_bias)"). With the stand-in, every one of the 38 gate voltages is within 3.3 V. The largest is the sink cascode's VGD of 2.40 V in shutdown.
 
 Not covered yet
 ---------------
 
-A1, its start-up device and the clamp that makes VCAS are not sized yet, and the bench's VCAS is a 1.2 V source.
+This bench drives the feed from a stand-in A1 with VCAS from a 1.2 V source. The bias loop runs it with its own A1 and the VCAS clamp, which gives 1.09 to 1.42 V across the corners, and ``make check-predictions`` holds the string current there.

@@ -4,14 +4,14 @@ import os
 import sys
 from pathlib import Path
 
-from jinn_slope.netlist import NetlistError, devices, rating_faults
+from jinn_slope.netlist import NetlistError, flat_devices, rating_faults
 from jinn_slope.tables import TableError
 from jinn_slope.target import TargetError, implied_timing, read_target, timing_table
 
 
 def check_sizes(arguments):
     try:
-        items = devices(arguments.netlist, arguments.cell)
+        items = flat_devices([arguments.netlist, *arguments.include], arguments.cell)
     except NetlistError as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
@@ -139,20 +139,34 @@ def check_predictions(arguments):
     return 0
 
 
+def size_block(target, tables, fit, corners):
+    """Every sized part of the block, each step on the parts before it."""
+    from jinn_slope import array, bias, feed, hold, solver
+
+    sizing = solver.solve(target)
+    sizing["array"] = array.size(sizing, tables, fit, corners)
+    sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
+    sizing["feed"] = feed.size(sizing, tables, fit, corners)
+    string = solver.Reference(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"],
+                              sizing["c2"]["w_um"])
+    sizing["bias"] = bias.size(sizing, tables, fit, corners, target,
+                               lambda corner: string.string_ohm(corner.res, corner.temp))
+    return sizing
+
+
 def size(arguments):
-    from jinn_slope import array, comparator, feed, hold, report, solver
+    from jinn_slope import array, bias, comparator, feed, hold, report, solver
     from jinn_slope.lookup import Tables
 
     command = (f"jinn-slope size {arguments.target} --tables {arguments.tables} --fit {arguments.fit} "
                f"--limits {arguments.limits} --out {arguments.out}")
     try:
         target = read_target(arguments.target)
-        sizing = solver.solve(target)
         tables, corners = Tables(arguments.tables), report.corners(arguments.limits)
-        fit = comparator.read_fit(arguments.fit)
-        sizing["array"] = array.size(sizing, tables, fit, corners)
-        sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
-        sizing["feed"] = feed.size(sizing, tables, fit, corners)
+        sizing = size_block(target, tables, comparator.read_fit(arguments.fit), corners)
+    except bias.BiasError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
     except array.ArrayError as error:
         print(f"jinn-slope: {arguments.target}: slopes_mv_per_us[0]: the unit current of the array: {error}",
               file=sys.stderr)
@@ -188,6 +202,12 @@ def size(arguments):
     stage = sizing["feed"]
     print(f"feed: {stage['pass_units']} pass units and a copy of {stage['pmos']['w_um']:g} by {stage['pmos']['l_um']:g} um, "
           f"sink {stage['nmos']['w_um']:g} by {stage['nmos']['l_um']:g} um, cascodes on VCAS")
+    loop = sizing["bias"]
+    worst = min(loop["compensation"]["pm_deg"], key=loop["compensation"]["pm_deg"].get)
+    print(f"bias: pair {loop['pair']['w_um']:g} by {loop['pair']['l_um']:g} um ({loop['pair']['sigma_mv']:.3f} mV "
+          f"offset sigma), compensation {loop['compensation']['w_um']:g} by {loop['compensation']['l_um']:g} um "
+          f"({loop['compensation']['pm_deg'][worst]:.1f} degrees at {worst}), "
+          f"at most {max(loop['supply_ua'].values()):.3f} uA")
     print(f"size: wrote {arguments.out}")
     return 0
 
@@ -240,6 +260,7 @@ def main(argv=None):
     sizes = commands.add_parser("check-sizes", help="hold every device of a cell to the rated L and finger width")
     sizes.add_argument("netlist")
     sizes.add_argument("cell")
+    sizes.add_argument("--include", action="append", default=[], help="another schematic that the cell instantiates")
     sizes.set_defaults(run=check_sizes)
     ramp = commands.add_parser("timing", help="segment times and charging units implied by a ramp target")
     ramp.add_argument("target")

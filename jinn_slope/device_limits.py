@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from jinn_slope.files import replace_text
-from jinn_slope.netlist import NetlistError, devices, ports
+from jinn_slope.netlist import NetlistError, flat_devices, ports
 from jinn_slope.tables import CORNERS, KIT, prepare_folder
 
 TEMPERATURES_C = (-40, 85)
@@ -31,11 +31,11 @@ def instances(deck_text, cell, where):
     return found
 
 
-def terminals(schematic, cell, deck_text, where):
+def terminals(schematic, cell, deck_text, where, includes=()):
     """For every device of every instance, the node of its drain, gate, source and bulk."""
     try:
         names = [name.lower() for name in ports(schematic, cell)]
-        items = devices(schematic, cell)
+        items = flat_devices([schematic, *includes], cell)
     except NetlistError as error:
         raise LimitError(str(error)) from None
     found = []
@@ -122,7 +122,7 @@ def check(deck, schematic, cell, out, jobs, pdk_root, includes=()):
         deck_text = deck.read_text()
     except OSError as error:
         raise LimitError(f"{deck}: {error.strerror}") from None
-    items = terminals(schematic, cell, deck_text, deck)
+    items = terminals(schematic, cell, deck_text, deck, includes)
     nodes = sorted({node for item in items for node in item["nodes"].values() if node != "0"})
     runs = [(process, temperature) for process in CORNERS for temperature in TEMPERATURES_C]
 

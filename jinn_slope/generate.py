@@ -7,7 +7,7 @@ import jinja2
 from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed")
+CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed", "ss_bias")
 
 
 class GenerateError(Exception):
@@ -22,7 +22,7 @@ def read_sizing(path):
         raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
     except ValueError as error:
         raise GenerateError(f"{path}: not JSON ({error})") from None
-    for key in ("string", "c2", "array", "mirror", "hold", "feed"):
+    for key in ("string", "c2", "array", "mirror", "hold", "feed", "bias"):
         if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
             raise GenerateError(f"{path}: key '{key}' is missing")
     return sizing
@@ -53,6 +53,21 @@ def switch_values(hold, switch):
     return {f"{switch}_w": number(device["w_um"]), f"{switch}_l": number(device["l_um"]), f"{switch}_ng": device["ng"]}
 
 
+def sized(entry):
+    return f"w={number(entry['w_um'])}u l={number(entry['l_um'])}u ng={entry['ng']}"
+
+
+def bias_values(bias, feed):
+    """Template values of the bias loop: one size string a device role, and the clamp's devices."""
+    roles = ("tail", "pair", "load", "compensation", "output", "line", "line_diode", "sense_diode", "start", "pull_up",
+             "start_sink", "ready_sink", "bias_copy", "logic_p", "logic_n", "enable", "cascode_n", "cascode_p")
+    sizes = {role: sized(bias[role]) for role in roles}
+    unit, units = feed["pmos"], bias["diode_units"]
+    sizes["diode"] = f"w={number(unit['w_um'] * units)}u l={number(unit['l_um'])}u ng={units}"
+    return {"d": sizes, "copies": bias["copies"], "load_stack": bias["load"]["stack"],
+            "clamp_stack": bias["clamp_p"]["stack"], "clamp": bias["clamp_devices"]}
+
+
 def number(value):
     return f"{value:.6g}"
 
@@ -73,6 +88,7 @@ def render(sizing, sizing_path, command):
             "ss_feed": {"pass_units": sizing["feed"]["pass_units"],
                         **{f"{part}_{key}": number(sizing["feed"][part][f"{key}_um"])
                            for part in ("pmos", "pmos_cascode", "nmos", "nmos_cascode") for key in ("w", "l")}},
+            "ss_bias": bias_values(sizing["bias"], sizing["feed"]),
         }
     except (KeyError, TypeError, ValueError) as error:
         raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None

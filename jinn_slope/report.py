@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import array, comparator, feed, generate, hold, solver
+from jinn_slope import array, bias, comparator, feed, generate, hold, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, prepare_folder
@@ -172,6 +172,10 @@ def parts(tables, sizing_path, limits, fit_path):
                                   sizing["c2"]["w_um"])
         stage = feed.predict(sizing, tables, corner_list, lambda corner: string.string_ohm(corner.res, corner.temp))
         stage_spread = feed.predict_sigma(sizing)
+        ohm = lambda corner: string.string_ohm(corner.res, corner.temp)
+        loop = bias.predict(sizing, tables, corner_list, ohm)
+        loop_ac = bias.predict_ac(sizing, tables, corner_list, ohm)
+        loop_spread = bias.predict_sigma(sizing)
     except generate.GenerateError as error:
         raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
@@ -180,6 +184,7 @@ def parts(tables, sizing_path, limits, fit_path):
         offset = comparator.predict_offset(tables, "cells/ss_cmp.spice", comparator.read_fit(fit_path))
     except ModelError as error:
         raise ReportError(str(error)) from None
+    loop_cells = ["cells/ss_string.spice", "cells/ss_feed.spice", "cells/ss_bias.spice"]
     return corner_list, [
         {"cell": comparator.CELL, "figures": comparator.FIGURES, "predicted": predicted, "bench": "benches/cmp.sp",
          "schematics": ["cells/ss_cmp.spice"], "params": "", "title": "input headroom and supply currents"},
@@ -207,6 +212,14 @@ def parts(tables, sizing_path, limits, fit_path):
          "bench": "benches/feed.sp", "schematics": ["cells/ss_feed.spice", "cells/ss_string.spice"], "params": "",
          "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"ratio_sigma_pct": "ratio"},
          "relative": True, "title": f"spread of the first-stage ratio over {len(OFFSET_SEEDS)} mismatch samples at tt"},
+        {"cell": "ss_bias", "figures": bias.FIGURES, "predicted": loop, "bench": "benches/bias.sp",
+         "schematics": loop_cells, "params": "", "title": "string top, taps, supply current and VCAS after start-up"},
+        {"cell": "ss_bias_ac", "figures": bias.AC_FIGURES, "predicted": loop_ac, "bench": "benches/bias_ac.sp",
+         "schematics": loop_cells, "params": "", "title": "loop gain and phase margin of A1's loop"},
+        {"cell": "ss_bias_mismatch", "figures": bias.SIGMA_FIGURES, "predicted": loop_spread,
+         "bench": "benches/bias_offset.sp", "schematics": loop_cells, "params": "", "corners": [comparator.TYPICAL],
+         "seeds": OFFSET_SEEDS, "sampled": {"top_sigma_mv": "top_err_mv"},
+         "title": f"spread of the string top over {len(OFFSET_SEEDS)} mismatch samples at tt"},
     ]
 
 

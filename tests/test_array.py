@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from jinn_slope import array, comparator, feed, generate, hold, report, solver
+from jinn_slope import array, comparator, generate, report
 from jinn_slope.array import ArrayError
+from jinn_slope.cli import size_block
 from jinn_slope.lookup import Tables
 from jinn_slope.netlist import devices, ports, rating_faults
 from jinn_slope.target import read_target
@@ -16,13 +17,8 @@ LIMITS = ROOT / "signoff" / "softstart_ramp.limits.toml"
 
 @pytest.fixture(scope="module")
 def sizing():
-    found = solver.solve(read_target(ROOT / "targets" / "softstart_ramp.yaml"))
-    found["array"] = array.size(found, Tables(TABLES), comparator.read_fit(TABLES / "pelgrom.json"),
-                                report.corners(LIMITS))
-    found["hold"] = hold.size(found, Tables(TABLES), report.corners(LIMITS), 0.4)
-    found["feed"] = feed.size(found, Tables(TABLES), comparator.read_fit(TABLES / "pelgrom.json"),
-                              report.corners(LIMITS))
-    return found
+    return size_block(read_target(ROOT / "targets" / "softstart_ramp.yaml"), Tables(TABLES),
+                      comparator.read_fit(TABLES / "pelgrom.json"), report.corners(LIMITS))
 
 
 def test_locked_target_sizes_the_array(sizing):

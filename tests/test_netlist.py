@@ -4,10 +4,11 @@ from pathlib import Path
 import pytest
 
 from jinn_slope.cli import main
-from jinn_slope.netlist import NetlistError, devices, ports, rating_faults
+from jinn_slope.netlist import NetlistError, devices, flat_devices, ports, rating_faults
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE = ROOT / "tests" / "cases" / "sizes_edge.spice"
+HIERARCHY = ROOT / "tests" / "cases" / "hierarchy.spice"
 
 
 def test_comparator_keeps_rated_sizes():
@@ -61,3 +62,23 @@ def test_ports_in_order():
     assert ports(ROOT / "cells" / "ss_cmp.spice", "ss_cmp") == "INP INN OUT EN IBIAS VCAS VDD VDDL VSS".split()
     with pytest.raises(NetlistError, match="no subcircuit missing_cell"):
         ports(EDGE, "missing_cell")
+
+
+# subcircuits expanded, with ngspice's names
+def test_flat_devices_expand_the_hierarchy():
+    items = flat_devices([HIERARCHY], "outer")
+    print([(item["name"], item["nets"]) for item in items])
+    assert [item["name"] for item in items] == ["XP1", "XI1.XN1", "XI2.XN1"]
+    assert items[1]["nets"] == ["OUT", "IN", "xi1.mid", "VSS"]
+    assert items[2]["nets"] == ["IN", "OUT", "xi2.mid", "VSS"]
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("looped", "instantiates itself"),
+    ("short", "has 2 nets, inner has 3 ports"),
+    ("missing", "no subcircuit missing"),
+])
+def test_flat_devices_refuse_a_broken_hierarchy(cell, message):
+    print(cell)
+    with pytest.raises(NetlistError, match=message):
+        flat_devices([HIERARCHY], cell)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from jinn_slope import array, comparator, feed, generate, hold, report, solver
-from jinn_slope.cli import main
+from jinn_slope import comparator, generate, report, solver
+from jinn_slope.cli import main, size_block
 from jinn_slope.lookup import Tables
 from jinn_slope.netlist import subcircuit
 from jinn_slope.solver import SolverError
@@ -22,11 +22,7 @@ BUILT = ["--tables", str(TABLES), "--fit", str(FIT), "--limits", str(LIMITS)]
 
 @pytest.fixture(scope="module")
 def sizing():
-    found = solver.solve(read_target(TARGET))
-    found["array"] = array.size(found, Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
-    found["hold"] = hold.size(found, Tables(TABLES), report.corners(LIMITS), 0.4)
-    found["feed"] = feed.size(found, Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
-    return found
+    return size_block(read_target(TARGET), Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
 
 
 # hand figure: the spread of 1/(R C) with the line-width delta on the bcs and wcs corners
@@ -142,7 +138,7 @@ def test_size_and_netlist_commands(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("{not json", "not JSON"),
     ("[]", "key 'string' is missing"),
-    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}}', "missing or garbled"),
+    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}, "bias": {}}', "missing or garbled"),
 ])
 def test_netlist_command_refuses_a_bad_sizing(tmp_path, capsys, text, message):
     path = tmp_path / "sizing.json"

@@ -1,0 +1,434 @@
+# Bias loop: A1, its output stage, start-up, READY, VCAS and the comparator bias copies
+import math
+
+from jinn_slope.array import diode
+from jinn_slope.comparator import IBIAS_A, TYPICAL, ModelError
+from jinn_slope.lookup import BOLTZMANN_OVER_Q
+from jinn_slope.tables import TableError
+
+CELL = "ss_bias"
+
+# Choices of the design, each kept once. Devices are (W, L, fingers) in um.
+LOGIC_P = (0.5, 0.5, 1)
+LOGIC_N = (0.5, 0.6, 1)
+ENABLE = (1.0, 0.6, 1)
+CASCODE_N = (1.0, 2.0, 1)
+CASCODE_P = (0.5, 2.0, 1)
+START = (1.0, 5.0, 1)
+PULL_UP = (0.5, 40.0, 1)
+SENSE_DIODE = (1.0, 5.0, 1)
+
+# A copy of a quarter pass unit feeds A1's tail, NB and the second PMOS line PB2.
+COPY = (0.5, 20.0, 1)
+TAIL = COPY
+
+# PB2 and the comparator copies are short, because a long copy draws its channel charge out of the
+# node under its cascode when PB2 falls at start-up, and takes that node below VSS.
+PB2_DIODE = (1.0, 4.0, 1)
+
+# The pass-gate diode is two pass units, so A1's output stage carries two unit currents. Fewer
+# put the pass-gate pole too close to the crossover.
+DIODE_UNITS = 2
+
+# The output device sits in strong inversion, so the gain after A1's first stage (its gm/ID
+# times VREF) stays low and the compensation at X1 stays small.
+OUTPUT = (1.0, 20.0, 1)
+
+# The loads are stacks of two 1 by 40 um devices, which keeps their share of the offset low.
+LOAD = (1.0, 40.0, 1)
+LOAD_STACK = 2
+
+PAIR_L_UM = 20.0
+PAIR_FINGER_UM = 5.0
+PAIR_FINGERS = range(1, 9)
+COMPENSATION_L_UM = 10.0
+COMPENSATION_FINGER_UM = 10.0
+COMPENSATION_FINGERS = range(1, 21)
+BIAS_COPY_W_UM = 0.5
+BIAS_COPY_LENGTHS_UM = (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
+
+# VCAS clamp: PMOS and NMOS composite diodes, each a stack of two devices with one gate
+CLAMP_P = (0.3, 40.0, 1)
+CLAMP_N = (0.5, 10.0, 1)
+CLAMP_STACK = 2
+CLAMP_TABLE_FINGER_UM = 0.5
+
+# Targets
+OFFSET_SHARE_OF_VREF = 0.005
+
+# The offset model read 7 % low against 40 mismatch samples in ngspice, so the pair is sized for
+# 90 % of the offset budget.
+OFFSET_MODEL_MARGIN = 0.9
+VCAS_WINDOW_V = (0.95, 1.65)
+PHASE_MARGIN_DEG = 64.0
+START_RELEASE = 0.3
+READY_THRESHOLD = 0.5
+LOOP_SHARE_OF_BUDGET = 0.23
+COPIES = 4
+
+ITERATIONS = 60
+SETTLED_V = 1e-6
+
+FIGURES = {
+    "top_err_mv": ("mV", 0.5, "abs"),
+    "tap1_mv": ("mV", 0.5, "abs"),
+    "tap2_mv": ("mV", 0.5, "abs"),
+    "tap3_mv": ("mV", 0.5, "abs"),
+    "idd_on_ua": ("uA", 10.0, "pct"),
+    "vcas_v": ("V", 0.08, "abs"),
+}
+AC_FIGURES = {
+    "gain_db": ("dB", 6.0, "abs"),
+    "pm_deg": ("deg", 10.0, "abs"),
+}
+SIGMA_FIGURES = {"top_sigma_mv": ("mV", 30.0, "pct")}
+
+
+class BiasError(Exception):
+    pass
+
+
+def device(size, fingers=None):
+    """Netlist size of a device of the given (W, L, fingers), or of that many fingers of W each."""
+    width, length, count = size
+    if fingers:
+        return {"w_um": width * fingers, "l_um": length, "ng": fingers}
+    return {"w_um": width, "l_um": length, "ng": count}
+
+
+def thermal(corner):
+    return BOLTZMANN_OVER_Q * (corner.temp + 273.15)
+
+
+def point(tables, corner, kind, size, vds, vsb=0.0, **request):
+    """Table point of one finger of a device, with vds and vsb clipped to the tables' grid."""
+    width, length, count = size
+    finger = width / count
+    return tables.point(kind, corner.process, corner.temp, length, max(vds, 0.1), vsb_v=max(vsb, 0.0),
+                        w_um=finger, **request)
+
+
+def current(tables, corner, kind, size, vgs, vds, vsb=0.0):
+    return point(tables, corner, kind, size, vds, vsb, vgs=vgs)["id_w"] * size[0]
+
+
+def clamp_stack_point(tables, corner, kind, amps, vsb):
+    """VGS of one composite clamp diode carrying amps, a stack of CLAMP_STACK devices with one gate.
+
+    The stack is taken as one device CLAMP_STACK times longer, read at the tables' longest L with its
+    current density scaled to match, and at the 0.5 um finger where the device is narrower.
+    """
+    width, length, _ = CLAMP_P if kind == "pmos" else CLAMP_N
+    density = amps * CLAMP_STACK / width
+    finger = max(width, CLAMP_TABLE_FINGER_UM)
+    vgs = 0.6
+    for _ in range(ITERATIONS):
+        found = tables.point(kind, corner.process, corner.temp, length, max(vgs, 0.1), vsb_v=vsb, w_um=finger,
+                             id_w=density)
+        if abs(found["vgs"] - vgs) < SETTLED_V:
+            return found["vgs"]
+        vgs = found["vgs"]
+    raise ModelError(f"{CELL} {corner.name}: a VCAS clamp diode does not settle")
+
+
+def clamp(tables, corner, vdd):
+    """VCAS and the clamp's current at supply vdd, from the stack of four composite diodes."""
+    def drop(amps):
+        lower = clamp_stack_point(tables, corner, "nmos", amps, 0.0)
+        upper = clamp_stack_point(tables, corner, "nmos", amps, lower)
+        top = clamp_stack_point(tables, corner, "pmos", amps, 0.0)
+        bottom = clamp_stack_point(tables, corner, "pmos", amps, top)
+        return lower + upper, lower + upper + top + bottom
+
+    low, high = math.log(1e-13), math.log(1e-6)
+    for _ in range(ITERATIONS):
+        middle = (low + high) / 2
+        try:
+            _, total = drop(math.exp(middle))
+        except TableError:
+            low = middle
+            continue
+        if total > vdd:
+            high = middle
+        else:
+            low = middle
+    amps = math.exp((low + high) / 2)
+    vcas, total = drop(amps)
+    if abs(total - vdd) > 0.01:
+        raise ModelError(f"{CELL} {corner.name}: the VCAS clamp has no point in the tables at a supply of {vdd:g} V")
+    return vcas, amps
+
+
+class Loop:
+    """Operating point and small-signal figures of the bias loop at one corner."""
+
+    def __init__(self, tables, sizing, bias, corner, string_ohm):
+        self.tables, self.corner, self.bias = tables, corner, bias
+        feed = sizing["feed"]
+        self.units = feed["pass_units"]
+        self.unit = (feed["pmos"]["w_um"], feed["pmos"]["l_um"], 1)
+        self.cascode = (feed["pmos_cascode"]["w_um"], feed["pmos_cascode"]["l_um"], 1)
+        self.ohm = string_ohm
+        self.reference = corner.vref / string_ohm
+        self.vcas, self.clamp_a = clamp(tables, corner, corner.vdd)
+
+        # pass gate from one unit at its drain under the cascode
+        unit_current = self.reference / self.units
+        source = self.vcas + diode(tables, corner, self.cascode[1], self.cascode[0], unit_current,
+                                   vsb=0.0, device="pmos")["vgs"]
+        self.pass_vsd = max(corner.vdd - source, 0.1)
+        self.pass_point = point(tables, corner, "pmos", self.unit, self.pass_vsd, id_w=unit_current / self.unit[0])
+        self.vsg = self.pass_point["vgs"]
+
+        # currents copied from the pass gate and from PB2
+        self.output_a = current(tables, corner, "pmos", self.unit, self.vsg, self.vsg) * DIODE_UNITS
+        self.nb_a = current(tables, corner, "pmos", COPY, self.vsg, 1.0)
+        self.tail_a = current(tables, corner, "pmos", TAIL, self.vsg, 1.0)
+        pb2 = diode(tables, corner, PB2_DIODE[1], PB2_DIODE[0], self.nb_a, device="pmos")["vgs"]
+        copy = size_of(bias["bias_copy"])
+        self.copy_a = current(tables, corner, "pmos", copy, pb2, 1.0)
+        self.pull_up_a = current(tables, corner, "pmos", PULL_UP, corner.vddl, corner.vddl / 2)
+
+    def pair(self):
+        """Pair point at half the tail, with its source found from its own VSG and body."""
+        size = size_of(self.bias["pair"])
+        half = self.tail_a / 2
+        source = self.corner.vref + 1.0
+        for _ in range(ITERATIONS):
+            found = point(self.tables, self.corner, "pmos", size, source - 0.8, self.corner.vdd - source,
+                          id_w=half / size[0])
+            moved = self.corner.vref + found["vgs"]
+            if abs(moved - source) < SETTLED_V:
+                return found, moved
+            source = moved
+        raise ModelError(f"{CELL} {self.corner.name}: A1's pair does not settle")
+
+    def load(self):
+        """Load point, the stack of LOAD_STACK devices taken as one device that much narrower."""
+        width, length, _ = LOAD
+        return diode(self.tables, self.corner, length, width / LOAD_STACK, self.tail_a / 2, device="nmos")
+
+    def small_signal(self):
+        tables, corner, bias = self.tables, self.corner, self.bias
+        pair, _ = self.pair()
+        load = self.load()
+        half = self.tail_a / 2
+        gm1 = pair["gm_id"] * half
+        gm_load = load["gm_id"] * half
+        output = point(tables, corner, "nmos", OUTPUT, 0.5, id_w=self.output_a / OUTPUT[0])
+        diode_point = point(tables, corner, "pmos", (self.unit[0] * DIODE_UNITS, self.unit[1], DIODE_UNITS),
+                            self.vsg, id_w=self.output_a / (self.unit[0] * DIODE_UNITS))
+        gm2 = output["gm_id"] * self.output_a
+        gm_diode = diode_point["gm_id"] * self.output_a
+        gm_pass = self.pass_point["gm_id"] * self.reference
+        after = gm2 / gm_diode * gm_pass * self.ohm
+
+        # capacitances from the tables' Cgg of each gate on the node
+        compensation = size_of(bias["compensation"])
+        x1 = output["vgs"]
+        c_x1 = (point(tables, corner, "nmos", compensation, 0.1, vgs=x1)["cgg_w"] * compensation[0]
+                + output["cgg_w"] * OUTPUT[0])
+        c_gp = ((self.units + 1) * self.pass_point["cgg_w"] * self.unit[0]
+                + diode_point["cgg_w"] * self.unit[0] * DIODE_UNITS
+                + 2 * point(tables, corner, "pmos", COPY, 1.0, vgs=self.vsg)["cgg_w"] * COPY[0])
+        c_da = 2 * LOAD_STACK * load["cgg_w"] * LOAD[0]
+        c_top = pair["cgg_w"] * size_of(bias["pair"])[0]
+
+        unity = gm1 * after / c_x1
+        poles = {"gp": gm_diode / c_gp, "top": 1 / (self.ohm * c_top)}
+        mirror = gm_load / c_da
+        margin = 90 - sum(math.degrees(math.atan(unity / pole)) for pole in poles.values())
+        margin -= math.degrees(math.atan(unity / mirror) - math.atan(unity / (2 * mirror)))
+        first = gm1 / (gm1 / pair["gm_gds"] + gm_load / load["gm_gds"])
+        hertz = 1 / (2 * math.pi)
+        return {"gain_db": 20 * math.log10(first * after), "pm_deg": margin, "unity_hz": unity * hertz,
+                "gp_hz": poles["gp"] * hertz, "top_hz": poles["top"] * hertz, "mirror_hz": mirror * hertz,
+                "x1_v": x1, "gm1_us": gm1 * 1e6, "after": after, "c_x1_pf": c_x1 * 1e12, "c_gp_pf": c_gp * 1e12}
+
+    def supply_a(self):
+        """VDD and VDDL current enabled: string, A1, the copies and the sense pull-ups."""
+        return (self.reference * (1 + 1 / self.units) + self.output_a + self.tail_a + 2 * self.nb_a
+                + COPIES * self.copy_a + self.clamp_a + 2 * self.pull_up_a)
+
+
+def size_of(entry):
+    return (entry["w_um"], entry["l_um"], entry["ng"])
+
+
+def offset_sigma_mv(tables, fit, loop, pair_size):
+    """A1's input offset sigma at tt, from the pair and the loads' share scaled by their gm."""
+    half = loop.tail_a / 2
+    pair = point(tables, TYPICAL, "pmos", pair_size, 1.0, TYPICAL.vdd - 1.7, id_w=half / pair_size[0])
+    load = loop.load()
+    pair_area = pair_size[0] * pair_size[1]
+    load_area = LOAD[0] * LOAD[1] * LOAD_STACK
+    pmos, nmos = fit["pmos"], fit["nmos"]
+    pair_vt = pmos["a_vt_mv_um"] / math.sqrt(pair_area)
+    pair_beta = pmos["a_beta_pct_um"] * 1e-2 / math.sqrt(pair_area) / pair["gm_id"] * 1e3
+    ratio = load["gm_id"] / pair["gm_id"]
+    load_vt = nmos["a_vt_mv_um"] / math.sqrt(load_area) * ratio
+    load_beta = nmos["a_beta_pct_um"] * 1e-2 / math.sqrt(load_area) / pair["gm_id"] * 1e3
+    return math.sqrt(pair_vt ** 2 + pair_beta ** 2 + load_vt ** 2 + load_beta ** 2)
+
+
+def clamp_devices():
+    """The VCAS clamp: name, drain, gate, source, device and size of each device from VDD down."""
+    rows = []
+    width, length, _ = CLAMP_P
+    size = f"w={width:g}u l={length:g}u ng=1"
+    for stack, (top, bottom) in enumerate((("VDD", "K1"), ("K1", "VCAS")), start=1):
+        nodes = [top] + [f"K{stack}{chr(65 + index)}" for index in range(CLAMP_STACK - 1)] + [bottom]
+        for index in range(CLAMP_STACK):
+            rows.append((f"XK{stack}{chr(65 + index)}", nodes[index + 1], bottom, nodes[index], "pmos", size))
+    width, length, _ = CLAMP_N
+    size = f"w={width:g}u l={length:g}u ng=1"
+    for stack, (top, bottom) in enumerate((("VCAS", "VM"), ("VM", "VSS")), start=1):
+        nodes = [top] + [f"V{stack}{chr(65 + index)}" for index in range(CLAMP_STACK - 1)] + [bottom]
+        for index in range(CLAMP_STACK):
+            rows.append((f"XV{stack}{chr(65 + index)}", nodes[index], top, nodes[index + 1], "nmos", size))
+    return rows
+
+
+def size(sizing, tables, fit, corners, target, string_ohm):
+    """Size the bias loop for the offset, phase-margin, threshold and current targets."""
+    where = str(target.path)
+    bias = {
+        "diode_units": DIODE_UNITS,
+        "tail": {**device(TAIL), "for": "A1's tail, a quarter unit copied from the pass gate"},
+        "load": {**device(LOAD), "stack": LOAD_STACK, "for": "low share of A1's offset"},
+        "output": {**device(OUTPUT), "for": "strong inversion, low gain after A1's first stage"},
+        "line": {**device(COPY), "for": "NB, a quarter unit"},
+        "line_diode": {**device(PB2_DIODE), "for": "PB2, short so the copies on it stay short"},
+        "sense_diode": {**device(SENSE_DIODE), "for": "NB, the mirror of the start-up and READY sinks"},
+        "start": {**device(START), "for": "pulls X1 up while the string current is low"},
+        "pull_up": {**device(PULL_UP), "for": "threshold current of the start-up and READY senses"},
+        "clamp_p": {**device(CLAMP_P), "stack": CLAMP_STACK, "for": "VCAS clamp current"},
+        "clamp_n": {**device(CLAMP_N), "stack": CLAMP_STACK, "for": "VCAS about 1.2 V"},
+        "clamp_devices": [list(row) for row in clamp_devices()],
+        "logic_p": {**device(LOGIC_P), "for": "VDDL inverters and switches"},
+        "logic_n": {**device(LOGIC_N), "for": "VDDL inverters and switches"},
+        "enable": {**device(ENABLE), "for": "EN switch under A1's output device"},
+        "cascode_n": {**device(CASCODE_N), "for": "NMOS cascodes on VCAS"},
+        "cascode_p": {**device(CASCODE_P), "for": "PMOS cascodes on VCAS"},
+        "copies": COPIES,
+    }
+    try:
+        # comparator bias copies from PB2, nearest the comparator's bias current at tt
+        trial = {**bias, "bias_copy": device((BIAS_COPY_W_UM, BIAS_COPY_LENGTHS_UM[0], 1)),
+                 "pair": device((PAIR_FINGER_UM, PAIR_L_UM, 1), 1),
+                 "compensation": device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, 1), 1)}
+        typical = Loop(tables, sizing, trial, TYPICAL, string_ohm(TYPICAL))
+        pb2 = diode(tables, TYPICAL, PB2_DIODE[1], PB2_DIODE[0], typical.nb_a, device="pmos")["vgs"]
+        copies = {length: current(tables, TYPICAL, "pmos", (BIAS_COPY_W_UM, length, 1), pb2, 1.0)
+                  for length in BIAS_COPY_LENGTHS_UM}
+        length = min(copies, key=lambda item: abs(copies[item] - IBIAS_A))
+        bias["bias_copy"] = {**device((BIAS_COPY_W_UM, length, 1)), "a": copies[length],
+                             "for": f"comparator bias current {IBIAS_A * 1e9:.0f} nA"}
+
+        # pair: fewest 5 um fingers that hold A1's offset to its share of VREF at 3 sigma
+        budget = OFFSET_MODEL_MARGIN * OFFSET_SHARE_OF_VREF * target.vref_v * 1e3 / 3
+        chosen = None
+        for fingers in PAIR_FINGERS:
+            pair_size = (PAIR_FINGER_UM * fingers, PAIR_L_UM, fingers)
+            sigma = offset_sigma_mv(tables, fit, typical, pair_size)
+            if sigma <= budget:
+                chosen = (fingers, sigma)
+                break
+        if chosen is None:
+            raise BiasError(f"{where}: vref_v: no pair of at most {PAIR_FINGERS[-1]} fingers of "
+                            f"{PAIR_FINGER_UM:g} by {PAIR_L_UM:g} um holds A1's offset to {budget:.3f} mV at one sigma "
+                            f"({sigma:.3f} mV with the largest)")
+        fingers, sigma = chosen
+        bias["pair"] = {**device((PAIR_FINGER_UM, PAIR_L_UM, fingers), fingers), "sigma_mv": sigma,
+                        "for": f"A1's offset within {OFFSET_SHARE_OF_VREF * 100:g} % of VREF at 3 sigma"}
+
+        # input range: the pair's source must leave the tail in saturation at the lowest supply
+        for corner in corners:
+            loop = Loop(tables, sizing, {**bias, "compensation": trial["compensation"]}, corner, string_ohm(corner))
+            _, source = loop.pair()
+            headroom = corner.vdd - source - 4 * thermal(corner)
+            if headroom < 0.1:
+                raise BiasError(f"{where}: vref_v: A1's pair puts its source at {source:.3f} V at {corner.name}, "
+                                f"which leaves the tail {headroom * 1e3:.0f} mV over 4 UT")
+
+        # compensation: fewest 10 um fingers that keep the phase margin at every corner
+        margins = None
+        for count in COMPENSATION_FINGERS:
+            bias["compensation"] = device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, count), count)
+            margins = {corner.name: Loop(tables, sizing, bias, corner, string_ohm(corner)).small_signal()["pm_deg"]
+                       for corner in corners}
+            if min(margins.values()) >= PHASE_MARGIN_DEG:
+                break
+        else:
+            worst = min(margins, key=margins.get)
+            raise BiasError(f"{where}: vref_v: A1 keeps {margins[worst]:.1f} degrees at {worst} with the largest "
+                            f"compensation, less than {PHASE_MARGIN_DEG:g}")
+        bias["compensation"]["for"] = f"phase margin of at least {PHASE_MARGIN_DEG:g} degrees"
+        bias["compensation"]["pm_deg"] = margins
+
+        # start-up and READY sinks: fingers of the NB mirror that trip at their share of the string current
+        typical = Loop(tables, sizing, bias, TYPICAL, string_ohm(TYPICAL))
+        for name, share in (("start_sink", START_RELEASE), ("ready_sink", READY_THRESHOLD)):
+            count = max(1, round(typical.pull_up_a / (share * typical.nb_a)))
+            bias[name] = {**device((SENSE_DIODE[0], SENSE_DIODE[1], count), count),
+                          "for": f"trips at {share * 100:.0f} % of the string current"}
+
+        # current budget of the loop
+        loops = {corner.name: Loop(tables, sizing, bias, corner, string_ohm(corner)) for corner in corners}
+        supplies = {name: loop.supply_a() for name, loop in loops.items()}
+        worst = max(supplies, key=supplies.get)
+        allowance = LOOP_SHARE_OF_BUDGET * target.budget.current_ua * 1e-6
+        if supplies[worst] > allowance:
+            raise BiasError(f"{where}: budget.current_ua: the bias loop draws {supplies[worst] * 1e6:.3f} uA at "
+                            f"{worst}, more than its share of {allowance * 1e6:.3f} uA")
+        bias["supply_ua"] = {name: value * 1e6 for name, value in supplies.items()}
+        bias["thresholds_pct"] = {name: {"start": 100 * loop.pull_up_a / (bias["start_sink"]["ng"] * loop.nb_a),
+                                         "ready": 100 * loop.pull_up_a / (bias["ready_sink"]["ng"] * loop.nb_a)}
+                                  for name, loop in loops.items()}
+        bias["vcas_v"] = {name: {f"{vdd:g}": clamp(tables, loops[name].corner, vdd)[0] for vdd in
+                                 (target.supply_v.min, target.supply_v.max)} for name in loops}
+        low, high = VCAS_WINDOW_V
+        for name, levels in bias["vcas_v"].items():
+            for vdd, value in levels.items():
+                if not low + FIGURES["vcas_v"][1] <= value <= high - FIGURES["vcas_v"][1]:
+                    raise BiasError(f"{where}: supply_v: the VCAS clamp gives {value:.3f} V at {vdd} V and {name}, "
+                                    f"outside {low:g} to {high:g} V less its tolerance")
+        bias["vcas_window_v"] = list(VCAS_WINDOW_V)
+    except (TableError, ModelError) as error:
+        raise BiasError(f"{where}: vref_v: the bias loop: {error}") from None
+    return bias
+
+
+def predict(sizing, tables, corners, string_ohm):
+    """Bias bench figures at each corner."""
+    bias, string = sizing["bias"], sizing["string"]
+    found = {}
+    for corner in corners:
+        figures = {"top_err_mv": 0.0}
+        for index, tap in enumerate(string["taps"]):
+            figures[f"tap{index + 1}_mv"] = corner.vref * tap / string["units"] * 1e3
+        try:
+            loop = Loop(tables, sizing, bias, corner, string_ohm(corner))
+            figures["idd_on_ua"] = loop.supply_a() * 1e6
+            figures["vcas_v"] = loop.vcas
+        except (TableError, ModelError) as error:
+            for name in ("idd_on_ua", "vcas_v"):
+                figures[name] = ModelError(f"{CELL} {corner.name}: {name}: {error}")
+        found[corner.name] = figures
+    return found
+
+
+def predict_ac(sizing, tables, corners, string_ohm):
+    """Loop gain and phase margin at each corner."""
+    found = {}
+    for corner in corners:
+        try:
+            small = Loop(tables, sizing, sizing["bias"], corner, string_ohm(corner)).small_signal()
+            found[corner.name] = {"gain_db": small["gain_db"], "pm_deg": small["pm_deg"]}
+        except (TableError, ModelError) as error:
+            found[corner.name] = {name: ModelError(f"{CELL} {corner.name}: {name}: {error}") for name in AC_FIGURES}
+    return found
+
+
+def predict_sigma(sizing):
+    return {TYPICAL.name: {"top_sigma_mv": sizing["bias"]["pair"]["sigma_mv"]}}

@@ -1,0 +1,242 @@
+# Bias loop
+import dataclasses
+import json
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from jinn_slope import bias, comparator, generate, report, solver
+from jinn_slope.comparator import ModelError
+from jinn_slope.cli import main
+from jinn_slope.lookup import Tables
+from jinn_slope.netlist import length_um
+from jinn_slope.tables import TableError
+from jinn_slope.target import read_target
+
+ROOT = Path(__file__).resolve().parent.parent
+TABLES = ROOT / "build" / "tables"
+FIT = TABLES / "pelgrom.json"
+SIZING = ROOT / "build" / "sizing" / "softstart_ramp.json"
+TARGET = ROOT / "targets" / "softstart_ramp.yaml"
+LIMITS = ROOT / "signoff" / "softstart_ramp.limits.toml"
+CASES = ROOT / "tests" / "cases"
+SHORTEST_L_UM = {"sg13_hv_pmos": 0.5, "sg13_hv_nmos": 0.6}
+BUILT = ["--tables", str(TABLES), "--fit", str(FIT), "--limits", str(LIMITS)]
+
+
+def built():
+    if not (TABLES / "manifest.json").is_file() or not SIZING.is_file():
+        pytest.fail("run 'make tables pelgrom sizing' first")
+    return Tables(TABLES), comparator.read_fit(FIT), json.loads(SIZING.read_text())
+
+
+# The clamp depends on its tables, corner and supply alone, and takes most of a sizing's time, so
+# every run of the module reuses what it found.
+@pytest.fixture(scope="module", autouse=True)
+def kept_clamps():
+    found, clamp = {}, bias.clamp
+
+    def kept(tables, corner, vdd):
+        key = (tables.folder, corner, vdd)
+        if key not in found:
+            found[key] = clamp(tables, corner, vdd)
+        return found[key]
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(bias, "clamp", kept)
+        yield
+
+
+@pytest.fixture(scope="module")
+def loop():
+    tables, fit, sizing = built()
+    string = sizing["string"]
+    reference = solver.Reference(string["units"], string["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
+    ohm = lambda corner: reference.string_ohm(corner.res, corner.temp)
+    corners, target = report.corners(LIMITS), read_target(TARGET)
+    run = lambda corners=corners, target=target: bias.size(sizing, tables, fit, corners, target, ohm)
+    return SimpleNamespace(tables=tables, fit=fit, sizing=sizing, corners=corners, target=target, ohm=ohm, run=run,
+                           found=run())
+
+
+def test_locked_sizing_meets_its_targets(loop):
+    sizing, locked = loop.sizing, loop.sizing["bias"]
+    print(f"pair of {locked['pair']['ng']} fingers, {locked['pair']['sigma_mv']:.3f} mV sigma")
+    assert loop.found == locked
+    assert bias.predict_sigma(sizing)["tt"]["top_sigma_mv"] <= bias.OFFSET_SHARE_OF_VREF * loop.target.vref_v * 1e3 / 3
+    margins = bias.predict_ac(sizing, loop.tables, loop.corners, loop.ohm)
+    assert min(figures["pm_deg"] for figures in margins.values()) >= bias.PHASE_MARGIN_DEG
+    assert min(locked["compensation"]["pm_deg"].values()) >= bias.PHASE_MARGIN_DEG
+    assert max(locked["supply_ua"].values()) <= bias.LOOP_SHARE_OF_BUDGET * loop.target.budget.current_ua
+
+    # check VCAS at every corner
+    low, high = locked["vcas_window_v"]
+    for name, figures in bias.predict(sizing, loop.tables, loop.corners, loop.ohm).items():
+        print(f"{name}: VCAS {figures['vcas_v']:.3f} V, {figures['idd_on_ua']:.3f} uA")
+        assert low < figures["vcas_v"] < high
+        assert figures["idd_on_ua"] == pytest.approx(locked["supply_ua"][name], rel=1e-9)
+    assert all(low < value < high for levels in locked["vcas_v"].values() for value in levels.values())
+
+
+@pytest.mark.parametrize("scale, code", [(0.999, 2), (1.001, 0)])
+def test_budget_just_past_the_loop(loop, tmp_path, capsys, scale, code):
+    needed = max(loop.sizing["bias"]["supply_ua"].values()) / bias.LOOP_SHARE_OF_BUDGET
+
+    # write the edited copy
+    text = TARGET.read_text()
+    assert text.count("current_ua: 10\n") == 1
+    case = tmp_path / "budget.yaml"
+    case.write_text(text.replace("current_ua: 10\n", f"current_ua: {needed * scale:.6f}\n"))
+
+    # run the size command
+    out = tmp_path / "sizing.json"
+    found = main(["size", str(case), "--out", str(out), *BUILT])
+    message = capsys.readouterr().err
+    print(f"budget {needed * scale:.4f} uA against {needed:.4f} uA: exit {found} {message.strip()}")
+    assert found == code
+    if code:
+        assert f"{case}: budget.current_ua" in message and not out.exists()
+    else:
+        assert json.loads(out.read_text())["bias"] == loop.sizing["bias"]
+
+
+@pytest.mark.parametrize("scale", [0.99, 1.01])
+def test_vref_just_past_the_largest_pair(loop, scale):
+    # find the lowest VREF of the largest pair
+    typical = bias.Loop(loop.tables, loop.sizing, loop.sizing["bias"], comparator.TYPICAL,
+                        loop.ohm(comparator.TYPICAL))
+    fingers = bias.PAIR_FINGERS[-1]
+    largest = (bias.PAIR_FINGER_UM * fingers, bias.PAIR_L_UM, fingers)
+    sigma = bias.offset_sigma_mv(loop.tables, loop.fit, typical, largest)
+    vref = sigma * 3 / (bias.OFFSET_SHARE_OF_VREF * 1e3) * scale
+    print(f"VREF {vref:.4f} V, largest pair {sigma:.4f} mV")
+    target = dataclasses.replace(loop.target, vref_v=vref)
+    if scale < 1:
+        with pytest.raises(bias.BiasError, match=f"softstart_ramp.yaml: vref_v: no pair of at most {fingers}"):
+            loop.run(target=target)
+    else:
+        assert loop.run(target=target)["pair"]["ng"] == fingers
+
+
+def test_vref_above_the_pair_input_range(loop):
+    corners = [dataclasses.replace(corner, vref=2.0) for corner in loop.corners]
+    with pytest.raises(bias.BiasError, match="softstart_ramp.yaml: vref_v: A1's pair puts its source") as refused:
+        loop.run(corners=corners)
+    print(refused.value)
+
+
+@pytest.mark.parametrize("edge, step, passes", [(1, 0.001, True), (1, -0.001, False), (0, -0.001, True),
+                                                (0, 0.001, False)])
+def test_vcas_window_just_past(loop, monkeypatch, edge, step, passes):
+    values = [value for levels in loop.sizing["bias"]["vcas_v"].values() for value in levels.values()]
+    tolerance = bias.FIGURES["vcas_v"][1]
+    window = list(bias.VCAS_WINDOW_V)
+    window[edge] = max(values) + tolerance + step if edge else min(values) - tolerance + step
+    print(f"window {window}")
+    monkeypatch.setattr(bias, "VCAS_WINDOW_V", tuple(window))
+    if passes:
+        assert loop.run()["vcas_window_v"] == window
+    else:
+        with pytest.raises(bias.BiasError, match="softstart_ramp.yaml: supply_v: the VCAS clamp"):
+            loop.run()
+
+
+def test_corner_order_leaves_the_sizing(loop):
+    again = loop.run(corners=loop.corners[::-1])
+    for name in ("compensation", "pair", "supply_ua", "vcas_v"):
+        assert again[name] == loop.found[name]
+        print(f"{name}: the same in both orders")
+    margins, supplies = loop.found["compensation"]["pm_deg"], loop.found["supply_ua"]
+    least, most = min(margins, key=margins.get), max(supplies, key=supplies.get)
+    assert margins[least] < sorted(margins.values())[1] and supplies[most] > sorted(supplies.values())[-2]
+
+    # name the same worst corner
+    short = dataclasses.replace(loop.target, budget=dataclasses.replace(loop.target.budget, current_ua=1.0))
+    for corners in (loop.corners, loop.corners[::-1]):
+        with pytest.raises(bias.BiasError, match=f"draws {supplies[most]:.3f} uA at {most},"):
+            loop.run(corners=corners, target=short)
+
+
+@pytest.mark.parametrize("step, more", [(-0.01, 0), (0.01, 1)])
+def test_fewest_compensation_fingers(loop, monkeypatch, step, more):
+    chosen = loop.found["compensation"]
+    reached = min(chosen["pm_deg"].values())
+
+    # check one finger fewer misses
+    fewer = {**loop.found, "compensation": bias.device((bias.COMPENSATION_FINGER_UM, bias.COMPENSATION_L_UM, 1),
+                                                       chosen["ng"] - 1)}
+    below = min(bias.Loop(loop.tables, loop.sizing, fewer, corner, loop.ohm(corner)).small_signal()["pm_deg"]
+                for corner in loop.corners)
+    print(f"{chosen['ng']} fingers reach {reached:.2f} degrees, one fewer {below:.2f}")
+    assert below < bias.PHASE_MARGIN_DEG
+
+    monkeypatch.setattr(bias, "PHASE_MARGIN_DEG", reached + step)
+    assert loop.run()["compensation"]["ng"] == chosen["ng"] + more
+
+
+@pytest.mark.parametrize("option", ["--tables", "--fit"])
+def test_size_command_refuses_missing_or_garbled_inputs(tmp_path, capsys, option):
+    arguments = dict(zip(BUILT[::2], BUILT[1::2]))
+    (tmp_path / "empty").mkdir()
+    arguments[option] = str(tmp_path / "empty") if option == "--tables" else str(CASES / "garbled_pelgrom.json")
+    named = tmp_path / "empty" / "manifest.json" if option == "--tables" else CASES / "garbled_pelgrom.json"
+    flat = [word for pair in arguments.items() for word in pair]
+    assert main(["size", str(TARGET), "--out", str(tmp_path / "out" / "sizing.json"), *flat]) != 0
+    message = capsys.readouterr().err
+    print(message)
+    assert str(named) in message
+    assert not (tmp_path / "out").exists() and list((tmp_path / "empty").iterdir()) == []
+
+
+# hand figure: rppd of the drawn unit, 260 Ohm/sq and 35 Ohm um at each contact end
+def test_reference_current_against_the_hand_figure():
+    _, _, sizing = built()
+    string = sizing["string"]
+    unit_ohm = 260 * string["l_um"] / string["w_um"] + 2 * 35 / string["w_um"]
+    hand = read_target(TARGET).vref_v / (string["units"] * unit_ohm)
+    print(f"I_REF {sizing['currents']['reference_a'] * 1e6:.4f} uA, hand {hand * 1e6:.4f} uA")
+    assert sizing["currents"]["reference_a"] == pytest.approx(hand, rel=0.02)
+
+
+def test_bias_netlist():
+    _, _, sizing = built()
+    command = "jinn-slope netlist build/sizing/softstart_ramp.json --out build/netlist"
+    text = generate.render(sizing, "build/sizing/softstart_ramp.json", command)["ss_bias"]
+    assert (ROOT / "cells" / "ss_bias.spice").read_text() == text
+    lines = text.splitlines()
+    assert "Generated by" in lines[1] and command in lines[1]
+    assert not [line for line in lines if " m=" in line]
+
+    # check finger widths and lengths
+    rows = [line.split() for line in lines if any(model in line.split() for model in SHORTEST_L_UM)]
+    for words in rows:
+        model = next(word for word in words if word in SHORTEST_L_UM)
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        finger = length_um(values["w"], words[0]) / int(values["ng"])
+        assert 0.3 <= finger <= 10.0 and length_um(values["l"], words[0]) >= SHORTEST_L_UM[model], words
+    assert rows
+    print(f"{len(rows)} devices within the rated sizes")
+
+
+def test_clamp_rises_with_the_supply():
+    tables, _, _ = built()
+    low, high = bias.clamp(tables, comparator.TYPICAL, 3.0), bias.clamp(tables, comparator.TYPICAL, 3.6)
+    print(f"VCAS {low[0]:.3f} V at 3.0 V, {high[0]:.3f} V at 3.6 V; {low[1] * 1e9:.2f} nA, {high[1] * 1e9:.2f} nA")
+    assert low[0] < high[0] and low[1] < high[1]
+
+
+def test_clamp_refuses_a_process_the_tables_lack():
+    tables, _, _ = built()
+    with pytest.raises(TableError, match="no table for corner 'xx'") as refused:
+        bias.clamp(tables, dataclasses.replace(comparator.TYPICAL, process="xx"), 3.3)
+    print(refused.value)
+
+
+# Under about 1.5 V at tt the stack carries less than the tables' floor current, so the clamp must
+# refuse rather than return the floor's VCAS.
+def test_clamp_refuses_a_supply_below_its_floor():
+    tables, _, _ = built()
+    with pytest.raises(ModelError, match="no point in the tables at a supply of 0.5 V") as refused:
+        bias.clamp(tables, comparator.TYPICAL, 0.5)
+    print(refused.value)
