@@ -145,10 +145,10 @@ at tt and 52 mV off at ss_cold_lowrc. It is within 4.7 mV at every corner after 
 cover the settling, and ``jinn:bias_settling`` in ``signoff/pending`` stays open until the ramp bench
 shows what it costs slope 1.
 
-Checks by hand
---------------
+Hand calculations
+-----------------
 
-The hand figures below sit next to the solver's prediction and the simulation at tt (``make
+The figures worked from formulas below sit next to the solver's prediction and the simulation at tt (``make
 check-predictions``, which writes ``build/report/ss_bias.md`` and ``build/report/ss_bias_ac.md``).
 
 .. list-table::
@@ -156,7 +156,7 @@ check-predictions``, which writes ``build/report/ss_bias.md`` and ``build/report
    :widths: 28 24 24 24
 
    * - Figure
-     - Hand
+     - Formula
      - Solver
      - ngspice
    * - I_REF
@@ -176,13 +176,13 @@ check-predictions``, which writes ``build/report/ss_bias.md`` and ``build/report
      - 68.2 deg
      - 61.6 deg
 
-I_REF by hand: each unit is 305.785 um long and 2 um wide, and the kit widens the line by 12 nm, so
+I_REF from the drawn sizes: each unit is 305.785 um long and 2 um wide, and the kit widens the line by 12 nm, so
 its body is 260 Ohm x 305.785 / 2.012 = 39,515 Ohm, and its two contact ends add 2 x 35 / 2 = 35
 Ohm. Ten units make 395.5 kOhm, and 0.4 V over it is 1.0114 uA. The simulated current is VREF less
 the 0.044 mV error of the string top, over the same resistance.
 
 The gain after the first stage is the output device's gm/ID (5.18 /V in the tables at 289 nA) times
-VREF, 2.07. The pair carries 19.6 nA a side in weak inversion, so by hand gm1 = 19.6 nA / (1.45 x
+VREF, 2.07. The pair carries 19.6 nA a side in weak inversion, so the weak-inversion formula gives gm1 = 19.6 nA / (1.45 x
 25.7 mV) = 0.53 uS, and with the 3.56 pF at X1 the crossover is gm1 x 2.07 / C_X1 = 49 kHz. The pass
 gate (1.72 uS over 0.40 pF, 688 kHz) and the string top (720 kHz) each take about 4 degrees there,
 and the pole of the load mirror (62 kHz, with its zero at twice that) takes 17 degrees, which leaves

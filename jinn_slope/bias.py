@@ -1,6 +1,7 @@
 # Bias loop: A1, its output stage, start-up, READY, VCAS and the comparator bias copies
 import math
 
+from jinn_slope import solver
 from jinn_slope.array import diode
 from jinn_slope.comparator import IBIAS_A, TYPICAL, ModelError
 from jinn_slope.lookup import BOLTZMANN_OVER_Q
@@ -394,6 +395,28 @@ def size(sizing, tables, fit, corners, target, string_ohm):
                     raise BiasError(f"{where}: supply_v: the VCAS clamp gives {value:.3f} V at {vdd} V and {name}, "
                                     f"outside {low:g} to {high:g} V less its tolerance")
         bias["vcas_window_v"] = list(VCAS_WINDOW_V)
+
+        # predicted figures of the loop, with the string's extremes including the line-width delta
+        string = sizing["string"]
+        reference = solver.Reference(string["units"], string["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
+        cold, hot = target.temperature_c.min, target.temperature_c.max
+        extremes = {"typical": reference.string_ohm(),
+                    "lowest_resistance": reference.string_ohm("bcs", cold, solver.LINE_WIDTH_DELTA_UM[1]),
+                    "highest_resistance": reference.string_ohm("wcs", hot, solver.LINE_WIDTH_DELTA_UM[0])}
+        small = {name: loop.small_signal() for name, loop in loops.items()}
+        bias["predicted"] = {
+            "reference_ua": {name: target.vref_v / ohm * 1e6 for name, ohm in extremes.items()},
+            "taps_mv": [target.vref_v * tap / string["units"] * 1e3 for tap in string["taps"]],
+            "offset_sigma_mv": bias["pair"]["sigma_mv"],
+            "gain_db": {name: figures["gain_db"] for name, figures in small.items()},
+            "pm_deg": {name: figures["pm_deg"] for name, figures in small.items()},
+            "supply_ua": bias["supply_ua"],
+            "vcas_v": bias["vcas_v"],
+            "tolerance": {"reference_ua": "0.5 %", "taps_mv": f"{FIGURES['tap1_mv'][1]:g} mV",
+                          "offset_sigma_mv": f"{SIGMA_FIGURES['top_sigma_mv'][1]:g} %",
+                          "gain_db": f"{AC_FIGURES['gain_db'][1]:g} dB", "pm_deg": f"{AC_FIGURES['pm_deg'][1]:g} deg",
+                          "supply_ua": f"{FIGURES['idd_on_ua'][1]:g} %", "vcas_v": f"{FIGURES['vcas_v'][1]:g} V"},
+        }
     except (TableError, ModelError) as error:
         raise BiasError(f"{where}: vref_v: the bias loop: {error}") from None
     return bias

@@ -109,7 +109,7 @@ def test_vref_just_past_the_largest_pair(loop, scale):
     fingers = bias.PAIR_FINGERS[-1]
     largest = (bias.PAIR_FINGER_UM * fingers, bias.PAIR_L_UM, fingers)
     sigma = bias.offset_sigma_mv(loop.tables, loop.fit, typical, largest)
-    vref = sigma * 3 / (bias.OFFSET_SHARE_OF_VREF * 1e3) * scale
+    vref = sigma * 3 / (bias.OFFSET_MODEL_MARGIN * bias.OFFSET_SHARE_OF_VREF * 1e3) * scale
     print(f"VREF {vref:.4f} V, largest pair {sigma:.4f} mV")
     target = dataclasses.replace(loop.target, vref_v=vref)
     if scale < 1:
