@@ -71,7 +71,10 @@ Sizing
 ------
 
 Each size is written in ``build/sizing/softstart_ramp.json`` under ``bias``, with the figure it was
-chosen for.
+chosen for. The same entry holds the loop's predicted figures under ``predicted``, each with its
+tolerance: I_REF at tt and at the lowest and highest string resistance (the rc corners with the
+line-width delta), the taps, A1's offset sigma, the loop gain and phase margin, the supply current
+and VCAS at 3.0 and 3.6 V.
 
 * The pair takes the fewest 5 um fingers at L = 20 um that keep A1's offset sigma within 90 % of
   0.5 % of VREF over 3 (0.6 mV of 0.667 mV), from the Pelgrom fit and the loads' share scaled by

@@ -211,7 +211,7 @@ The charts are drawn from the tables by::
 
    make tables-doc
 
-It installs the ``doc`` extra (matplotlib) into ``build/venv`` and runs ``python -m jinn_slope.charts --tables build/tables --out doc/figures``, which writes ``doc/figures/gmid_nmos.svg`` and ``doc/figures/gmid_pmos.svg``. Each file names in its first lines the command that made it, the kit and the ngspice version of the tables. A rerun on the same tables writes the same files. A missing or garbled table stops the run with the table's error, and the files already in ``doc/figures`` are left as they were.
+It installs the ``doc`` extra (matplotlib) into ``build/venv`` and runs ``python -m jinn_slope.charts --tables build/tables --out doc/figures``, which writes ``doc/figures/gmid_nmos.svg``, ``doc/figures/gmid_pmos.svg`` and ``doc/figures/body.svg``. Each file names in its first lines the command that made it, the kit and the ngspice version of the tables. A rerun on the same tables writes the same files. A missing or garbled table stops the run with the table's error, and the files already in ``doc/figures`` are left as they were.
 
 Every chart is at corner tt, \|VDS\| = 0.8 V, VSB = 0 and 5 um fingers. The curves are drawn from every second VGS point (20 mV). The ID/W axes start at 1e-11 A/um. The gm/gds and fT panels show only the branch above the gm/ID peak of the conducting branch, the one that the lookup inverts.
 
@@ -240,3 +240,7 @@ Every chart is at corner tt, \|VDS\| = 0.8 V, VSB = 0 and 5 um fingers. The curv
 .. image:: figures/gmid_pmos.svg
 
 A longer device reaches a given gm/ID at a lower current density, and all lengths meet on the weak-inversion plateau. gm/gds rises with L, and the PMOS has the higher gain at every length drawn. At gm/ID = 20 /V and L = 2 um the NMOS (the lookup above) gives a gm/gds of 262 and an fT of 61 MHz at 74.4 nA/um, and the PMOS (``jinn-slope lookup pmos tt 27 2 0.8 --vsb 0 --finger-w 5 --gm-id 20``) a gm/gds of 2521 and an fT of 14.6 MHz at 19.2 nA/um. At the low end of gm/ID the overdrive is large enough that the device leaves saturation at \|VDS\| = 0.8 V, and gm/gds falls below 1. fT falls steeply with L, and towards the gm/ID peak as the current, and with it gm, becomes small. With temperature the weak-inversion gm/ID scales roughly as 1/T, as the table of peaks shows, while in strong inversion the three curves close up.
+
+The body chart holds the current density at 10 nA/um (tt, 27 C, \|VDS\| = 0.8 V, 5 um fingers) and reads \|VGS\| along the body axis, for L = 1 and 10 um. A reverse body bias of 3 V raises the gate voltage by 0.61 V (NMOS) and 1.03 V (PMOS) at L = 1 um, from 0.513 to 1.119 V and from 0.562 to 1.589 V. This is the shift that a pair with its n-well on VDD carries, and the reason the body bias is an axis of the tables.
+
+.. image:: figures/body.svg

@@ -19,6 +19,8 @@ LENGTHS_UM = (1.0, 2.0, 5.0, 10.0)
 SPREAD_LENGTH_UM = 1.0
 FINGER_W_UM = 5.0
 VSB_V = 0.0
+BODY_ID_W = 10e-9
+BODY_LENGTHS_UM = (1.0, 10.0)
 LEAST_ID_W = 1e-11
 STRIDE = 2
 COLOURS = ("#1b6ca8", "#d1495b", "#2a9d5c", "#e08e0b", "#6a4c93")
@@ -148,6 +150,32 @@ def draw(model, curves, header, setting):
     return render(figure, header)
 
 
+def body_curves(tables):
+    """|VGS| against |VSB| of both devices at BODY_ID_W, for each of BODY_LENGTHS_UM."""
+    vds = float(tables.vds[int(np.argmin(np.abs(tables.vds - VDS_V)))])
+    found = {}
+    for device in ("nmos", "pmos"):
+        for length in BODY_LENGTHS_UM:
+            found[device, length] = [tables.point(device, CORNER, ROOM_C, length, vds, vsb_v=float(vsb),
+                                                  w_um=FINGER_W_UM, id_w=BODY_ID_W)["vgs"] for vsb in tables.vsb]
+    return found
+
+
+def draw_body(tables, curves, header):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(6, 4), layout="constrained")
+    panel = figure.subplots()
+    figure.suptitle(f"|VGS| against |VSB| at {BODY_ID_W * 1e9:g} nA/um, corner {CORNER}, {ROOM_C:g} C, "
+                    f"{FINGER_W_UM:g} um fingers")
+    for colour, ((device, length), values) in zip(COLOURS, curves.items()):
+        panel.plot(tables.vsb, values, color=colour, marker="o", markersize=3, label=f"{device}, L = {length:g} um")
+    panel.set_xlabel("|VSB| (V)")
+    panel.set_ylabel("|VGS| (V)")
+    panel.legend()
+    return render(figure, header)
+
+
 def draw_pelgrom(record, fits, header):
     from matplotlib.figure import Figure
 
@@ -239,6 +267,7 @@ def main(argv=None):
         tables = Tables(arguments.tables)
         devices = ("nmos", "pmos")
         curves = {device: gather(tables, device) for device in devices}
+        body = body_curves(tables)
     except TableError as error:
         print(f"charts: {error}", file=sys.stderr)
         return 2
@@ -255,6 +284,9 @@ def main(argv=None):
             path = out / f"gmid_{device}.svg"
             replace_text(path, draw(model_name(tables, device), curves[device], header, setting))
             print(f"charts: wrote {path} ({path.stat().st_size // 1024} kB)", flush=True)
+        path = out / "body.svg"
+        replace_text(path, draw_body(tables, body, header))
+        print(f"charts: wrote {path} ({path.stat().st_size // 1024} kB)", flush=True)
     return 0
 
 

@@ -500,3 +500,15 @@ def test_tables_command_needs_a_worker(tmp_path, capsys):
 
     assert main(["tables", "--out", str(tmp_path / "tables"), "--jobs", "0", "--pdk-root", str(PDK_ROOT)]) == 2
     assert "--jobs" in capsys.readouterr().err
+
+
+# body chart: the gate voltage rises along the body axis, and more for the PMOS
+def test_body_chart_curves():
+    from jinn_slope import charts
+
+    found = charts.body_curves(built())
+    for (device, length), values in found.items():
+        print(device, length, [round(value, 3) for value in values])
+        assert all(later > earlier for earlier, later in zip(values, values[1:]))
+    shift = {device: found[device, 1.0][-1] - found[device, 1.0][0] for device in ("nmos", "pmos")}
+    assert 0.5 < shift["nmos"] < shift["pmos"] < 1.2
