@@ -4,7 +4,7 @@ import math
 from jinn_slope import solver
 from jinn_slope.array import diode
 from jinn_slope.comparator import IBIAS_A, TYPICAL, ModelError
-from jinn_slope.lookup import BOLTZMANN_OVER_Q
+from jinn_slope.feed import thermal
 from jinn_slope.tables import TableError
 
 CELL = "ss_bias"
@@ -19,7 +19,7 @@ START = (1.0, 5.0, 1)
 PULL_UP = (0.5, 40.0, 1)
 SENSE_DIODE = (1.0, 5.0, 1)
 
-# A copy of a quarter pass unit feeds A1's tail, NB and the second PMOS line PB2.
+# A copy of a quarter pass unit feeds A1's tail and NB.
 COPY = (0.5, 20.0, 1)
 TAIL = COPY
 
@@ -95,10 +95,6 @@ def device(size, fingers=None):
     if fingers:
         return {"w_um": width * fingers, "l_um": length, "ng": fingers}
     return {"w_um": width, "l_um": length, "ng": count}
-
-
-def thermal(corner):
-    return BOLTZMANN_OVER_Q * (corner.temp + 273.15)
 
 
 def point(tables, corner, kind, size, vds, vsb=0.0, **request):
@@ -185,14 +181,13 @@ class Loop:
         self.output_a = current(tables, corner, "pmos", self.unit, self.vsg, self.vsg) * DIODE_UNITS
         self.nb_a = current(tables, corner, "pmos", COPY, self.vsg, 1.0)
         self.tail_a = current(tables, corner, "pmos", TAIL, self.vsg, 1.0)
-        pb2 = diode(tables, corner, PB2_DIODE[1], PB2_DIODE[0], self.nb_a, device="pmos")["vgs"]
-        copy = size_of(bias["bias_copy"])
-        self.copy_a = current(tables, corner, "pmos", copy, pb2, 1.0)
+        self.pb2_vsg = diode(tables, corner, PB2_DIODE[1], PB2_DIODE[0], self.nb_a, device="pmos")["vgs"]
+        self.copy_a = current(tables, corner, "pmos", size_of(bias["bias_copy"]), self.pb2_vsg, 1.0)
         self.pull_up_a = current(tables, corner, "pmos", PULL_UP, corner.vddl, corner.vddl / 2)
 
-    def pair(self):
+    def pair(self, size=None):
         """Pair point at half the tail, with its source found from its own VSG and body."""
-        size = size_of(self.bias["pair"])
+        size = size or size_of(self.bias["pair"])
         half = self.tail_a / 2
         source = self.corner.vref + 1.0
         for _ in range(ITERATIONS):
@@ -258,8 +253,7 @@ def size_of(entry):
 
 def offset_sigma_mv(tables, fit, loop, pair_size):
     """A1's input offset sigma at tt, from the pair and the loads' share scaled by their gm."""
-    half = loop.tail_a / 2
-    pair = point(tables, TYPICAL, "pmos", pair_size, 1.0, TYPICAL.vdd - 1.7, id_w=half / pair_size[0])
+    pair, _ = loop.pair(pair_size)
     load = loop.load()
     pair_area = pair_size[0] * pair_size[1]
     load_area = LOAD[0] * LOAD[1] * LOAD_STACK
@@ -319,8 +313,7 @@ def size(sizing, tables, fit, corners, target, string_ohm):
                  "pair": device((PAIR_FINGER_UM, PAIR_L_UM, 1), 1),
                  "compensation": device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, 1), 1)}
         typical = Loop(tables, sizing, trial, TYPICAL, string_ohm(TYPICAL))
-        pb2 = diode(tables, TYPICAL, PB2_DIODE[1], PB2_DIODE[0], typical.nb_a, device="pmos")["vgs"]
-        copies = {length: current(tables, TYPICAL, "pmos", (BIAS_COPY_W_UM, length, 1), pb2, 1.0)
+        copies = {length: current(tables, TYPICAL, "pmos", (BIAS_COPY_W_UM, length, 1), typical.pb2_vsg, 1.0)
                   for length in BIAS_COPY_LENGTHS_UM}
         length = min(copies, key=lambda item: abs(copies[item] - IBIAS_A))
         bias["bias_copy"] = {**device((BIAS_COPY_W_UM, length, 1)), "a": copies[length],
