@@ -4,11 +4,12 @@ PYTHON := $(VENV)/bin/python
 PDK_ROOT ?= /opt/pdk
 HOST_PYTHON ?= /usr/bin/python3
 CONFIG := signoff/softstart_ramp.toml
-JOBS ?= $(shell nproc)
+# nproc follows OMP_NUM_THREADS, which signoff sets to 1, so count the online cores
+JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 TABLES := build/tables/manifest.json
 PELGROM := build/tables/pelgrom.json
 SIZING := build/sizing/softstart_ramp.json
-GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias
+GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias ss_charge ss_core
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
@@ -53,7 +54,7 @@ pelgrom-doc: $(PELGROM)
 sizing: $(SIZING)
 
 $(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/hold.py jinn_slope/feed.py jinn_slope/bias.py \
-		jinn_slope/target.py \
+		jinn_slope/charge.py jinn_slope/target.py \
 		$(TABLES) $(PELGROM) | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
 
@@ -89,6 +90,9 @@ sizes: $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_cmp.spice ss_cmp
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_bias.spice ss_bias --include cells/ss_string.spice \
 		--include cells/ss_feed.spice
+	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_core.spice ss_core --include cells/ss_bias.spice \
+		--include cells/ss_string.spice --include cells/ss_feed.spice --include cells/ss_charge.spice \
+		--include cells/ss_array.spice --include cells/ss_c2.spice --include cells/ss_hold.spice
 
 # draw the comparator from its schematic
 gds: build/gds/ss_cmp.gds

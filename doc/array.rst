@@ -21,7 +21,7 @@ The number of sources is the largest number of units that the target charges C2 
    * - IREF
      - input
      - current
-     - The first stage's current, sunk out of the cell (144.5 nA at typical)
+     - The first stage's current, sunk out of the cell (144.0 nA at typical)
    * - RAMP
      - output
      - 0 to 0.4 V
@@ -46,16 +46,16 @@ The number of sources is the largest number of units that the target charges C2 
 Sizing
 ------
 
-The solver picks one size for every mirror device, the smallest of 1, 2, 2.5 and 5 um by 10, 20 and 40 um whose current spread against another device is within 1 % at tt. The spread is taken from the Pelgrom fit at the unit current, with the gm/ID of the tables: sigma^2 = ((gm/ID A_VT)^2 + A_beta^2) / (2 W L), the fit's figures being those of a pair. With 1 % a unit, a ratio such as slope2 / slope1 spreads by about 1.4 % at one sigma, against the 5 % of the ratio rows. The cascodes are as wide as the mirror devices and 2 um long, and the switches are 1 um by 1 um.
+The solver picks one size for every mirror device, the smallest of 1, 2, 2.5 and 5 um by 10, 20 and 40 um whose current spread keeps every ratio to segment 1 within 2 % at 3 sigma. The reference's mismatch cancels in a ratio, and the ratio of n units spreads by sqrt((n - 1) / n) times one unit's spread, so the 5-unit ratio allows 0.745 % a unit. The spread is taken from the Pelgrom fit at the unit current, with the gm/ID of the tables, plus the kit's absolute spread of 3 nm in W and in L: sigma^2 = ((gm/ID A_VT)^2 + A_beta^2) / (2 W L) + (dW / W)^2 + (dL / L)^2, the fit's figures being those of a pair. The cascodes are as wide as the mirror devices and 2 um long, and the switches are 1 um by 1 um.
 
-The solver then holds the cascode's VSD over 4 UT to at least 100 mV at every corner of the specification. The cascode's source sits at VDD less the mirror device's VSG, and its drain one VSG of the switch, with its body at VDD, above VSS.
+The solver then holds the cascode's VSD over 4 UT to at least 100 mV at every corner of the specification. The cascode's source sits at VDD less the mirror device's VSG, and its drain one VSG of the switch, with its body at VDD, above VSS. It also holds the change of a unit's current from RAMP at 0 V to VREF within 0.5 %: the switch and the cascode each divide the step by their gm/gds, and the mirror device turns what is left into current by its gds/ID.
 
-For the locked target (``make sizing``) the mirror devices are 1 um by 20 um, with 0.99 % a unit, and the smallest compliance margin is 629 mV at ss_cold_lowrc.
+For the locked target (``make sizing``) the mirror devices are 1 um by 40 um, with 0.61 % a unit (1.64 % for the widest ratio at 3 sigma), and the smallest compliance margin is 554 mV at ss_cold_lowrc.
 
 Figures
 -------
 
-``make check-predictions`` runs ``benches/array.sp`` on the schematic at the seven corners. It sinks the first stage's typical current (144.5 nA) from IREF with an ideal source, holds RAMP at 0, 0.2 and 0.4 V with one source on, and at 0.2 V with all five on. It also runs the bench over seeds 1 to 40 of the kit's mismatch section at tt.
+``make check-predictions`` runs ``benches/array.sp`` on the schematic at the seven corners. It sinks the first stage's typical current (144.0 nA) from IREF with an ideal source, holds RAMP at 0, 0.2 and 0.4 V with one source on, and at 0.2 V with all five on. It also runs the bench over seeds 1 to 40 of the kit's mismatch section at tt.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Figures
    * - unit_na
      - Current of one source into RAMP at 0.2 V, predicted as IREF over the reference's units
      - 1 %
-     - 24.08 nA at every corner
+     - 24.00 nA at every corner
    * - ratio_all
      - All five sources against one
      - 0.5 %
@@ -80,11 +80,11 @@ Figures
    * - compliance_mv
      - The cascode's VSD over 4 UT with RAMP at 0 V
      - 30 mV
-     - 629 mV (ss_cold_lowrc) to 1318 mV (ff_cold_lowrc), within 0.5 mV of the prediction
+     - 554 mV (ss_cold_lowrc) to 1246 mV (ff_cold_lowrc), within 0.5 mV of the prediction
    * - unit_sigma_pct
      - Spread of one source's current over the 40 samples, predicted as the unit's spread times sqrt(1 + 1/6)
      - 30 %
-     - 0.98 % against 1.07 % predicted
+     - 0.54 % against 0.66 % predicted
 
 Gate ratings
 ------------
@@ -94,4 +94,4 @@ Gate ratings
 Not covered yet
 ---------------
 
-The array has no layout, and its first-stage feed, A1 and the string around it are not sized yet. The kick of the steering switches on RAMP waits for the block's ramp bench, whose step rows hold it.
+The array has no layout. Its slopes, ratios and steering steps with C2, the bias loop and the switches on C2 are on the page "Charging path (ss_charge and ss_core)".

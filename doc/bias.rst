@@ -163,9 +163,9 @@ check-predictions``, which writes ``build/report/ss_bias.md`` and ``build/report
      - Solver
      - ngspice
    * - I_REF
-     - 1.0114 uA
-     - 1.0114 uA
-     - 1.0113 uA
+     - 1.0079 uA
+     - 1.0079 uA
+     - 1.0078 uA
    * - gain after the first stage
      - 2.07
      - 2.07
@@ -179,10 +179,10 @@ check-predictions``, which writes ``build/report/ss_bias.md`` and ``build/report
      - 68.2 deg
      - 61.6 deg
 
-I_REF from the drawn sizes: each unit is 305.785 um long and 2 um wide, and the kit widens the line by 12 nm, so
-its body is 260 Ohm x 305.785 / 2.012 = 39,515 Ohm, and its two contact ends add 2 x 35 / 2 = 35
-Ohm. Ten units make 395.5 kOhm, and 0.4 V over it is 1.0114 uA. The simulated current is VREF less
-the 0.044 mV error of the string top, over the same resistance.
+I_REF from the drawn sizes: each unit is 306.845 um long and 2 um wide, and the kit widens the line by 12 nm, so
+its body is 260 Ohm x 306.845 / 2.012 = 39,652 Ohm, and its two contact ends add 2 x 35 / 2 = 35
+Ohm. Ten units make 396.9 kOhm, and 0.4 V over it is 1.0079 uA. The simulated current is VREF less
+the 0.041 mV error of the string top, over the same resistance.
 
 The gain after the first stage is the output device's gm/ID (5.18 /V in the tables at 289 nA) times
 VREF, 2.07. The pair carries 19.6 nA a side in weak inversion, so the weak-inversion formula gives gm1 = 19.6 nA / (1.45 x

@@ -33,12 +33,12 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - At the slow corners a fixed 120 us run ends before trip3, so slope4 and ratio4 do not exist. Under c2_doubled S1 does not trip and the slope window is missing, which voids the run instead of failing a row.
      - The bench runs to DONE plus 5 us, or 300 us at most. Slope 1 is fitted over a fixed ramp window, trip-dependent measures are in may_fail and a fault counts only when its row fails by value.
-     - Not built yet. Ramp bench at the slow corners in CI and the c2_doubled fault (order of work 6).
+     - For the charging path, ``benches/charge.sp`` (page "Charging path (ss_charge and ss_core)") fits slope 1 over the ramp's window from 0.02 to 0.14 V, ended before S1 where a slow corner has not reached 0.14 V, and its rows charge_slope1 to charge_slope4 and charge_ratio2 to charge_ratio4 are met at the seven corners in ``signoff run signoff/softstart_ramp.toml``, the two slow corners included. The ramp bench, run to DONE plus 5 us, and the c2_doubled fault are not built yet (order of work 6).
    * - R5
      - high
      - C2 drawn as one 81 um square exceeds the MIM.g area limit for one MIM device, so DRC fails.
      - C2 is tiled in pieces of at most 75 um square.
-     - The solver draws C2 as two tiles of 57.68 um, and ``tests/test_solver.py`` holds a C2 just under one tile's largest value (75 um, 8.45 pF) to one tile and one just over it to two. Block layout DRC is not built yet (order of work 8).
+     - The solver draws C2 as two tiles of 57.58 um, and ``tests/test_solver.py`` holds a C2 just under one tile's largest value (75 um, 8.45 pF) to one tile and one just over it to two. ``tests/test_charge.py`` does the same for an area budget just either side of one tile's plate. Block layout DRC is not built yet (order of work 8).
    * - R6
      - medium
      - The trip3 error over 40 samples reached 10.1 to 12.1 mV against 10 mV once A1's offset and the comparator delay term are counted. More comparator current to cut the delay puts four comparators over the 10 uA supply row.
@@ -58,7 +58,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - Holding the dump node at the 0.20 V tap sends the switched units into the string in segment 1, which moves tap 1 by 7.7 to 15.4 mV and pushes ratio4 to its limit.
      - Switched units are steered to VSS.
-     - The current array (``cells/ss_array.spice``, page "Current array (ss_array)") steers each switched unit to VSS and not to a tap, and ``make check-predictions`` finds five units on RAMP within 0.01 % of five times one at every corner. The ratio rows of the ramp bench are not built yet (order of work 6).
+     - The current array (``cells/ss_array.spice``, page "Current array (ss_array)") steers each switched unit to VSS and not to a tap, and ``make check-predictions`` finds five units on RAMP within 0.01 % of five times one at every corner. With the bias loop and the string in place (``benches/charge.sp``), the rows charge_ratio2 to charge_ratio4 are met at the seven corners and over 40 samples in ``signoff run signoff/softstart_ramp.toml``, with ratio4 from 4.942 to 5.066 over the 40 samples. The ratio rows of the ramp bench are not built yet (order of work 6).
    * - R10
      - medium
      - After shutdown the pass gate sits at VDD with no current to pull it down, so I_REF and I_U stay at zero. An operating point found with EN high would hide this.
@@ -73,7 +73,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - low
      - A 10 ns time step made a ramp run take 38 s, above the CI budget of 30 s a run.
      - The bench states a 20 ns maximum step, and the CI budget is set at 40 s a run with a fallback for the fault rows.
-     - Not built yet. CI time of the ramp bench at the seven corners (order of work 6).
+     - ``benches/charge.sp`` states a 20 ns maximum step and runs the bias loop and the charging path (103 MOS devices, 12 rppd and 2 cap_cmim) over 138 us in about 10 s a run. The ramp bench and its CI time are not built yet (order of work 6).
    * - R13
      - high
      - With EN low at VDD = 3.6 V the starved PMOS gate nodes float close to VDD. A PMOS protection cascode with its gate at VSS then leaves 3.38 to 3.57 V from gate to drain on the pass device, the array cascode and the comparator tails.

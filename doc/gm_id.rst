@@ -72,6 +72,8 @@ It runs ``jinn-slope tables --out build/tables --jobs N --pdk-root PDK_ROOT``, w
 
 The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 6 MB, 1.1 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 3 minutes.
 
+The sweeps hold Cgg only, so the manifest also carries the gate overlap capacitance of one side (source or drain) of each device at each corner, read from the kit's PSP card ``sg13g2_moshv_parm.lib`` as epsroxo eps0 lov / toxovo a um of width, with pre_layout = 1 and the corner's toxovo factor from ``cornerMOShv.lib``. At tt it is 0.297 fF/um for the NMOS and 0.173 fF/um for the PMOS. ``Tables.overlap`` reads it, and the charging path's step prediction uses it (page "Charging path (ss_charge and ss_core)").
+
 Looking up a point
 ------------------
 

@@ -1,7 +1,7 @@
 Predicted figures
 =================
 
-jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Six parts are predicted so far, the comparator, the reference path, the pass device with the first mirror stage, the current array, the switches on C2 and the bias loop (the last four have their figures in "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)", "Reset switch and clamp (ss_hold)" and "Bias loop (ss_bias)"). For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
+jinn-slope predicts a cell's figures from its sizes, the gm/ID tables and the kit's corners, and then holds each prediction to ngspice. Seven parts are predicted so far, the comparator, the reference path, the pass device with the first mirror stage, the current array, the switches on C2, the bias loop and the core that joins the bias loop to the charging path (the last five have their figures in "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)", "Reset switch and clamp (ss_hold)", "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)"). For the comparator ``ss_cmp`` they are the figures of the bench ``benches/cmp.sp`` that depend on the bias and on the input headroom: the supply currents with EN high and low, and the VSD margin of the input device at 0.16 V and at 0 V input. For the reference path, the string and C2 that the solver sizes (page "Reference path sizing"), they are the string's resistance, its taps, C2 and the slope of one unit.
 
 Comparator model
 ----------------
@@ -87,7 +87,7 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md``, ``ss_feed_mismatch.md``, ``ss_bias.md``, ``ss_bias_ac.md`` and ``ss_bias_mismatch.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. With one ngspice thread a run it took 4.6 minutes on one core (``make check-predictions JOBS=1``), most of it the bias loop's 40 start-ups from shutdown, and the workers share that time on more cores.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md``, ``ss_feed_mismatch.md``, ``ss_bias.md``, ``ss_bias_ac.md``, ``ss_bias_mismatch.md``, ``ss_core.md`` and ``ss_core_mismatch.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. With one ngspice thread a run it took 1 minute 43 seconds on 8 cores (``make check-predictions``), most of it the 40 mismatch runs of the bias loop and of the core, each from shutdown.
 
 The table below is the comparator's report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
 

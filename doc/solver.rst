@@ -7,10 +7,10 @@ Sizing steps
 ------------
 
 1. The string has the fewest equal rppd units that put every breakpoint on a tap. For breakpoints at 0.4, 0.5 and 0.7 of VREF that is 10 units, with taps 4, 5 and 7 units above VSS. The units are 2 um wide, and one dummy sits at each end.
-2. C2 is about 10 pF, drawn as equal square cap_cmim tiles of at most 75 um a side (layout rule MIM.g). One tile of 75 um holds 8.45 pF, so 10 pF takes two tiles.
+2. C2 is the largest capacitor within two budgets: its plates within 24 % of ``budget.area_mm2``, and the units of the last segment within 1.2 % of ``budget.current_ua`` at the centred slope. It is drawn as the fewest equal square cap_cmim tiles of at most 75 um a side (layout rule MIM.g), with the side rounded down to the 5 nm grid. One tile of 75 um holds 8.45 pF, so the locked target's 9.965 pF takes two tiles. The page "Charging path (ss_charge and ss_core)" gives the reasons and the least C2 that the steering charge allows.
 3. The slope spread is taken from the string and C2 at the fastest and slowest combination that the target's temperatures, the kit's corners and the line-width delta of rppd allow. The fastest has both passives at bcs, the lowest temperature and lines 36 nm wide of drawn. The slowest has both at wcs, the highest temperature and lines 24 nm narrow. The corner models vary only the sheet resistance, so the line-width delta is added on top. The typical slope is set at 2 / (fast + slow) of the target, which puts both extremes the same distance from it.
 4. The mirror ratio is the whole number nearest I_REF / I_U for an I_REF of 1 uA that splits into two stage ratios of 2 to 16, as even as possible.
-5. The unit length then follows from the string resistance that this ratio needs, on a 5 nm grid. Steps 3 to 5 are repeated until the length settles, because the contacts' share of a unit's resistance moves the spread slightly.
+5. The unit length then follows from the string resistance that this ratio needs, on a 5 nm grid. Steps 2 to 5 are repeated until the length settles, because the contacts' share of a unit's resistance moves the spread and the centring slightly.
 
 The solver refuses a target whose breakpoints fit no string of at most 40 units (key breakpoints_of_vref), or whose slope tolerance is smaller than the spread of the passives plus 2 % for A1's offset, the mirror ratio and the output conductance (key tolerance.slope_pct). The error names the target file and the key, the command exits with status 2, and no sizing is written.
 
@@ -48,15 +48,15 @@ You size the reference path and write its netlists with::
    * - Quantity
      - Value
    * - String
-     - 10 units of rppd 2 um by 305.785 um, 39.55 kOhm each, 395.50 kOhm in all
+     - 10 units of rppd 2 um by 306.845 um, 39.69 kOhm each, 396.87 kOhm in all
    * - Taps
      - 4, 5 and 7 units above VSS (0.16, 0.20 and 0.28 V)
    * - C2
-     - 2 tiles of cap_cmim 57.68 um by 57.68 um, 9.999 pF
+     - 2 tiles of cap_cmim 57.58 um by 57.58 um, 9.965 pF, set by the current budget
    * - Mirror ratio
      - 42 = 7 x 6
    * - I_REF and I_U at typical
-     - 1.0114 uA and 24.080 nA
+     - 1.0079 uA and 23.997 nA
    * - Centring
      - 0.9633 of the target slope
    * - Spread of the passives
@@ -64,9 +64,11 @@ You size the reference path and write its netlists with::
    * - Typical slopes
      - 2.408, 4.816, 7.225 and 12.041 mV/us
 
-The string's body covers 10 x 2 um x 305.8 um = 6,116 um2, and C2 2 x 57.68^2 = 6,654 um2.
+The string's body covers 10 x 2 um x 306.8 um = 6,137 um2, and C2 2 x 57.58^2 = 6,631 um2.
+
+The other parts have pages of their own: "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)", "Reset switch and clamp (ss_hold)", "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)".
 
 Not sized yet
 -------------
 
-The solver does not yet size A1, the devices of the mirrors and the current array, the comparators or the switches, and the generated netlists hold only the string and C2. These stand in the pending list under jinn:solver and jinn:netlist.
+The solver does not yet size the comparators, and the block's netlist (``cells/softstart_ramp.spice``) is not generated yet. These stand in the pending list under jinn:solver and jinn:netlist.

@@ -141,7 +141,7 @@ def check_predictions(arguments):
 
 def size_block(target, tables, fit, corners):
     """Every sized part of the block, each step on the parts before it."""
-    from jinn_slope import array, bias, feed, hold, solver
+    from jinn_slope import array, bias, charge, feed, hold, solver
 
     sizing = solver.solve(target)
     sizing["array"] = array.size(sizing, tables, fit, corners)
@@ -151,11 +151,13 @@ def size_block(target, tables, fit, corners):
                               sizing["c2"]["w_um"])
     sizing["bias"] = bias.size(sizing, tables, fit, corners, target,
                                lambda corner: string.string_ohm(corner.res, corner.temp))
+    sizing["charge"] = charge.size(sizing, tables, corners, target,
+                                   lambda corner: string.string_ohm(corner.res, corner.temp))
     return sizing
 
 
 def size(arguments):
-    from jinn_slope import array, bias, comparator, feed, hold, report, solver
+    from jinn_slope import array, bias, charge, comparator, feed, hold, report, solver
     from jinn_slope.lookup import Tables
 
     command = (f"jinn-slope size {arguments.target} --tables {arguments.tables} --fit {arguments.fit} "
@@ -164,7 +166,7 @@ def size(arguments):
         target = read_target(arguments.target)
         tables, corners = Tables(arguments.tables), report.corners(arguments.limits)
         sizing = size_block(target, tables, comparator.read_fit(arguments.fit), corners)
-    except bias.BiasError as error:
+    except (bias.BiasError, charge.ChargeError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     except array.ArrayError as error:
@@ -208,6 +210,11 @@ def size(arguments):
           f"offset sigma), compensation {loop['compensation']['w_um']:g} by {loop['compensation']['l_um']:g} um "
           f"({loop['compensation']['pm_deg'][worst]:.1f} degrees at {worst}), "
           f"at most {max(loop['supply_ua'].values()):.3f} uA")
+    path = sizing["charge"]["predicted"]
+    print(f"charge: slopes {', '.join(f'{value:.3f}' for value in path['slopes_mv_per_us']['typical'])} mV/us at tt, "
+          f"ratio error {max(path['ratio_3sigma_pct']):.2f} % at 3 sigma, steering step "
+          f"{max(abs(value) for steps in path['step_mv'].values() for value in steps):.3f} mV at most, "
+          f"{path['area_um2']['total']:.0f} um2 of devices")
     print(f"size: wrote {arguments.out}")
     return 0
 

@@ -171,11 +171,13 @@ OFFSET_FIGURES = {"trip1_sigma_mv": ("mV", 30.0, "pct")}
 
 
 def read_fit(path):
-    """A_VT and A_beta of both devices from the Pelgrom fit."""
+    """A_VT and A_beta of both devices from the Pelgrom fit, and the kit's absolute spread of W and L."""
     path = Path(path)
     try:
         devices_fit = json.loads(path.read_text())["devices"]
-        return {device: {key: float(devices_fit[device][key]["a"]) for key in ("a_vt_mv_um", "a_beta_pct_um")}
+        return {device: {**{key: float(devices_fit[device][key]["a"]) for key in ("a_vt_mv_um", "a_beta_pct_um")},
+                         "dw_um": float(devices_fit[device]["kit"]["dw_mm"]) * 1e6,
+                         "dl_um": float(devices_fit[device]["kit"]["dl_mm"]) * 1e6}
                 for device in ("nmos", "pmos")}
     except OSError as error:
         raise ModelError(f"{path}: {error.strerror}; run 'make pelgrom' first") from None

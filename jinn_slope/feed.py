@@ -16,6 +16,10 @@ CASCODE_L_UM = 2.0
 
 COMPLIANCE_MARGIN_V = 0.1
 
+# Spread of one unit of the first stage. With 1 % a unit, the stage's ratio spreads by about 1.4 %
+# at one sigma, which moves every slope together and leaves the ratios alone.
+UNIT_SIGMA_PCT = 1.0
+
 FIGURES = {
     "reference_ua": ("uA", 1.0, "pct"),
     "ratio": ("", 1.0, "pct"),
@@ -68,7 +72,7 @@ def choose(tables, fit, corners, device, current):
     shortfall = None
     for _, width, length in candidates:
         sigma = array.unit_sigma_pct(tables, fit, length, width, current, device)
-        if sigma > array.UNIT_SIGMA_PCT:
+        if sigma > UNIT_SIGMA_PCT:
             continue
         unit = {"w_um": width, "l_um": length, "sigma_pct": sigma}
         cascode = {"w_um": CASCODE_W_UM, "l_um": CASCODE_L_UM}
@@ -78,7 +82,7 @@ def choose(tables, fit, corners, device, current):
             return unit, cascode
         shortfall = (width, length, worst, found[worst])
     if shortfall is None:
-        raise FeedError(f"no {device} unit keeps {current * 1e9:.1f} nA within {array.UNIT_SIGMA_PCT:g} %")
+        raise FeedError(f"no {device} unit keeps {current * 1e9:.1f} nA within {UNIT_SIGMA_PCT:g} %")
     width, length, worst, value = shortfall
     raise FeedError(f"no {device} unit within the spread keeps {COMPLIANCE_MARGIN_V * 1000:.0f} mV over saturation; "
                     f"the largest, {width:g} by {length:g} um, keeps {value:.1f} mV at {worst}")

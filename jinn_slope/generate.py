@@ -7,7 +7,7 @@ import jinja2
 from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed", "ss_bias")
+CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed", "ss_bias", "ss_charge", "ss_core")
 
 
 class GenerateError(Exception):
@@ -22,7 +22,7 @@ def read_sizing(path):
         raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
     except ValueError as error:
         raise GenerateError(f"{path}: not JSON ({error})") from None
-    for key in ("string", "c2", "array", "mirror", "hold", "feed", "bias"):
+    for key in ("string", "c2", "array", "mirror", "hold", "feed", "bias", "charge"):
         if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
             raise GenerateError(f"{path}: key '{key}' is missing")
     return sizing
@@ -90,6 +90,10 @@ def render(sizing, sizing_path, command):
                            for part in ("pmos", "pmos_cascode", "nmos", "nmos_cascode") for key in ("w", "l")}},
             "ss_bias": bias_values(sizing["bias"], sizing["feed"]),
         }
+        enables = array_values(sizing["array"], sizing["mirror"]["units"])["enables"]
+        ports = {"enables": enables, "complements": [f"{name}B" for name in enables]}
+        values["ss_charge"] = ports
+        values["ss_core"] = {**ports, "copies": sizing["bias"]["copies"]}
     except (KeyError, TypeError, ValueError) as error:
         raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None
     return {cell: environment.get_template(f"{cell}.spice.j2").render(command=command, sizing_path=sizing_path,

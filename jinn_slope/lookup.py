@@ -116,6 +116,20 @@ class Tables:
     def devices(self):
         return sorted({key[0] for key in self.entries})
 
+    def overlap(self, device, corner):
+        """Gate overlap capacitance of one side, in F a um of width, as the build read it from the kit."""
+        try:
+            value = float(self.manifest["overlap_f_per_um"][device][corner])
+        except KeyError:
+            raise TableError(f"{self.path}: key 'overlap_f_per_um.{device}.{corner}' is missing; "
+                             f"run 'make tables' again") from None
+        except (TypeError, ValueError):
+            raise TableError(f"{self.path}: key 'overlap_f_per_um.{device}.{corner}' is garbled") from None
+        if not 0 < value < 1e-14:
+            raise TableError(f"{self.path}: key 'overlap_f_per_um.{device}.{corner}' is {value:g} F/um, "
+                             f"outside 0 to 10 fF/um")
+        return value
+
     def corners(self, device):
         return sorted({key[1] for key in self.entries if key[0] == device})
 

@@ -8,7 +8,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from jinn_slope import array, bias, comparator, feed, generate, hold, solver
+from jinn_slope import array, bias, charge, comparator, feed, generate, hold, solver
 from jinn_slope.comparator import Corner, ModelError
 from jinn_slope.files import replace_text
 from jinn_slope.tables import KIT, prepare_folder
@@ -176,6 +176,8 @@ def parts(tables, sizing_path, limits, fit_path):
         loop = bias.predict(sizing, tables, corner_list, ohm)
         loop_ac = bias.predict_ac(sizing, tables, corner_list, ohm)
         loop_spread = bias.predict_sigma(sizing)
+        path = charge.predict(sizing, tables, corner_list, ohm)
+        path_spread = charge.predict_sigma(sizing)
     except generate.GenerateError as error:
         raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
@@ -185,6 +187,8 @@ def parts(tables, sizing_path, limits, fit_path):
     except ModelError as error:
         raise ReportError(str(error)) from None
     loop_cells = ["cells/ss_string.spice", "cells/ss_feed.spice", "cells/ss_bias.spice"]
+    core_cells = loop_cells + ["cells/ss_array.spice", "cells/ss_c2.spice", "cells/ss_hold.spice",
+                               "cells/ss_charge.spice", "cells/ss_core.spice"]
     return corner_list, [
         {"cell": comparator.CELL, "figures": comparator.FIGURES, "predicted": predicted, "bench": "benches/cmp.sp",
          "schematics": ["cells/ss_cmp.spice"], "params": "", "title": "input headroom and supply currents"},
@@ -220,6 +224,13 @@ def parts(tables, sizing_path, limits, fit_path):
          "bench": "benches/bias_offset.sp", "schematics": loop_cells, "params": "", "corners": [comparator.TYPICAL],
          "seeds": OFFSET_SEEDS, "sampled": {"top_sigma_mv": "top_err_mv"},
          "title": f"spread of the string top over {len(OFFSET_SEEDS)} mismatch samples at tt"},
+        {"cell": "ss_core", "figures": charge.FIGURES, "predicted": path, "bench": "benches/charge.sp",
+         "schematics": core_cells, "params": "",
+         "title": "slopes, ratios, steps, supply current and reset time with the switch enables from the bench"},
+        {"cell": "ss_core_mismatch", "figures": charge.SIGMA_FIGURES, "predicted": path_spread,
+         "bench": "benches/charge.sp", "schematics": core_cells, "params": "", "corners": [comparator.TYPICAL],
+         "seeds": OFFSET_SEEDS, "sampled": {f"ratio{k}_sigma_pct": f"ratio{k}" for k in (2, 3, 4)},
+         "relative": True, "title": f"spread of each ratio to slope 1 over {len(OFFSET_SEEDS)} mismatch samples at tt"},
     ]
 
 

@@ -29,10 +29,15 @@ STRING_UNIT_W_UM = 2.0
 STRING_DUMMIES = 2
 MAX_STRING_UNITS = 40
 REFERENCE_CURRENT_A = 1e-6
-C2_TARGET_F = 10e-12
 MIM_TILE_MAX_UM = 75.0
 GRID_UM = 0.005
 MIRROR_STAGE_RANGE = (2, 16)
+
+# C2 is the largest capacitor within two budgets: its plates within C2's share of the area budget
+# (7,200 of 30,000 um2 in the plan's area table), and the charging units of the last segment within
+# their share of the supply budget (0.12 of 10 uA in the plan's current table).
+C2_AREA_SHARE = 0.24
+CHARGE_CURRENT_SHARE = 0.012
 
 # slope error outside the passives, in %: A1's offset, mirror ratio and output conductance
 OTHER_SLOPE_ERROR_PCT = 0.5 + 1.0 + 0.5
@@ -110,13 +115,26 @@ def spread(reference, temperatures):
 
 
 def c2_tiles(target_farad):
-    """Equal square tiles of at most MIM_TILE_MAX_UM that add up to about target_farad."""
+    """Fewest equal square tiles of at most MIM_TILE_MAX_UM, on the grid, that add up to at most target_farad."""
     largest = cmim_farad(MIM_TILE_MAX_UM, MIM_TILE_MAX_UM)
     tiles = math.ceil(target_farad / largest)
     share = target_farad / tiles
     area, edge = CMIM_AREA_F_UM2["typ"], 4 * CMIM_EDGE_F_UM
     side = (-edge + math.sqrt(edge ** 2 + 4 * area * share)) / (2 * area)
-    return tiles, on_grid(side)
+    return tiles, math.floor(side / GRID_UM + 1e-9) * GRID_UM
+
+
+def c2_budget(target, centring):
+    """Largest C2 within the area and current budgets, and the budget key that bounds it."""
+    plate_um2 = C2_AREA_SHARE * target.budget.area_mm2 * 1e6
+    tiles = math.ceil(plate_um2 / MIM_TILE_MAX_UM ** 2)
+    by_area = tiles * cmim_farad(math.sqrt(plate_um2 / tiles), math.sqrt(plate_um2 / tiles))
+    units = max(segment.units for segment in implied_timing(target).segments)
+    slope1 = target.slopes_mv_per_us[0] * 1e3
+    by_current = CHARGE_CURRENT_SHARE * target.budget.current_ua * 1e-6 / (units * centring * slope1)
+    if by_current <= by_area:
+        return by_current, "budget.current_ua"
+    return by_area, "budget.area_mm2"
 
 
 def solve(target):
@@ -125,12 +143,15 @@ def solve(target):
     timing = implied_timing(target)
     units, taps = string_units(target.breakpoints_of_vref, where)
     slope1 = target.slopes_mv_per_us[0] * 1e3
-    tiles, side = c2_tiles(C2_TARGET_F)
     cold, hot = target.temperature_c.min, target.temperature_c.max
 
-    # centre the slope, then fit the unit length to the mirror ratio, until the length settles
+    # centre the slope, take C2 from the budgets, then fit the unit length to the mirror ratio, until
+    # the length settles
     length = 100.0
+    centring = 2 / sum(spread(Reference(units, length, 1, MIM_TILE_MAX_UM), (cold, hot)))
     for _ in range(20):
+        farad, bound = c2_budget(target, centring)
+        tiles, side = c2_tiles(farad)
         reference = Reference(units, length, tiles, side)
         fast, slow = spread(reference, (cold, hot))
         centring = 2 / (fast + slow)
@@ -161,7 +182,8 @@ def solve(target):
         "string": {"units": units, "taps": taps, "dummies": STRING_DUMMIES, "w_um": STRING_UNIT_W_UM,
                    "l_um": length, "unit_ohm": rppd_ohm(STRING_UNIT_W_UM, length),
                    "total_ohm": reference.string_ohm()},
-        "c2": {"tiles": tiles, "w_um": side, "l_um": side, "farad": reference.c2_farad()},
+        "c2": {"tiles": tiles, "w_um": side, "l_um": side, "farad": reference.c2_farad(), "bound_by": bound,
+               "budget_farad": farad},
         "mirror": {"ratio": ratio, "first": stages[0], "second": stages[1],
                    "units": [segment.units for segment in timing.segments]},
         "currents": {"reference_a": reference_current, "unit_a": unit_current},

@@ -2,6 +2,7 @@
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -33,6 +34,12 @@ QUANTITIES = {
     "ft": "Hz",
 }
 FORMAT = 2
+
+# Gate overlap of each side, from the PSP card: epsroxo eps0 lov / toxovo a metre of width, with
+# pre_layout = 1 and the corner's toxovo factor. The gm/ID sweeps hold Cgg only.
+OVERLAP_CARD = "sg13g2_moshv_parm.lib"
+OVERLAP_MODELS = {"nmos": "sg13g2_hv_nmos_psp", "pmos": "sg13g2_hv_pmos_psp"}
+EPSILON_0 = 8.8541878128e-12
 
 
 class TableError(Exception):
@@ -180,6 +187,46 @@ def prepare_folder(folder, pdk_root, error=TableError):
     (folder / ".spiceinit").write_text(setup.read_text() + "\nset num_threads=1\n")
 
 
+def card_number(text, name, values, where):
+    """One parameter of a model card, its expression evaluated with the given names."""
+    found = re.search(rf"\b{name}\s*=\s*('[^']*'|\S+)", text)
+    if not found:
+        raise TableError(f"{where}: no parameter '{name}'")
+    expression = found.group(1).strip("'")
+    for key, value in values.items():
+        expression = re.sub(rf"\b{key}\b", repr(value), expression)
+    if not re.fullmatch(r"[0-9eE.+\-*/() ]+", expression):
+        raise TableError(f"{where}: parameter '{name}' reads {found.group(1)}, which is not arithmetic")
+    try:
+        return float(eval(expression, {"__builtins__": {}}))
+    except (SyntaxError, ZeroDivisionError, TypeError) as error:
+        raise TableError(f"{where}: parameter '{name}' reads {found.group(1)} ({error})") from None
+
+
+def overlap_f_per_um(pdk_root, device, corner):
+    """Gate-to-drain overlap capacitance of one side, in F a um of width, from the kit's PSP card."""
+    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models"
+    card, corners = models / OVERLAP_CARD, models / "cornerMOShv.lib"
+    try:
+        card_text, corner_text = card.read_text(), corners.read_text()
+    except OSError as error:
+        raise TableError(f"{error.filename}: {error.strerror}") from None
+    section = re.search(rf"^\.LIB mos_{corner}\s*$(.*?)^\.ENDL mos_{corner}\s*$", corner_text, re.M | re.S)
+    if not section:
+        raise TableError(f"{corners}: no section mos_{corner}")
+    factor_name = f"sg13g2_hv_{device}_toxovo"
+    factor = card_number(section.group(1), factor_name, {}, f"{corners} mos_{corner}")
+    block = re.search(rf"^\.model {OVERLAP_MODELS[device]} .*?(?=^\.model|\Z)", card_text, re.M | re.S)
+    if not block:
+        raise TableError(f"{card}: no model {OVERLAP_MODELS[device]}")
+    where = f"{card} {OVERLAP_MODELS[device]}"
+    values = {"pre_layout": 1, factor_name: factor}
+    length = card_number(block.group(0), "lov", values, where)
+    oxide = card_number(block.group(0), "toxovo", values, where)
+    permittivity = card_number(block.group(0), "epsroxo", values, where)
+    return permittivity * EPSILON_0 * length / oxide * 1e-6
+
+
 def build(output, jobs, pdk_root, command="jinn-slope tables"):
     """Sweep every device, corner, temperature and finger width and write the tables."""
     output = Path(output)
@@ -229,7 +276,11 @@ def build(output, jobs, pdk_root, command="jinn-slope tables"):
             "vds_v": "magnitude of VDS",
             "vsb_v": "magnitude of the reverse bias from source to bulk",
             "finger_w_um": "width of the single finger that each table is taken on",
+            "overlap_f_per_um": "gate overlap of one side (source or drain), epsroxo eps0 lov / toxovo from the "
+                                f"kit's {OVERLAP_CARD} with pre_layout = 1 and each corner's toxovo factor",
         },
+        "overlap_f_per_um": {device: {corner: overlap_f_per_um(pdk_root, device, corner) for corner in CORNERS}
+                             for device in DEVICES},
         "command": command,
         "ngspice": ngspice_version(),
         "tables": entries,

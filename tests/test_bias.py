@@ -79,26 +79,19 @@ def test_locked_sizing_meets_its_targets(loop):
     assert all(low < value < high for levels in locked["vcas_v"].values() for value in levels.values())
 
 
-@pytest.mark.parametrize("scale, code", [(0.999, 2), (1.001, 0)])
-def test_budget_just_past_the_loop(loop, tmp_path, capsys, scale, code):
+# The loop's share of the current budget, just past and just inside. The budget also sets C2, so
+# the edit is made to the bias loop's step alone, on the locked sizing.
+@pytest.mark.parametrize("scale, passes", [(0.999, False), (1.001, True)])
+def test_budget_just_past_the_loop(loop, scale, passes):
     needed = max(loop.sizing["bias"]["supply_ua"].values()) / bias.LOOP_SHARE_OF_BUDGET
-
-    # write the edited copy
-    text = TARGET.read_text()
-    assert text.count("current_ua: 10\n") == 1
-    case = tmp_path / "budget.yaml"
-    case.write_text(text.replace("current_ua: 10\n", f"current_ua: {needed * scale:.6f}\n"))
-
-    # run the size command
-    out = tmp_path / "sizing.json"
-    found = main(["size", str(case), "--out", str(out), *BUILT])
-    message = capsys.readouterr().err
-    print(f"budget {needed * scale:.4f} uA against {needed:.4f} uA: exit {found} {message.strip()}")
-    assert found == code
-    if code:
-        assert f"{case}: budget.current_ua" in message and not out.exists()
-    else:
-        assert json.loads(out.read_text())["bias"] == loop.sizing["bias"]
+    target = dataclasses.replace(loop.target, budget=dataclasses.replace(loop.target.budget,
+                                                                         current_ua=needed * scale))
+    print(f"budget {needed * scale:.4f} uA against {needed:.4f} uA")
+    if passes:
+        assert loop.run(target=target) == loop.found
+        return
+    with pytest.raises(bias.BiasError, match=f"{loop.target.path}: budget.current_ua"):
+        loop.run(target=target)
 
 
 @pytest.mark.parametrize("scale", [0.99, 1.01])

@@ -26,7 +26,7 @@ def test_locked_target_sizes_the_feed():
     stage = sizing["feed"]
     print(stage)
     assert stage["pass_units"] == sizing["mirror"]["first"]
-    assert stage["pmos"]["sigma_pct"] <= array.UNIT_SIGMA_PCT and stage["nmos"]["sigma_pct"] <= array.UNIT_SIGMA_PCT
+    assert stage["pmos"]["sigma_pct"] <= feed.UNIT_SIGMA_PCT and stage["nmos"]["sigma_pct"] <= feed.UNIT_SIGMA_PCT
     for name in ("pass_margin_mv", "sink_margin_mv"):
         assert min(stage[name].values()) >= feed.COMPLIANCE_MARGIN_V * 1000
 

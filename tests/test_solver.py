@@ -138,7 +138,8 @@ def test_size_and_netlist_commands(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("{not json", "not JSON"),
     ("[]", "key 'string' is missing"),
-    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}, "bias": {}}', "missing or garbled"),
+    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}, "bias": {}, "charge": {}}',
+     "missing or garbled"),
 ])
 def test_netlist_command_refuses_a_bad_sizing(tmp_path, capsys, text, message):
     path = tmp_path / "sizing.json"

@@ -1,6 +1,6 @@
 # jinn-slope
 
-jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells. The tool sizes the reference string, C2, the pass device with both mirror stages, the current array, the switches on C2 and the bias loop (A1, its start-up, READY and the VCAS clamp) from the target, and writes them as generated netlists (`ss_string`, `ss_c2`, `ss_feed`, `ss_array`, `ss_hold`, `ss_bias` in `cells/`), which have no layout yet.
+jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells. The tool sizes the reference string, C2, the pass device with both mirror stages, the current array, the switches on C2 and the bias loop (A1, its start-up, READY and the VCAS clamp) from the target, and writes them as generated netlists (`ss_string`, `ss_c2`, `ss_feed`, `ss_array`, `ss_hold`, `ss_bias` in `cells/`), with the charging path (`ss_charge`) and the core that joins the bias loop to it (`ss_core`). These have no layout yet.
 
 ## Set-up and use
 
@@ -25,16 +25,16 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make tables-doc` | Draws the gm/ID charts of the user guide's page "gm/ID tables" |
 | `make pelgrom` | Runs 500 fixed-seed Monte Carlo samples of sg13_hv_nmos and sg13_hv_pmos pairs at five geometries and fits A_VT and A_beta into `build/tables/pelgrom.json` (user guide page "Pelgrom fit") |
 | `make pelgrom-doc` | Draws the Pelgrom chart of that page |
-| `make sizing` | Sizes the reference string, C2, the pass device and first mirror stage, the current array, the switches on C2 and the bias loop from the target, the tables and the Pelgrom fit into `build/sizing/softstart_ramp.json` (user guide pages "Reference path sizing", "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)", "Reset switch and clamp (ss_hold)" and "Bias loop (ss_bias)") |
+| `make sizing` | Sizes the reference string, C2, the pass device and first mirror stage, the current array, the switches on C2 and the bias loop from the target, the tables and the Pelgrom fit into `build/sizing/softstart_ramp.json` (user guide pages "Reference path sizing", "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)", "Reset switch and clamp (ss_hold)", "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)") |
 | `make netlist` | Writes the sized cells from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
 | `make predictions` | Prints the comparator's supply currents and input headroom that the tables predict at every corner of the specification |
 | `make device-limits` | Holds the gate of every device of the comparator, the current array and the first mirror stage to 3.3 V against its source and drain in their states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/` (user guide page "Device-limit check") |
-| `make check-predictions` | Runs the benches of the comparator, the reference path, the first mirror stage, the current array, the switches and the bias loop on their schematics at every corner in ngspice, and four of them over 40 mismatch samples at tt, writes one report a part into `build/report/` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
+| `make check-predictions` | Runs the benches of the comparator, the reference path, the first mirror stage, the current array, the switches, the bias loop and the core (bias loop and charging path) on their schematics at every corner in ngspice, and five of them over 40 mismatch samples at tt, writes one report a part into `build/report/` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
 
-The solver sizes the reference path, both mirror stages with the pass device, the current array, the switches on C2 and the bias loop, and the predictions cover those and the comparator (currents, headroom and offset). The comparator's sizing, the block's netlist and the predictions of the ramp's own rows are not built yet.
+The solver sizes the reference path, both mirror stages with the pass device, the current array, the switches on C2 and the bias loop, and the predictions cover those, the charging path's slopes, ratios and steps and the comparator (currents, headroom and offset). The comparator's sizing, the block's netlist and the predictions of the ramp's own rows are not built yet.
 
 ## Sign-off
 
 The project needs the command `signoff`, configured in `signoff/softstart_ramp.toml`. Only a last line of SIGNOFF PASS is signed off. Until then every unmet row and unbuilt part stands in `signoff/pending`, which CI prints.
 
-The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The bias loop's rows (string top, phase margin, READY, supply currents and VCAS) are met on its schematic and wait for the block's layout in `signoff/pending` (user guide page "Bias loop (ss_bias)"). Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
+The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The bias loop's rows (string top, phase margin, READY, supply currents and VCAS) and the charging path's rows (slopes, ratios, steps and reset time, with the switch enables driven by the bench) are met on their schematics and wait for the block's layout in `signoff/pending` (user guide pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)"). Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
