@@ -57,9 +57,7 @@ def units(sizing):
 
 def slopes(sizing, corner, string_ohm):
     """The four slopes in mV/us at a corner: VREF over R_STRING, the mirror ratio and C2, times the units."""
-    c2 = sizing["c2"]
-    farad = c2["tiles"] * solver.cmim_farad(c2["w_um"], c2["l_um"], corner.cap, corner.temp)
-    unit = corner.vref / string_ohm / sizing["mirror"]["ratio"] / farad * 1e-3
+    unit = corner.vref / string_ohm / sizing["mirror"]["ratio"] / hold.capacitance(sizing, corner) * 1e-3
     return [count * unit for count in units(sizing)]
 
 
@@ -82,7 +80,7 @@ def steering_step_mv(tables, sizing, corner):
 
 
 def supply_ua(tables, sizing, corner, string_ohm):
-    """Supply current while ramping: the bias loop, the array's reference and its five units."""
+    """Supply current while ramping: the bias loop, the array's reference and its units."""
     loop = bias.Loop(tables, sizing, sizing["bias"], corner, string_ohm)
     reference = corner.vref / string_ohm / sizing["mirror"]["first"]
     return (loop.supply_a() + reference + max(units(sizing)) * reference / sizing["mirror"]["second"]) * 1e6
@@ -158,19 +156,17 @@ def predict(sizing, tables, corners, string_ohm):
         figures = {f"slope{index + 1}": value for index, value in enumerate(segment)}
         figures.update({f"ratio{index + 2}": value / segment[0] for index, value in enumerate(segment[1:])})
         farad = hold.capacitance(sizing, corner)
-        steps = (("step", lambda: [count * steering_step_mv(tables, sizing, corner) for count in switched(sizing)]),
-                 ("reset_us", lambda: hold.reset_us(tables, corner, sizing["hold"]["reset"]["ng"], farad, corner.vref)),
-                 ("idd", lambda: supply_ua(tables, sizing, corner, ohm)))
-        for name, step in steps:
-            names = {"step": ["step1_mv", "step2_mv", "step3_mv"], "idd": ["idd1_ua", "idd2_ua", "idd3_ua", "idd4_ua"]}
+        parts = (([f"step{index + 1}_mv" for index in range(len(switched(sizing)))],
+                  lambda: [count * steering_step_mv(tables, sizing, corner) for count in switched(sizing)]),
+                 (["reset_us"], lambda: [hold.reset_us(tables, corner, sizing["hold"]["reset"]["ng"], farad,
+                                                       corner.vref)]),
+                 ([f"idd{index + 1}_ua" for index in range(len(segment))],
+                  lambda: [supply_ua(tables, sizing, corner, ohm)] * len(segment)))
+        for keys, step in parts:
             try:
-                value = step()
-                keys = names.get(name, [name])
-                values = value if isinstance(value, list) else [value] * len(keys)
-                figures.update(dict(zip(keys, values, strict=True)))
+                figures.update(dict(zip(keys, step(), strict=True)))
             except (TableError, ModelError) as error:
-                figures.update({key: ModelError(f"{CELL} {corner.name}: {key}: {error}")
-                                for key in names.get(name, [name])})
+                figures.update({key: ModelError(f"{CELL} {corner.name}: {key}: {error}") for key in keys})
         found[corner.name] = figures
     return found
 

@@ -205,3 +205,15 @@ def test_core_at_tt_against_the_predictions(built, tmp_path):
     slopes = [simulated["tt"][f"slope{index}"] for index in range(1, 5)]
     assert all(later > earlier for earlier, later in zip(slopes, slopes[1:]))
     assert math.isclose(simulated["tt"]["ratio4"], 5.0, rel_tol=0.01)
+
+
+# a figure the tables can't give is a refused row, and the others still stand
+def test_refused_step_leaves_the_slopes(built, tmp_path):
+    tables, sizing, ohm = built
+    manifest = json.loads((TABLES / "manifest.json").read_text())
+    del manifest["overlap_f_per_um"]["pmos"]["tt"]
+    (tmp_path / "manifest.json").write_text(json.dumps(manifest))
+    predicted = charge.predict(sizing, Tables(tmp_path), [comparator.TYPICAL], ohm)["tt"]
+    assert all(isinstance(predicted[f"step{index}_mv"], comparator.ModelError) for index in (1, 2, 3))
+    assert "overlap_f_per_um.pmos.tt" in str(predicted["step1_mv"])
+    assert predicted["slope1"] == pytest.approx(sizing["charge"]["predicted"]["slopes_mv_per_us"]["typical"][0])
