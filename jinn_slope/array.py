@@ -115,9 +115,8 @@ def output_error_pct(tables, sizes, corner, current, span):
     mirror = diode(tables, corner, sizes["l_um"], sizes["w_um"], current)
     switch = steering_node(tables, corner, current)
     drain = corner.vdd - mirror["vgs"]
-    low = switch["vgs"] - span
-    at_ramp = tables.point("pmos", corner.process, corner.temp, SWITCH_L_UM, max(low, 0.1), vsb_v=corner.vdd - switch["vgs"],
-                           w_um=SWITCH_W_UM, id_w=current / SWITCH_W_UM)
+    at_ramp = tables.point("pmos", corner.process, corner.temp, SWITCH_L_UM, switch["vgs"] - span,
+                           vsb_v=corner.vdd - switch["vgs"], w_um=SWITCH_W_UM, id_w=current / SWITCH_W_UM)
     cascode = tables.point("pmos", corner.process, corner.temp, CASCODE_L_UM, drain - switch["vgs"],
                            vsb_v=mirror["vgs"], w_um=sizes["w_um"], id_w=current / sizes["w_um"])
     mirror_gds_id = mirror["gm_id"] / mirror["gm_gds"]

@@ -391,7 +391,7 @@ def size(sizing, tables, fit, corners, target, string_ohm):
 
         # predicted figures of the loop, with the string's extremes including the line-width delta
         string = sizing["string"]
-        reference = solver.Reference(string["units"], string["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
+        reference = solver.Reference.of(sizing)
         cold, hot = target.temperature_c.min, target.temperature_c.max
         extremes = {"typical": reference.string_ohm(),
                     "lowest_resistance": reference.string_ohm("bcs", cold, solver.LINE_WIDTH_DELTA_UM[1]),

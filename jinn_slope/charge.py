@@ -120,9 +120,7 @@ def size(sizing, tables, corners, target, string_ohm):
         raise ChargeError(f"{where}: {sizing['c2']['bound_by']}: C2 of {sizing['c2']['farad'] * 1e12:.3g} pF takes "
                           f"a steering step of {largest:.3f} mV at {worst}, beyond "
                           f"{STEERING_SHARE_OF_STEP:g} of tolerance.step_mv ({allowance:.3g} mV)")
-    fast, slow = solver.spread(solver.Reference(sizing["string"]["units"], sizing["string"]["l_um"],
-                                                sizing["c2"]["tiles"], sizing["c2"]["w_um"]),
-                               (target.temperature_c.min, target.temperature_c.max))
+    fast, slow = solver.spread(solver.Reference.of(sizing), (target.temperature_c.min, target.temperature_c.max))
     typical = slopes(sizing, TYPICAL, string_ohm(TYPICAL))
     return {
         "steering_share_of_step": STEERING_SHARE_OF_STEP,

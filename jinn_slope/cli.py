@@ -147,12 +147,9 @@ def size_block(target, tables, fit, corners):
     sizing["array"] = array.size(sizing, tables, fit, corners)
     sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
     sizing["feed"] = feed.size(sizing, tables, fit, corners)
-    string = solver.Reference(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"],
-                              sizing["c2"]["w_um"])
-    sizing["bias"] = bias.size(sizing, tables, fit, corners, target,
-                               lambda corner: string.string_ohm(corner.res, corner.temp))
-    sizing["charge"] = charge.size(sizing, tables, corners, target,
-                                   lambda corner: string.string_ohm(corner.res, corner.temp))
+    ohm = solver.Reference.of(sizing).ohm_at
+    sizing["bias"] = bias.size(sizing, tables, fit, corners, target, ohm)
+    sizing["charge"] = charge.size(sizing, tables, corners, target, ohm)
     return sizing
 
 

@@ -168,11 +168,9 @@ def parts(tables, sizing_path, limits, fit_path):
         sink = array.bench_reference(sizing)
         unit_spread = array.predict_sigma(sizing)
         switches = hold.predict(sizing, tables, corner_list)
-        string = solver.Reference(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"],
-                                  sizing["c2"]["w_um"])
-        stage = feed.predict(sizing, tables, corner_list, lambda corner: string.string_ohm(corner.res, corner.temp))
+        ohm = solver.Reference.of(sizing).ohm_at
+        stage = feed.predict(sizing, tables, corner_list, ohm)
         stage_spread = feed.predict_sigma(sizing)
-        ohm = lambda corner: string.string_ohm(corner.res, corner.temp)
         loop = bias.predict(sizing, tables, corner_list, ohm)
         loop_ac = bias.predict_ac(sizing, tables, corner_list, ohm)
         loop_spread = bias.predict_sigma(sizing)

@@ -98,6 +98,14 @@ class Reference:
     def __init__(self, units, length, tiles, side):
         self.units, self.length, self.tiles, self.side = units, length, tiles, side
 
+    @classmethod
+    def of(cls, sizing):
+        return cls(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
+
+    def ohm_at(self, corner):
+        """String resistance at a corner of the specification."""
+        return self.string_ohm(corner.res, corner.temp)
+
     def string_ohm(self, sheet="typ", temperature=NOMINAL_C, delta=0.0):
         return self.units * rppd_ohm(STRING_UNIT_W_UM, self.length, sheet, temperature, delta)
 
@@ -207,11 +215,11 @@ FIGURES = {
 
 def predict(sizing, corners):
     """Reference bench figures at each corner: string, taps, C2 and the slope of one unit."""
-    string, c2, ratio = sizing["string"], sizing["c2"], sizing["mirror"]["ratio"]
-    reference = Reference(string["units"], string["l_um"], c2["tiles"], c2["w_um"])
+    string, ratio = sizing["string"], sizing["mirror"]["ratio"]
+    reference = Reference.of(sizing)
     found = {}
     for corner in corners:
-        ohm = reference.string_ohm(corner.res, corner.temp)
+        ohm = reference.ohm_at(corner)
         farad = reference.c2_farad(corner.cap, corner.temp)
         figures = {"string_kohm": ohm / 1e3, "c2_pf": farad * 1e12,
                    "slope1_mv_per_us": corner.vref / ohm / ratio / farad * 1e-3}

@@ -231,6 +231,8 @@ def build(output, jobs, pdk_root, command="jinn-slope tables"):
     """Sweep every device, corner, temperature and finger width and write the tables."""
     output = Path(output)
     ngspice_setup(pdk_root)
+    overlaps = {device: {corner: overlap_f_per_um(pdk_root, device, corner) for corner in CORNERS}
+                for device in DEVICES}
     work = [(device, corner, temperature, width) for device in DEVICES for corner in CORNERS
             for temperature in TEMPERATURES_C for width in FINGER_WIDTHS_UM]
     (output / "runs").mkdir(parents=True, exist_ok=True)
@@ -279,8 +281,7 @@ def build(output, jobs, pdk_root, command="jinn-slope tables"):
             "overlap_f_per_um": "gate overlap of one side (source or drain), epsroxo eps0 lov / toxovo from the "
                                 f"kit's {OVERLAP_CARD} with pre_layout = 1 and each corner's toxovo factor",
         },
-        "overlap_f_per_um": {device: {corner: overlap_f_per_um(pdk_root, device, corner) for corner in CORNERS}
-                             for device in DEVICES},
+        "overlap_f_per_um": overlaps,
         "command": command,
         "ngspice": ngspice_version(),
         "tables": entries,

@@ -51,9 +51,7 @@ def kept_clamps():
 @pytest.fixture(scope="module")
 def loop():
     tables, fit, sizing = built()
-    string = sizing["string"]
-    reference = solver.Reference(string["units"], string["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
-    ohm = lambda corner: reference.string_ohm(corner.res, corner.temp)
+    ohm = solver.Reference.of(sizing).ohm_at
     corners, target = report.corners(LIMITS), read_target(TARGET)
     run = lambda corners=corners, target=target: bias.size(sizing, tables, fit, corners, target, ohm)
     return SimpleNamespace(tables=tables, fit=fit, sizing=sizing, corners=corners, target=target, ohm=ohm, run=run,

@@ -29,9 +29,7 @@ def built():
     if not (TABLES / "manifest.json").is_file() or not SIZING.is_file():
         pytest.fail("run 'make tables pelgrom sizing' first")
     sizing = json.loads(SIZING.read_text())
-    string = sizing["string"]
-    reference = solver.Reference(string["units"], string["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
-    return Tables(TABLES), sizing, lambda corner: reference.string_ohm(corner.res, corner.temp)
+    return Tables(TABLES), sizing, solver.Reference.of(sizing).ohm_at
 
 
 def budget(target, **changes):
