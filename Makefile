@@ -74,7 +74,7 @@ predictions:
 check-predictions:
 	$(PYTHON) -m jinn_slope.cli check-predictions --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 
-# hold every gate voltage of the comparator, the array, the feed and the bias loop to its rating in every state
+# hold every gate voltage of the comparator, the array, the feed, the bias loop and the core to its rating in every state
 device-limits: | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/cmp_limits.sp --schematic cells/ss_cmp.spice \
 		--cell ss_cmp --jobs $(JOBS) --pdk-root $(PDK_ROOT)
@@ -84,6 +84,10 @@ device-limits: | $(PYTHON)
 		--cell ss_feed --include cells/ss_string.spice --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/bias_limits.sp --schematic cells/ss_bias.spice \
 		--cell ss_bias --include cells/ss_string.spice --include cells/ss_feed.spice --jobs $(JOBS) --pdk-root $(PDK_ROOT)
+	$(PYTHON) -m jinn_slope.cli device-limits --deck benches/core_limits.sp --schematic cells/ss_core.spice \
+		--cell ss_core --include cells/ss_bias.spice --include cells/ss_string.spice --include cells/ss_feed.spice \
+		--include cells/ss_charge.spice --include cells/ss_array.spice --include cells/ss_c2.spice \
+		--include cells/ss_hold.spice --jobs $(JOBS) --pdk-root $(PDK_ROOT)
 
 # check the rated sizes of every cell
 sizes: $(PYTHON)

@@ -19,12 +19,18 @@ IINJ 0 gp2 dc 0 ac 1
 
 * The loop has a second state with no current, and Newton's method lands on it or fails unless it
 * starts near the regulated state. A 100 GOhm shunt on every node lets it converge at -40 C and draws
-* under 40 pA a node. It moves the phase margin at ss_cold_lowrc by 0.7 degrees.
+* under 40 pA a node. It moves the phase margin at ss_cold_lowrc by 0.7 degrees. The start-up and boost
+* mirrors (QD, BD) carry only the shunt's current, and Newton's method converges at every corner only
+* when they start about 0.5 V below VDD at 3.3 and 3.6 V and at VDD at 3.0 V, with up to 5000 iterations.
 .nodeset v(top1)={vref} v(gp1)={vdd-0.97} v(ga1)={vdd-0.97} v(x1.x1)=0.95 v(x1.da)=0.85 v(x1.nb)=0.65
-+ v(x1.ks)=0 v(x1.ksb)={vddl} v(x1.kr)=0 v(vcas1)=1.25 v(x1.sa)=1.7
++ v(x1.ks)=0 v(x1.ksb)={vddl} v(x1.ksd)=0 v(x1.kr)=0 v(x1.krb)={vddl} v(x1.rd)=0
++ v(x1.sd)={vddl} v(x1.qd)={vdd-min(0.5,(vdd-3)*1.67)} v(x1.bd)={vdd-min(0.5,(vdd-3)*1.67)} v(x1.qm)=2.0 v(x1.qs)=0.6 v(x1.bs)=0.6
++ v(x1.bt)=0 v(x1.ksp)={vddl} v(x1.krp)={vddl} v(vcas1)=1.25 v(x1.sa)=1.7
 .nodeset v(top2)={vref} v(gp2)={vdd-0.97} v(ga2)={vdd-0.97} v(x2.x1)=0.95 v(x2.da)=0.85 v(x2.nb)=0.65
-+ v(x2.ks)=0 v(x2.ksb)={vddl} v(x2.kr)=0 v(vcas2)=1.25 v(x2.sa)=1.7
-.options klu reltol=1e-4 rshunt=1e11
++ v(x2.ks)=0 v(x2.ksb)={vddl} v(x2.ksd)=0 v(x2.kr)=0 v(x2.krb)={vddl} v(x2.rd)=0
++ v(x2.sd)={vddl} v(x2.qd)={vdd-min(0.5,(vdd-3)*1.67)} v(x2.bd)={vdd-min(0.5,(vdd-3)*1.67)} v(x2.qm)=2.0 v(x2.qs)=0.6 v(x2.bs)=0.6
++ v(x2.bt)=0 v(x2.ksp)={vddl} v(x2.krp)={vddl} v(vcas2)=1.25 v(x2.sa)=1.7
+.options klu reltol=1e-4 rshunt=1e11 itl1=5000
 .ac dec 40 10 100meg
 
 .control

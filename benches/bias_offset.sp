@@ -9,8 +9,9 @@ VIB1 ib1 0 0.6
 X1 vref1 top1 tap11 tap21 tap31 iref1 ib1 ib1 ib1 ib1 vcas1 ready1 en1 vdd1 vddl1 0 ss_bias
 
 * A 1 TOhm shunt on every node lets the operating point converge in shutdown at -40 C, where the
-* nodes carry femtoamperes. It draws under 4 pA a node.
-.options klu reltol=1e-4 rshunt=1e12
+* nodes carry femtoamperes. It draws under 4 pA a node. The trapezoidal method stops with a time step too
+* small in some mismatch samples as the start-up lets go, so the deck integrates with gear.
+.options klu reltol=1e-4 rshunt=1e12 method=gear
 .tran 20n 60u
 
 * string top 59 us after EN rises, when the loop has settled within 0.1 mV at every corner

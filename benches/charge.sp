@@ -1,22 +1,47 @@
 * ss_core bench, slopes, ratios, steps, supply current and reset time, switch enables from the bench
 
-* The core starts in shutdown, from its own operating point. EN rises at 10 us and RST falls 20 us
-* later. S1, S2, S3 and HOLD rise at the times that the target implies (segments of 64, 8, 10.667
-* and 9.6 us, from jinn-slope timing), and RST rises again 10 us after HOLD and clears them.
-.param ten=10u trel=30u t1=94u t2=102u t3=112.667u th=122.267u trst=132.267u edge=1n
+* The core starts in shutdown, from its own operating point, and EN rises at 10 us. The segments are
+* 64, 8, 10.667 and 9.6 us long (jinn-slope timing).
+.param edge=1n seg1=64u seg2=8u seg3=10.667u seg4=9.6u
 VDD1 vdd 0 {vdd}
 VDL1 vddl 0 {vddl}
-VEN1 en 0 PWL(0 0 {ten} 0 {ten+edge} {vddl})
+VEN1 en 0 PWL(0 0 10u 0 {10u+edge} {vddl})
 VREF1 vref 0 {vref}
 VB1 ib1 0 0.6
 VB2 ib2 0 0.6
 VB3 ib3 0 0.6
 VB4 ib4 0 0.6
-VRST rst 0 PWL(0 {vddl} {trel} {vddl} {trel+edge} 0 {trst} 0 {trst+edge} {vddl})
-VS1 s1 0 PWL(0 0 {t1} 0 {t1+edge} {vddl} {trst} {vddl} {trst+edge} 0)
-VS2 s2 0 PWL(0 0 {t2} 0 {t2+edge} {vddl} {trst} {vddl} {trst+edge} 0)
-VS3 s3 0 PWL(0 0 {t3} 0 {t3+edge} {vddl} {trst} {vddl} {trst+edge} 0)
-VHOLD hold 0 PWL(0 0 {th} 0 {th+edge} {vddl} {trst} {vddl} {trst+edge} 0)
+
+* Stimulus for the sequencer's release-delay cell: RST falls once READY has been high for 2 us.
+* READY is sampled at the time steps, so the release comes up to 20 ns late.
+AREADY [ready] [readyd] readyin
+.model readyin adc_bridge(in_low={vddl/2} in_high={vddl/2})
+AREL readyd released release
+.model release d_buffer(rise_delay=2u fall_delay=1n inertial_delay=true)
+
+* S1, S2, S3 and HOLD at the segment ends after the release, and RST again 10 us after HOLD,
+* which clears them
+AS1 released s1on segment1
+.model segment1 d_buffer(rise_delay={seg1} fall_delay=1n)
+AS2 released s2on segment2
+.model segment2 d_buffer(rise_delay={seg1+seg2} fall_delay=1n)
+AS3 released s3on segment3
+.model segment3 d_buffer(rise_delay={seg1+seg2+seg3} fall_delay=1n)
+AHOLD released holdon segment4
+.model segment4 d_buffer(rise_delay={seg1+seg2+seg3+seg4} fall_delay=1n)
+ACLEAR released clear reassert
+.model reassert d_buffer(rise_delay={seg1+seg2+seg3+seg4+10u} fall_delay=1n)
+
+* levels at VDDL with 1 ns edges, each through one gate so that the edges keep their spacing
+ARST [released ~clear] rstd gate_nand
+ALS1 [s1on ~clear] s1d gate_and
+ALS2 [s2on ~clear] s2d gate_and
+ALS3 [s3on ~clear] s3d gate_and
+ALHOLD [holdon ~clear] holdd gate_and
+.model gate_nand d_nand(rise_delay=1n fall_delay=1n)
+.model gate_and d_and(rise_delay=1n fall_delay=1n)
+ALEVEL [rstd s1d s2d s3d holdd] [rst s1 s2 s3 hold] level
+.model level dac_bridge(out_low=0 out_high={vddl} t_rise={edge} t_fall={edge})
 
 * steering enables as the sequencer makes them: the first unit charges unless RST or HOLD,
 * each switched unit while its latch is set and HOLD is not
@@ -32,8 +57,9 @@ X1 vref ramp tap1 tap2 tap3 ib1 ib2 ib3 ib4 vcas ready en rst hold e0 e1 e2 e3 e
 
 * A 1 TOhm shunt on every node lets the operating point converge in shutdown at -40 C, where the
 * nodes carry femtoamperes. The step is at most 20 ns, which resolves 0.2 mV at the fastest slope.
+* The run is long enough for the reset after a READY that rises as late as 45 us after EN.
 .options klu reltol=1e-4 rshunt=1e12
-.tran 20n 138u 0 20n
+.tran 20n 160u 0 20n
 
 .control
 run
@@ -41,6 +67,7 @@ run
 * each edge where its source crosses VDDL/2
 meas tran vddl_v find v(vddl) at=1u
 let half = vddl_v/2
+meas tran ten when v(en)=$&half rise=1
 meas tran trel when v(rst)=$&half fall=1
 meas tran t1 when v(s1)=$&half rise=1
 meas tran t2 when v(s2)=$&half rise=1
@@ -62,7 +89,8 @@ let idd4_ua = sum4/(th-t3)*1e6
 * reset time, from RST rising to the ramp below 20 mV
 meas tran reset_at when v(ramp)=0.02 fall=1
 let reset_us = (reset_at-trst)*1e6
-print idd1_ua idd2_ua idd3_ua idd4_ua reset_us
+let release_us = (trel-ten)*1e6
+print idd1_ua idd2_ua idd3_ua idd4_ua reset_us release_us
 
 * Windows of the line fits: slope 1 over the ramp from 0.02 to 0.14 V, ended 1 us before S1 where
 * a slow corner has not reached 0.14 V by then, and slopes 2 to 4 over the middle 80 % of their

@@ -82,16 +82,16 @@ Predicted figures
      - 2, 3 and 5
      - 0.5 %; the units' output conductance and the steering charge
    * - Ratio error at 3 sigma
-     - 1.13, 1.30 and 1.64 %
+     - 1.29, 1.49 and 1.64 %
      - 30 % of the sigma over 40 samples
    * - Step at S1, S2 and S3
      - -0.021, -0.021 and -0.042 mV at tt, at most 0.053 mV (ff_cold_lowrc, S3)
-     - 0.1 mV; the overlap's bias dependence and fringe, and the bias loop's settling, which bends the fit of segment 1 at the fast cold corner
+     - 0.1 mV; the overlap's bias dependence and fringe
    * - Reset time
      - 0.09 us (ff_cold_lowrc) to 0.43 us (ss_hot_highrc)
      - 20 %
    * - Supply current while ramping
-     - 1.77 uA (ss_hot_highrc) to 2.39 uA (ff_cold_lowrc)
+     - 1.87 uA (ss_hot_highrc) to 2.50 uA (ff_cold_lowrc)
      - 10 %; the bias loop's model, plus the array's reference and its five units
    * - Device area
      - 472 um2 of array gates, 32 um2 of switch gates and 6,631 um2 of C2 plates
@@ -105,73 +105,81 @@ A string unit of 2 um by 306.845 um is 260 Ohm x 306.845 / (2 + 0.012) plus two 
 Bench
 -----
 
-``benches/charge.sp`` starts ``ss_core`` in shutdown from its own operating point. EN rises at 10 us and RST falls 20 us later. S1, S2, S3 and HOLD rise at the times that the target implies (``jinn-slope timing``: segments of 64, 8, 10.67 and 9.6 us), and RST rises again 10 us after HOLD. The enables are made from these sources as the sequencer will make them, with 1 ns edges at VDDL levels. The deck states a maximum step of 20 ns, and a run takes about 10 s.
+``benches/charge.sp`` starts ``ss_core`` in shutdown from its own operating point, and EN rises at 10 us. RST falls 2 us after the core's own READY, as the sequencer will release it. An XSPICE digital delay makes this release, and the deck names it as the stimulus that stands for the sequencer's release-delay cell. READY is sampled at the time steps, so the release can come up to 20 ns late. S1, S2, S3 and HOLD rise at the times that the target implies after the release (``jinn-slope timing``: 64, 72, 82.667 and 92.267 us), and RST rises again 10 us after HOLD. The enables are made from these signals as the sequencer will make them, with 1 ns edges at VDDL levels. The run lasts 141 us. The deck states a maximum step of 20 ns, and a run takes about 8 s.
 
-Slope 1 is fitted over the ramp's window from 0.02 to 0.14 V. At the two slow corners the ramp reaches only 0.125 V by the implied end of segment 1, so the window ends 1 us before S1 there. Slopes 2 to 4 are fitted over the middle 80 % of their segments. Each fit is a least-squares line on the ramp resampled every 20 ns, which gives every point the same weight. The ngspice measure ``integ`` over a window was tried first, and its end points put 0.3 % into slope 4. A step is the line after an edge less the line before it, at the edge. The supply current is the mean of VDD and VDDL over each segment, and the reset time runs from RST rising to the ramp below 20 mV, from VREF.
+Slope 1 is fitted over the ramp's window from 0.02 to 0.14 V. At the two slow corners the ramp reaches only 0.125 V by the implied end of segment 1, so the window ends 1 us before S1 there. Slopes 2 to 4 are fitted over the middle 80 % of their segments. Each fit is a least-squares line on the ramp resampled every 20 ns, which gives every point the same weight. The ngspice measure ``integ`` over a window was tried first, and its end points put 0.3 % into slope 4. A step is the line after an edge less the line before it, at the edge. The supply current is the mean of VDD and VDDL over each segment. The reset time runs from RST rising until the ramp has fallen from VREF below 20 mV, and the release time (release_us) runs from EN rising to RST falling.
 
 Results
 -------
 
-The path's rows (charge_slope1 to charge_slope4, charge_ratio2 to charge_ratio4, charge_step1 to charge_step3 and charge_reset, each with an _mc twin over 40 samples) hold each slope within 25 % of the target, each ratio within 5 %, each step within 1 mV and the reset time within 2 us. The path has no layout yet, so ``signoff`` holds the schematic to them, and they stand in ``signoff/pending`` until the block's layout exists.
+The path's rows (charge_slope1 to charge_slope4, charge_ratio2 to charge_ratio4, charge_step1 to charge_step3 and charge_reset, each with an _mc twin over 40 samples) hold each slope within 25 % of the target, each ratio within 5 %, each step within 1 mV and the reset time within 2 us. The path has no layout yet, so ``signoff`` holds the schematic to them, and they stand in ``signoff/pending`` until the block's layout exists. With RST released from READY, every row is met at the seven corners.
 
-.. list-table:: ``benches/charge.sp`` on the schematic, seven corners (``signoff run signoff/softstart_ramp.toml``)
+.. list-table:: ``benches/charge.sp`` on the schematic, seven corners (``signoff sim signoff/softstart_ramp.toml charge --schematic``)
    :header-rows: 1
-   :widths: 20 24 18 22 8 8
+   :widths: 16 10 22 17 20 7 8
 
    * - Corner
+     - Release (us)
      - Slopes (mV/us)
      - Ratios
      - Steps (mV)
      - Reset (us)
      - Supply (uA)
    * - tt
-     - 2.400, 4.801, 7.201, 12.00
+     - 25.17
+     - 2.400, 4.801, 7.202, 12.00
      - 2.000, 3.000, 5.000
-     - -0.024, -0.020, -0.040
+     - -0.021, -0.021, -0.041
      - 0.20
-     - 2.03
+     - 2.13
    * - ss_cold_lowrc
-     - 2.980, 5.965, 8.948, 14.91
-     - 2.002, 3.002, 5.004
-     - +0.048, -0.019, -0.038
+     - 19.55
+     - 2.983, 5.965, 8.948, 14.91
+     - 2.000, 3.000, 5.000
+     - -0.024, -0.021, -0.043
      - 0.23
-     - 2.22
+     - 2.32
    * - ff_hot_highrc
-     - 1.963, 3.926, 5.889, 9.815
-     - 2.000, 3.000, 5.000
-     - -0.015, -0.017, -0.034
+     - 28.08
+     - 1.964, 3.927, 5.890, 9.817
+     - 1.999, 2.999, 4.998
+     - -0.027, -0.017, -0.035
      - 0.30
-     - 1.81
+     - 1.90
    * - ss_hot_highrc
-     - 1.960, 3.922, 5.882, 9.804
-     - 2.001, 3.001, 5.002
-     - -0.005, -0.016, -0.032
-     - 0.42
-     - 1.77
-   * - ff_cold_lowrc
-     - 2.994, 5.987, 8.981, 14.97
+     - 26.53
+     - 1.961, 3.922, 5.883, 9.806
      - 2.000, 3.000, 5.000
-     - -0.040, -0.026, -0.052
+     - -0.018, -0.017, -0.034
+     - 0.42
+     - 1.87
+   * - ff_cold_lowrc
+     - 24.84
+     - 2.994, 5.988, 8.982, 14.97
+     - 2.000, 3.000, 5.001
+     - -0.026, -0.026, -0.052
      - 0.09
-     - 2.39
+     - 2.51
    * - sf_hot
-     - 2.372, 4.745, 7.118, 11.86
-     - 2.000, 3.001, 5.001
-     - -0.009, -0.018, -0.037
+     - 23.67
+     - 2.373, 4.746, 7.119, 11.87
+     - 2.000, 3.000, 5.000
+     - -0.022, -0.020, -0.040
      - 0.35
-     - 1.97
+     - 2.07
    * - fs_cold
+     - 27.17
      - 2.425, 4.850, 7.275, 12.13
      - 2.000, 3.000, 5.000
-     - -0.029, -0.022, -0.044
+     - -0.024, -0.024, -0.048
      - 0.11
-     - 2.11
+     - 2.22
 
-Over the 40 mismatch samples of the same run at tt, slope 1 runs from 2.282 to 2.493 mV/us, and the ratios from 1.977 to 2.014, 2.971 to 3.033 and 4.942 to 5.066 (spreads of 0.36, 0.49 and 0.48 %). The steps stay within -0.043 and -0.019 mV and the reset time within 0.195 and 0.208 us. ``make check-predictions`` runs the bench over seeds 1 to 40 of its own and finds spreads of 0.43, 0.56 and 0.62 %, against 0.43, 0.50 and 0.55 % predicted, which puts the widest ratio's error at 3 sigma at 1.86 %.
+Over the 40 mismatch samples of the same run at tt, slope 1 runs from 2.318 to 2.490 mV/us, and the ratios from 1.988 to 2.020, 2.981 to 3.040 and 4.947 to 5.070 (spreads of 0.34, 0.40 and 0.49 %). The steps stay within -0.046 and -0.019 mV. The release comes 20.7 to 29.5 us after EN. In three samples it comes later than about 28.5 us after EN, so RST rises again too late for the reset to end within the run's 141 us, and ``signoff`` reports the _mc rows as not measured. In the other 37 samples the reset time stays within 0.196 and 0.204 us. The runs of ``make check-predictions`` over seeds 1 to 40 of its own give spreads of 0.35, 0.41 and 0.45 %, against 0.43, 0.50 and 0.55 % predicted.
 
-Step 1 at ss_cold_lowrc is positive, because the bias loop is still settling there when RST falls. The string current rises by about 0.07 % over segment 1, which bends the ramp upward and puts the fitted line 0.07 mV below it at S1. This is the slow tail of the loop's start-up, which ``signoff/pending`` lists as ``jinn:bias_settling``.
+Step 1 at ss_cold_lowrc is -0.024 mV, close to the other corners and to the predicted -0.020 mV. The string top is within 0.04 mV of its settled value when RST falls there (settle_mv of the bias bench, page "Bias loop (ss_bias)"), so segment 1 charges at a constant current and its fitted line stays straight.
 
 Not covered yet
 ---------------
 
-The path has no layout, so its extracted slopes, which add the wiring capacitance of SS_RAMP to C2, wait for the block. The comparators' kick and power switching at each breakpoint add to the steps, and the block's ramp bench holds them. The device-limit check does not yet run the path in the block's states.
+The path has no layout, so its extracted slopes, which add the wiring capacitance of SS_RAMP to C2, wait for the block. The comparators' kick and power switching at each breakpoint add to the steps, and the block's ramp bench holds them. The device-limit check runs the core in its start-up states only, EN rising and the VDD ramp with RST high (page "Device-limit check"). The reset, segment and hold states wait for the block.

@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell and of the review of the tables (findings R1 to R23 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell" and "Review of the tables and the signed-off comparator"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
+This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell, of the review of the tables and of the review of the bias loop and the charging path (findings R1 to R26 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell", "Review of the tables and the signed-off comparator" and "Review of the bias loop and the charging path"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
 
-The only covering runs that exist now are those of the comparator cell. Its layout is drawn from the schematic ``cells/ss_cmp.spice``, and ``signoff run signoff/softstart_ramp.toml`` checks it in DRC and LVS, extracts it and simulates the extracted netlist in the bench ``benches/cmp.sp`` at the seven corners and over 40 mismatch samples at tt. The bench's rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_out_0, cmp_kick_on and cmp_kick_off, each with an _mc twin, and cmp_cas_vgd, which has none.
+The comparator is the only cell with a layout so far. Its layout is drawn from the schematic ``cells/ss_cmp.spice``, and ``signoff run signoff/softstart_ramp.toml`` checks it in DRC and LVS, extracts it and simulates the extracted netlist in the bench ``benches/cmp.sp`` at the seven corners and over 40 mismatch samples at tt. The bench's rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_out_0, cmp_kick_on and cmp_kick_off, each with an _mc twin, and cmp_cas_vgd, which has none. The same run holds the bias loop and the charging path to their rows on the schematic (pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)").
 
 .. list-table::
    :header-rows: 1
@@ -63,22 +63,22 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - medium
      - After shutdown the pass gate sits at VDD with no current to pull it down, so I_REF and I_U stay at zero. An operating point found with EN high would hide this.
      - A start-up device pulls the pass gate down until I_REF passes about 10 %. The ramp bench starts from shutdown with no initial-condition shortcut.
-     - The bias loop (page "Bias loop (ss_bias)") has a start-up that pulls A1's output stage on while the string current is below about 30 %. ``benches/bias.sp`` starts from the shutdown operating point with no initial condition and raises EN. In ``signoff run signoff/softstart_ramp.toml --only spec`` READY follows in at most 5.68 us (bias_ready, ss_cold_lowrc) and the string top settles within 0.06 mV (bias_top) at the seven corners, on the schematic. The ramp bench from shutdown waits for the block (order of work 6).
+     - The bias loop (page "Bias loop (ss_bias)") has a start-up that charges the gate of A1's output device with a limited current while the string current is below about 30 % (see R24). ``benches/bias.sp`` starts from the shutdown operating point with no initial condition and raises EN. On the schematic at the seven corners READY follows 17.5 to 26.1 us after EN, the string top settles within 0.015 mV of VREF (bias_top) and it is within 0.059 mV of its settled value 2 us after READY (bias_settle). The ramp bench from shutdown waits for the block (order of work 6).
    * - R11
      - medium
      - A single-stage PMOS-input A1 cannot drive the pass gate near VDD - 1.1 V. A folded A1 with weak-inversion mirrors drops to about 19 degrees of phase margin.
      - A1 is folded or two-stage, and its phase margin is held to 45 degrees at every corner.
-     - A1 is two-stage: a PMOS pair with stacked NMOS loads, then an NMOS output stage into the pass-gate diode, compensated at the output stage's gate. ``benches/bias_ac.sp`` opens the loop at A1's output with voltage and current injection. In ``signoff run signoff/softstart_ramp.toml --only spec`` bias_pm is at least 57.8 degrees (fs_cold) at the seven corners, on the schematic, and ``make check-predictions`` holds the solver's phase margin within 10 degrees of it.
+     - A1 is two-stage: a PMOS pair with stacked NMOS loads, then an NMOS output stage into the pass-gate diode, compensated at the output stage's gate. ``benches/bias_ac.sp`` opens the loop at A1's output with voltage and current injection. In ``signoff run signoff/softstart_ramp.toml --only spec`` bias_pm is at least 58.9 degrees (fs_cold) at the seven corners, on the schematic, and ``make check-predictions`` holds the solver's phase margin within 10 degrees of it.
    * - R12
      - low
      - A 10 ns time step made a ramp run take 38 s, above the CI budget of 30 s a run.
      - The bench states a 20 ns maximum step, and the CI budget is set at 40 s a run with a fallback for the fault rows.
-     - ``benches/charge.sp`` states a 20 ns maximum step and runs the bias loop and the charging path (103 MOS devices, 12 rppd and 2 cap_cmim) over 138 us in about 10 s a run. The ramp bench and its CI time are not built yet (order of work 6).
+     - ``benches/charge.sp`` states a 20 ns maximum step and runs the bias loop and the charging path (124 MOS devices, 12 rppd and 2 cap_cmim) over 141 us in about 8 s a run. The ramp bench and its CI time are not built yet (order of work 6).
    * - R13
      - high
      - With EN low at VDD = 3.6 V the starved PMOS gate nodes float close to VDD. A PMOS protection cascode with its gate at VSS then leaves 3.38 to 3.57 V from gate to drain on the pass device, the array cascode and the comparator tails.
      - An HV NMOS cascode with its gate on VCAS (about 1.2 V, made from VDD) sits above each NMOS whose drain can reach VDD in shutdown, and n-wells are on VDD. The comparator cell has this cascode above the NMOS that feeds the tail's PMOS diode (see R17 and the deviation below).
-     - For the comparator cell, ``make device-limits`` with EN low at VDD 3.6 V, with VDDL at 1.32 V and at 0 V, at sf and fs among the five processes at -40 and 85 C. The largest gate voltage is 2.58 V (XPT, VDDL at 0 V, no bias, sf, 85 C). For the bias loop, ``benches/bias_limits.sp`` in ``make device-limits`` holds its start-up, EN low with VDDL at 1.32 V and at 0 V, and power-up with VDDL at 0 V, at every process at -40 and 85 C: all 138 gate voltages are within 3.3 V, the largest 2.483 V (page "Device-limit check"). The block's check waits for its schematic (order of work 6). The comparator's cascode with VDDL at 0 V is also covered by cmp_cas_vgd (R17).
+     - For the comparator cell, ``make device-limits`` with EN low at VDD 3.6 V, with VDDL at 1.32 V and at 0 V, at sf and fs among the five processes at -40 and 85 C. The largest gate voltage is 2.58 V (XPT, VDDL at 0 V, no bias, sf, 85 C). For the bias loop, ``benches/bias_limits.sp`` in ``make device-limits`` holds its start-up, EN low with VDDL at 1.32 V and at 0 V, and power-up with VDDL at 0 V, at every process at -40 and 85 C: all 180 gate voltages are within 3.3 V, the largest 2.949 V (page "Device-limit check"). ``benches/core_limits.sp`` holds the core's start-up and power-up in the same way (R25). The block's check waits for its schematic (order of work 6). The comparator's cascode with VDDL at 0 V is also covered by cmp_cas_vgd (R17).
    * - R14
      - high
      - An unpowered CMP1 reads low, so READY and "CMP1 reads low" were met together and the start-up glitch of CMP1 set S1 after RST fell. Short POR_N pulses still released RST with C2 charged.
@@ -98,7 +98,7 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - high
      - With VDD at 3.6 V, VDDL at 0 V, EN low and IBIAS at 0 or 25 nA, the diode node of the comparator's tail PMOS floats to 3.34 to 3.59 V (ss at -40 C to sf at 85 C). The HV NMOS cascode above the bias NMOS had its gate on VDDL, so it saw the same 3.34 to 3.59 V from gate to drain. The planned device-limit check ran VDDL at 1.32 V only and would have missed this state.
      - The cascode gate is a new port VCAS, a node of about 1.2 V in the VDD domain that exists whenever VDD is up (1.2 V from a source in the bench). The device-limit check adds the state with VDD at 3.6 V and VDDL at 0 V.
-     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). ``make device-limits`` holds every device of the cell in the same state and four others, and finds the cascode at 2.388 V (sf, 85 C). The clamp that makes VCAS is part of the bias loop (page "Bias loop (ss_bias)"): two PMOS over two NMOS composite diodes, with no enable, 1.09 to 1.42 V at the seven corners (bias_vcas on the schematic) and at most 10.9 nA with EN low at 3.6 V (bias_idd_off). The bias loop's states deck runs with VDDL at 0 V and finds every gate within 3.3 V. The block's device-limit check is not built yet.
+     - For the comparator cell, cmp_cas_vgd at the seven corners on the extracted layout, from a fourth bench instance with VDD at 3.6 V, VDDL at 0 V, EN low and no bias current. Against its limit of 3.3 V it is at most 2.39 V (sf_hot). ``make device-limits`` holds every device of the cell in the same state and four others, and finds the cascode at 2.388 V (sf, 85 C). The clamp that makes VCAS is part of the bias loop (page "Bias loop (ss_bias)"): two PMOS over two NMOS composite diodes, with no enable, 1.09 to 1.42 V at the seven corners (bias_vcas on the schematic) and at most 11.1 nA with EN low at 3.6 V (bias_idd_off). The bias loop's states deck runs with VDDL at 0 V and finds every gate within 3.3 V. The block's device-limit check is not built yet.
    * - R18
      - medium
      - The headroom figure at 0 V input was taken with the tap also at 0 V, so the pair was balanced. With INP at 0 V and INN at the tap, the whole tail runs through the input device, and the margin is 182 mV at sf_hot (258 mV reported) and 342 mV at tt (408 mV reported). The bench never checked that OUT is low there, and with both inputs at 0 V the cell reads high (offset -0.43 to -0.59 mV).
@@ -129,6 +129,21 @@ The only covering runs that exist now are those of the comparator cell. Its layo
      - At fs_cold the operating point of the comparator bench failed and ngspice started from a transient. The kick inputs, held only through 1 TOhm, started at 20 mV instead of 0.16 V, and the cascode row read 2.00 V where its DC value is about 2.18 V. Nothing checked the state before the enable edge.
      - The kick inputs are held through a switch that opens at 15 us. The kick figures are measured only if both inputs are within 1 mV of 0.16 V and OUT of the third instance is high 0.2 us before the edge. The bench solves with KLU, with which the operating point converges at every corner.
      - cmp_kick_on, cmp_kick_off and cmp_cas_vgd on the extracted layout at the seven corners and over 40 samples, with no transient fallback noted by ``signoff run``. At fs_cold cmp_kick_off is -0.193 mV and cmp_cas_vgd 2.18 V.
+   * - R24
+     - high
+     - At ff_cold_lowrc with POR_N already high and RST released 2 us after READY (4.1 us after EN), the start-up held the pass gate on until the string current was well above its value. TOP overshot to 1.07 V and was still there when the ramp started, so slope1 read 3.23 mV/us (max 3.125), ratio2 to ratio4 1.853, 2.780 and 4.633, and step1 -4.07 mV. fs_cold was marginal (ratio2 1.938, step1 -1.72 mV). The charge bench released RST 20 us after EN and the bias bench sampled TOP at 20, 30 and 50 us only, so neither saw it.
+     - The start-up charges X1 with a limited current from a VCAS reference into a replica of the output device, which caps the string current at 28 to 75 % of its value (predicted), and boosts A1's tail until the READY sense trips. After the READY sense trips, an NB copy runs a capacitor down from VDDL, and READY rises when the capacitor passes the output inverter's threshold. The solver sizes that capacitor so that the loop has settled within 1 mV when RST is released 2 us after READY. A1's tail is a whole pass unit and its loads are 1 by 20 um, so the loop settles within 12 to 16 us of EN. The charge bench releases RST 2 us after the core's own READY, and the bias bench reads the string top at that release.
+     - charge_slope1 to charge_reset on the schematic at the seven corners, with RST released from READY 19.5 to 28.1 us after EN: slope1 1.961 to 2.994 mV/us, ratio4 4.998 to 5.001 and step1 -0.018 to -0.027 mV. bias_settle at the seven corners (at most 0.059 mV) and bias_settle_mc over 40 samples (at most 0.105 mV). The charge rows' _mc twins are not measured, because in three of the 40 samples the release comes so late that the run ends before the reset. bias_ready (at most 10 us) is unmet at 17.5 to 26.1 us, because READY now waits for the loop to settle, and it stays in the pending list with its value. The mode bench with EN after POR_N waits for the block (order of work 6).
+   * - R25
+     - high
+     - EN rising from shutdown at VDD 3.6 V, VDDL 1.32 V and RST high. The node under each unit's cascode in the current array was pulled below VSS (-0.675 V at ff -40 C) by the fast fall of the mirror and cascode gates, and the unit mirrors saw 3.46 V from gate to drain (4.22 V without the shunt, and 4.93 V when VDD ramps from 0 to 3.6 V in 10 us with EN and VDDL up). The array's limits deck ramped IREF over 10 us and the bias loop's held IREF with an ideal source, so the check missed it.
+     - The start-up of R24 replaces the 1 by 5 um PMOS that pulled X1 to VDDL. ``benches/core_limits.sp`` runs the core with EN rising from shutdown and with the VDD ramp, without any shunt. With the kit's non-quasi-static model (rfmode=1) on one unit, the node did not fall below VSS even with the earlier start-up, so the excursion is mostly the quasi-static model's. A MIM capacitor from each such node to VDD also held it in a scratch copy, and it is not in the design.
+     - ``benches/core_limits.sp`` in ``make device-limits``, at every process at -40 and 85 C. All 248 gate voltages of the core are within 3.3 V, the unit mirrors at most 1.23 V, and the largest is 3.04 V (the start-up reference XQN, from gate to drain, ff, 85 C). With the earlier start-up the same deck gave the unit mirrors 4.23 V (EN rising) and 4.93 V (VDD ramp) at ff -40 C (page "Device-limit check").
+   * - R26
+     - medium
+     - The 1 TOhm shunt on every node of the start-up, shutdown, charge and limits decks set the shutdown state. At ff, -40 C and 3.6 V it held the pass gate at 3.10 V where the transient operating point without it gives 3.57 V, so the start-up began gentler than on silicon (tt -40 C went from 2.80 V, met, to 3.56 V, over, in R25).
+     - The shunt stays on the start-up benches, because without it ngspice finds the operating point at tt, ss_cold_lowrc, ff_cold_lowrc and fs_cold only through its transient fallback. A test compares the bias bench's start-up with and without the shunt. The device-limit check of the core's start-up carries no shunt and runs from the transient operating point at -40 C.
+     - ``tests/test_bias.py::test_start_up_with_and_without_the_shunt`` runs the bias bench at tt both ways and holds READY, the settling error and the string top within their tolerances. ``benches/core_limits.sp`` (R25) runs without any shunt, and the bias loop's limits deck run without its shunt stays within 3.3 V (3.04 V).
 
 Deviation from the plan
 -----------------------

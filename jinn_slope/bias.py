@@ -15,13 +15,12 @@ LOGIC_N = (0.5, 0.6, 1)
 ENABLE = (1.0, 0.6, 1)
 CASCODE_N = (1.0, 2.0, 1)
 CASCODE_P = (0.5, 2.0, 1)
-START = (1.0, 5.0, 1)
 PULL_UP = (0.5, 40.0, 1)
 SENSE_DIODE = (1.0, 5.0, 1)
 
-# A copy of a quarter pass unit feeds A1's tail and NB.
+# A copy of a quarter pass unit feeds NB. A1's tail is a whole pass unit, because the loop must settle
+# within a few microseconds of the start-up.
 COPY = (0.5, 20.0, 1)
-TAIL = COPY
 
 # PB2 and the comparator copies are short, because a long copy draws its channel charge out of the
 # node under its cascode when PB2 falls at start-up, and takes that node below VSS.
@@ -35,16 +34,41 @@ DIODE_UNITS = 2
 # times VREF) stays low and the compensation at X1 stays small.
 OUTPUT = (1.0, 20.0, 1)
 
-# The loads are stacks of two 1 by 40 um devices, which keeps their share of the offset low.
-LOAD = (1.0, 40.0, 1)
+# The loads are stacks of two 1 by 20 um devices. Longer loads keep their share of the offset lower,
+# but put the mirror's pole so low that the loop rings for tens of microseconds after the start-up.
+LOAD = (1.0, 20.0, 1)
 LOAD_STACK = 2
+
+# Start-up: a current from an NMOS on VCAS charges X1 into a replica of the output device at the output
+# device's length, which caps the string current below its final value. VCAS follows the NMOS threshold,
+# so the cap moves much less over the corners than a PMOS pull-up from VDDL would.
+START_MIRROR = (1.0, 2.0, 1)
+START_COPIES = range(1, 5)
+START_CASCODE = (2.0, 1.0, 1)
+START_REFERENCE_W_UM = 1.0
+START_REFERENCE_LENGTHS_UM = (2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0, 20.0, 40.0)
+REPLICA_FINGER_UM = 5.0
+REPLICA_FINGERS = 4
+START_LEVEL = 0.95
+
+# A1's tail is boosted by a copy of a second VCAS reference until the READY sense trips, so A1 slews
+# X1 the rest of the way after the start-up has let go.
+BOOST_REFERENCE = (1.0, 5.0, 1)
+
+# READY: once the sense trips, a copy of NB runs an NMOS capacitor down from VDDL, and READY rises as
+# it passes the inverter's threshold, taken as VDDL / 2.
+DELAY_FINGER_UM = 5.0
+DELAY_L_UM = 10.0
+DELAY_FINGERS = range(1, 61)
+SETTLE_MV = 1.0
+RELEASE_US = 2.0
 
 PAIR_L_UM = 20.0
 PAIR_FINGER_UM = 5.0
 PAIR_FINGERS = range(1, 9)
 COMPENSATION_L_UM = 10.0
 COMPENSATION_FINGER_UM = 10.0
-COMPENSATION_FINGERS = range(1, 21)
+COMPENSATION_FINGERS = range(1, 41)
 BIAS_COPY_W_UM = 0.5
 BIAS_COPY_LENGTHS_UM = (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 
@@ -61,7 +85,10 @@ OFFSET_SHARE_OF_VREF = 0.005
 # 90 % of the offset budget.
 OFFSET_MODEL_MARGIN = 0.9
 VCAS_WINDOW_V = (0.95, 1.65)
-PHASE_MARGIN_DEG = 64.0
+
+# The margin is a settling target as much as a stability one: below about 60 degrees the loop rings for
+# longer than READY may wait. The model reads within a few degrees of ngspice for this loop.
+PHASE_MARGIN_DEG = 60.0
 START_RELEASE = 0.3
 READY_THRESHOLD = 0.5
 LOOP_SHARE_OF_BUDGET = 0.23
@@ -77,6 +104,8 @@ FIGURES = {
     "tap3_mv": ("mV", 0.5, "abs"),
     "idd_on_ua": ("uA", 10.0, "pct"),
     "vcas_v": ("V", 0.08, "abs"),
+    "ready_us": ("us", 30.0, "pct"),
+    "settle_mv": ("mV", 1.0, "abs"),
 }
 AC_FIGURES = {
     "gain_db": ("dB", 6.0, "abs"),
@@ -180,7 +209,7 @@ class Loop:
         # currents copied from the pass gate and from PB2
         self.output_a = current(tables, corner, "pmos", self.unit, self.vsg, self.vsg) * DIODE_UNITS
         self.nb_a = current(tables, corner, "pmos", COPY, self.vsg, 1.0)
-        self.tail_a = current(tables, corner, "pmos", TAIL, self.vsg, 1.0)
+        self.tail_a = current(tables, corner, "pmos", size_of(bias["tail"]), self.vsg, 1.0)
         self.pb2_vsg = diode(tables, corner, PB2_DIODE[1], PB2_DIODE[0], self.nb_a, device="pmos")["vgs"]
         self.copy_a = current(tables, corner, "pmos", size_of(bias["bias_copy"]), self.pb2_vsg, 1.0)
         self.pull_up_a = current(tables, corner, "pmos", PULL_UP, corner.vddl, corner.vddl / 2)
@@ -224,9 +253,9 @@ class Loop:
         x1 = output["vgs"]
         c_x1 = (point(tables, corner, "nmos", compensation, 0.1, vgs=x1)["cgg_w"] * compensation[0]
                 + output["cgg_w"] * OUTPUT[0])
-        c_gp = ((self.units + 1) * self.pass_point["cgg_w"] * self.unit[0]
+        c_gp = ((self.units + 2) * self.pass_point["cgg_w"] * self.unit[0]
                 + diode_point["cgg_w"] * self.unit[0] * DIODE_UNITS
-                + 2 * point(tables, corner, "pmos", COPY, 1.0, vgs=self.vsg)["cgg_w"] * COPY[0])
+                + point(tables, corner, "pmos", COPY, 1.0, vgs=self.vsg)["cgg_w"] * COPY[0])
         c_da = 2 * LOAD_STACK * load["cgg_w"] * LOAD[0]
         c_top = pair["cgg_w"] * size_of(bias["pair"])[0]
 
@@ -240,6 +269,22 @@ class Loop:
         return {"gain_db": 20 * math.log10(first * after), "pm_deg": margin, "unity_hz": unity * hertz,
                 "gp_hz": poles["gp"] * hertz, "top_hz": poles["top"] * hertz, "mirror_hz": mirror * hertz,
                 "x1_v": x1, "gm1_us": gm1 * 1e6, "after": after, "c_x1_pf": c_x1 * 1e12, "c_gp_pf": c_gp * 1e12}
+
+    def start_level(self, length, copies):
+        """String current that the start-up settles to, over its final value, with X1 and the current into X1."""
+        tables, corner = self.tables, self.corner
+        reference = current(tables, corner, "nmos", (START_REFERENCE_W_UM, length, 1), self.vcas, 1.0)
+        pull = copies * reference
+        x1 = diode(tables, corner, OUTPUT[1], REPLICA_FINGER_UM, pull / REPLICA_FINGERS, device="nmos")["vgs"]
+        output = current(tables, corner, "nmos", OUTPUT, x1, 0.5)
+        return output * self.units / DIODE_UNITS / self.reference, x1, pull
+
+    def delay_s(self, fingers):
+        """Time for the NB copy to run the READY capacitor down from VDDL to VDDL / 2."""
+        size = (DELAY_FINGER_UM, DELAY_L_UM, 1)
+        level = 0.75 * self.corner.vddl
+        farads = point(self.tables, self.corner, "nmos", size, 0.1, vgs=level)["cgg_w"] * DELAY_FINGER_UM * fingers
+        return farads * self.corner.vddl / 2 / self.nb_a
 
     def supply_a(self):
         """VDD and VDDL current enabled: string, A1, the copies and the sense pull-ups."""
@@ -287,15 +332,20 @@ def clamp_devices():
 def size(sizing, tables, fit, corners, target, string_ohm):
     """Size the bias loop for the offset, phase-margin, threshold and current targets."""
     where = str(target.path)
+    unit = (sizing["feed"]["pmos"]["w_um"], sizing["feed"]["pmos"]["l_um"], 1)
     bias = {
         "diode_units": DIODE_UNITS,
-        "tail": {**device(TAIL), "for": "A1's tail, a quarter unit copied from the pass gate"},
+        "tail": {**device(unit), "for": "A1's tail, one pass unit copied from the pass gate, for settling"},
         "load": {**device(LOAD), "stack": LOAD_STACK, "for": "low share of A1's offset"},
         "output": {**device(OUTPUT), "for": "strong inversion, low gain after A1's first stage"},
         "line": {**device(COPY), "for": "NB, a quarter unit"},
         "line_diode": {**device(PB2_DIODE), "for": "PB2, short so the copies on it stay short"},
         "sense_diode": {**device(SENSE_DIODE), "for": "NB, the mirror of the start-up and READY sinks"},
-        "start": {**device(START), "for": "pulls X1 up while the string current is low"},
+        "start_cascode": {**device(START_CASCODE), "for": "start-up current into X1, under VCAS"},
+        "replica": {**device((REPLICA_FINGER_UM, OUTPUT[1], 1), REPLICA_FINGERS),
+                    "for": "replica of the output device that caps the string current during the start-up"},
+        "boost_reference": {**device(BOOST_REFERENCE), "for": "A1's tail boost until the READY sense trips"},
+        "boost": {**device(unit), "for": "A1's tail boost, a mirror of pass units"},
         "pull_up": {**device(PULL_UP), "for": "threshold current of the start-up and READY senses"},
         "clamp_p": {**device(CLAMP_P), "stack": CLAMP_STACK, "for": "VCAS clamp current"},
         "clamp_n": {**device(CLAMP_N), "stack": CLAMP_STACK, "for": "VCAS about 1.2 V"},
@@ -367,8 +417,49 @@ def size(sizing, tables, fit, corners, target, string_ohm):
             bias[name] = {**device((SENSE_DIODE[0], SENSE_DIODE[1], count), count),
                           "for": f"trips at {share * 100:.0f} % of the string current"}
 
-        # current budget of the loop
+        # start-up: the strongest reference and mirror whose cap stays below the final current at every corner
         loops = {corner.name: Loop(tables, sizing, bias, corner, string_ohm(corner)) for corner in corners}
+        chosen, weakest = None, None
+        for length in START_REFERENCE_LENGTHS_UM:
+            for copies in START_COPIES:
+                levels = {name: loop.start_level(length, copies) for name, loop in loops.items()}
+                highest = max(level for level, _, _ in levels.values())
+                if weakest is None or highest < weakest[0]:
+                    weakest = (highest, max(levels, key=lambda name: levels[name][0]))
+                if highest <= START_LEVEL and (chosen is None or highest > chosen[0]):
+                    chosen = (highest, length, copies, levels)
+        if chosen is None:
+            raise BiasError(f"{where}: vref_v: the start-up caps the string current at {weakest[0] * 100:.0f} % "
+                            f"at {weakest[1]} with its weakest reference, more than {START_LEVEL * 100:.0f} %")
+        _, length, copies, levels = chosen
+        bias["start_reference"] = {**device((START_REFERENCE_W_UM, length, 1)),
+                                   "for": f"start-up cap of at most {START_LEVEL * 100:.0f} % of the string current"}
+        bias["start_mirror"] = {**device(START_MIRROR), "copies": copies, "for": "start-up current into X1"}
+        bias["start_level_pct"] = {name: level * 100 for name, (level, _, _) in levels.items()}
+        for name, loop in loops.items():
+            threshold = loop.pull_up_a / (bias["start_sink"]["ng"] * loop.nb_a)
+            if threshold >= levels[name][0]:
+                raise BiasError(f"{where}: vref_v: the start-up caps the string current at {levels[name][0] * 100:.0f} % "
+                                f"at {name}, below its own release threshold of {threshold * 100:.0f} %, so it never "
+                                f"lets go")
+
+        # READY: fewest capacitor fingers whose run-down covers the loop's settling at every corner
+        small = {name: loop.small_signal() for name, loop in loops.items()}
+        settling = {name: math.log(target.vref_v * 1e3 / SETTLE_MV) / (2 * math.pi * figures["unity_hz"])
+                    for name, figures in small.items()}
+        for count in DELAY_FINGERS:
+            if all(loop.delay_s(count) >= settling[name] - RELEASE_US * 1e-6 for name, loop in loops.items()):
+                break
+        else:
+            worst = max(settling, key=settling.get)
+            raise BiasError(f"{where}: vref_v: no READY capacitor of at most {DELAY_FINGERS[-1]} fingers covers the "
+                            f"loop's settling of {settling[worst] * 1e6:.1f} us at {worst}")
+        bias["delay"] = {**device((DELAY_FINGER_UM, DELAY_L_UM, 1), count),
+                         "for": f"READY after the loop has settled within {SETTLE_MV:g} mV, less the "
+                                f"{RELEASE_US:g} us release delay"}
+        bias["settling_us"] = {name: value * 1e6 for name, value in settling.items()}
+
+        # current budget of the loop
         supplies = {name: loop.supply_a() for name, loop in loops.items()}
         worst = max(supplies, key=supplies.get)
         allowance = LOOP_SHARE_OF_BUDGET * target.budget.current_ua * 1e-6
@@ -396,7 +487,7 @@ def size(sizing, tables, fit, corners, target, string_ohm):
         extremes = {"typical": reference.string_ohm(),
                     "lowest_resistance": reference.string_ohm("bcs", cold, solver.LINE_WIDTH_DELTA_UM[1]),
                     "highest_resistance": reference.string_ohm("wcs", hot, solver.LINE_WIDTH_DELTA_UM[0])}
-        small = {name: loop.small_signal() for name, loop in loops.items()}
+        timing = {name: ready_timing(loop, bias, small[name]) for name, loop in loops.items()}
         bias["predicted"] = {
             "reference_ua": {name: target.vref_v / ohm * 1e6 for name, ohm in extremes.items()},
             "taps_mv": [target.vref_v * tap / string["units"] * 1e3 for tap in string["taps"]],
@@ -405,7 +496,9 @@ def size(sizing, tables, fit, corners, target, string_ohm):
             "pm_deg": {name: figures["pm_deg"] for name, figures in small.items()},
             "supply_ua": bias["supply_ua"],
             "vcas_v": bias["vcas_v"],
-            "tolerance": {"reference_ua": "0.5 %", "taps_mv": f"{FIGURES['tap1_mv'][1]:g} mV",
+            "ready_us": {name: figures["ready_us"] for name, figures in timing.items()},
+            "settle_mv": {name: figures["settle_mv"] for name, figures in timing.items()},
+            "tolerance": {"ready_us": f"{FIGURES['ready_us'][1]:g} %", "settle_mv": f"{FIGURES['settle_mv'][1]:g} mV","reference_ua": "0.5 %", "taps_mv": f"{FIGURES['tap1_mv'][1]:g} mV",
                           "offset_sigma_mv": f"{SIGMA_FIGURES['top_sigma_mv'][1]:g} %",
                           "gain_db": f"{AC_FIGURES['gain_db'][1]:g} dB", "pm_deg": f"{AC_FIGURES['pm_deg'][1]:g} deg",
                           "supply_ua": f"{FIGURES['idd_on_ua'][1]:g} %", "vcas_v": f"{FIGURES['vcas_v'][1]:g} V"},
@@ -413,6 +506,19 @@ def size(sizing, tables, fit, corners, target, string_ohm):
     except (TableError, ModelError) as error:
         raise BiasError(f"{where}: vref_v: the bias loop: {error}") from None
     return bias
+
+
+def ready_timing(loop, bias, small):
+    """Time to READY after EN and the string top's error 2 us later, from the loop's own figures.
+
+    The start-up time is X1's charge at the start-up current up to the replica's level. The error decays
+    from VREF at the crossover, which leaves out the slew after the start-up lets go.
+    """
+    _, x1, pull = loop.start_level(bias["start_reference"]["l_um"], bias["start_mirror"]["copies"])
+    start = small["c_x1_pf"] * 1e-12 * x1 / pull
+    ready = start + loop.delay_s(bias["delay"]["ng"])
+    error = loop.corner.vref * math.exp(-(ready + RELEASE_US * 1e-6) * 2 * math.pi * small["unity_hz"])
+    return {"ready_us": ready * 1e6, "settle_mv": error * 1e3}
 
 
 def predict(sizing, tables, corners, string_ohm):
@@ -427,8 +533,9 @@ def predict(sizing, tables, corners, string_ohm):
             loop = Loop(tables, sizing, bias, corner, string_ohm(corner))
             figures["idd_on_ua"] = loop.supply_a() * 1e6
             figures["vcas_v"] = loop.vcas
+            figures.update(ready_timing(loop, bias, loop.small_signal()))
         except (TableError, ModelError) as error:
-            for name in ("idd_on_ua", "vcas_v"):
+            for name in ("idd_on_ua", "vcas_v", "ready_us", "settle_mv"):
                 figures[name] = ModelError(f"{CELL} {corner.name}: {name}: {error}")
         found[corner.name] = figures
     return found

@@ -59,12 +59,14 @@ def sized(entry):
 
 def bias_values(bias, feed):
     """Template values of the bias loop: one size string a device role, and the clamp's devices."""
-    roles = ("tail", "pair", "load", "compensation", "output", "line", "line_diode", "sense_diode", "start", "pull_up",
-             "start_sink", "ready_sink", "bias_copy", "logic_p", "logic_n", "enable", "cascode_n", "cascode_p")
+    roles = ("tail", "pair", "load", "compensation", "output", "line", "line_diode", "sense_diode", "pull_up",
+             "start_sink", "ready_sink", "start_reference", "start_mirror", "start_cascode", "replica",
+             "boost_reference", "boost", "delay", "bias_copy", "logic_p", "logic_n", "enable", "cascode_n", "cascode_p")
     sizes = {role: sized(bias[role]) for role in roles}
     unit, units = feed["pmos"], bias["diode_units"]
     sizes["diode"] = f"w={number(unit['w_um'] * units)}u l={number(unit['l_um'])}u ng={units}"
     return {"d": sizes, "copies": bias["copies"], "load_stack": bias["load"]["stack"],
+            "start_copies": bias["start_mirror"]["copies"],
             "clamp_stack": bias["clamp_p"]["stack"], "clamp": bias["clamp_devices"]}
 
 

@@ -1,6 +1,8 @@
 # Bias loop
 import dataclasses
 import json
+import math
+import os
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -21,6 +23,7 @@ SIZING = ROOT / "build" / "sizing" / "softstart_ramp.json"
 TARGET = ROOT / "targets" / "softstart_ramp.yaml"
 LIMITS = ROOT / "signoff" / "softstart_ramp.limits.toml"
 CASES = ROOT / "tests" / "cases"
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SHORTEST_L_UM = {"sg13_hv_pmos": 0.5, "sg13_hv_nmos": 0.6}
 BUILT = ["--tables", str(TABLES), "--fit", str(FIT), "--limits", str(LIMITS)]
 
@@ -231,3 +234,100 @@ def test_clamp_refuses_a_supply_below_its_floor():
     with pytest.raises(ModelError, match="no point in the tables at a supply of 0.5 V") as refused:
         bias.clamp(tables, comparator.TYPICAL, 0.5)
     print(refused.value)
+
+
+# The start-up cap just past and just inside its limit: the solver takes the strongest reference and
+# mirror under START_LEVEL, so a limit a hair below the chosen cap must move to a weaker one.
+@pytest.mark.parametrize("step, same", [(-0.001, False), (0.001, True)])
+def test_start_level_just_past(loop, monkeypatch, step, same):
+    highest = max(loop.found["start_level_pct"].values()) / 100
+    monkeypatch.setattr(bias, "START_LEVEL", highest + step)
+    found = loop.run()
+    print(f"limit {highest + step:.4f}: cap {max(found['start_level_pct'].values()):.2f} %")
+    chosen = (found["start_reference"]["l_um"], found["start_mirror"]["copies"])
+    assert (chosen == (loop.found["start_reference"]["l_um"], loop.found["start_mirror"]["copies"])) == same
+    assert max(found["start_level_pct"].values()) <= (highest + step) * 100
+
+
+def test_start_level_refused_with_its_key(loop, monkeypatch):
+    monkeypatch.setattr(bias, "START_LEVEL", 0.01)
+    with pytest.raises(bias.BiasError, match="softstart_ramp.yaml: vref_v: the start-up caps the string current") as refused:
+        loop.run()
+    print(refused.value)
+
+
+# A start-up that caps the current below its own release threshold would never let go.
+def test_start_cap_below_its_release_is_refused(loop, monkeypatch):
+    monkeypatch.setattr(bias, "START_RELEASE", 0.95)
+    with pytest.raises(bias.BiasError, match="below its own release threshold") as refused:
+        loop.run()
+    print(refused.value)
+
+
+def test_start_and_ready_in_both_corner_orders(loop):
+    again = loop.run(corners=loop.corners[::-1])
+    for name in ("start_reference", "start_mirror", "start_level_pct", "delay", "settling_us"):
+        assert again[name] == loop.found[name]
+    levels, settling = loop.found["start_level_pct"], loop.found["settling_us"]
+    highest, slowest = max(levels, key=levels.get), max(settling, key=settling.get)
+    print(f"highest cap {levels[highest]:.1f} % at {highest}, slowest settling {settling[slowest]:.2f} us at {slowest}")
+    assert sorted(levels.values())[-1] > sorted(levels.values())[-2]
+
+    # name the same corner in both orders when nothing fits
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(bias, "DELAY_FINGERS", range(1, 2))
+        for corners in (loop.corners, loop.corners[::-1]):
+            with pytest.raises(bias.BiasError, match="no READY capacitor of at most 1 fingers covers"):
+                loop.run(corners=corners)
+
+
+# The fewest capacitor fingers: one fewer leaves some corner's run-down short of the settling.
+def test_fewest_delay_fingers(loop):
+    count = loop.found["delay"]["ng"]
+    loops = [bias.Loop(loop.tables, loop.sizing, loop.found, corner, loop.ohm(corner)) for corner in loop.corners]
+    need = {item.corner.name: loop.found["settling_us"][item.corner.name] - bias.RELEASE_US for item in loops}
+    short = [item.corner.name for item in loops if item.delay_s(count - 1) * 1e6 < need[item.corner.name]]
+    print(f"{count} fingers; one fewer is short at {short}")
+    assert short
+    assert all(item.delay_s(count) * 1e6 >= need[item.corner.name] for item in loops)
+
+
+# Hand calculation at tt: the run-down is C V / I with the capacitor's Cgg from the tables, and the
+# settling is ln(VREF / 1 mV) time constants of the crossover.
+def test_ready_timing_against_the_hand_figure(loop):
+    typical = bias.Loop(loop.tables, loop.sizing, loop.found, comparator.TYPICAL, loop.ohm(comparator.TYPICAL))
+    small = typical.small_signal()
+    settling = math.log(loop.target.vref_v / 1e-3) / (2 * math.pi * small["unity_hz"])
+    assert loop.found["settling_us"]["tt"] == pytest.approx(settling * 1e6, rel=1e-6)
+    fingers = loop.found["delay"]["ng"]
+    farads = 4.0e-15 * bias.DELAY_FINGER_UM * bias.DELAY_L_UM * fingers
+    hand = farads * comparator.TYPICAL.vddl / 2 / typical.nb_a
+    delay = typical.delay_s(fingers)
+    print(f"run-down {delay * 1e6:.2f} us, hand {hand * 1e6:.2f} us at 4 fF/um2; settling {settling * 1e6:.2f} us")
+    assert delay == pytest.approx(hand, rel=0.5)
+    timing = bias.ready_timing(typical, loop.found, small)
+    assert timing["ready_us"] > delay * 1e6 and timing["settle_mv"] < bias.SETTLE_MV
+
+
+def test_netlist_refuses_a_sizing_without_its_start_up(loop):
+    sizing = {**loop.sizing, "bias": {key: value for key, value in loop.sizing["bias"].items()
+                                      if key != "start_reference"}}
+    with pytest.raises(generate.GenerateError, match="start_reference"):
+        generate.render(sizing, "garbled.json", "test")
+
+
+# The 1 TOhm shunt of the start-up bench stays, because without any shunt ngspice finds no starting
+# state at tt (gmin and source stepping and the transient fallback all fail). The comparison is made with
+# a shunt 1000 times weaker, which draws under 4 fA a node, less than the devices' own junctions leak.
+def test_start_up_with_a_weaker_shunt(tmp_path):
+    cells = [ROOT / "cells" / f"{cell}.spice" for cell in ("ss_string", "ss_feed", "ss_bias")]
+    text = report.deck(ROOT / "benches" / "bias.sp", cells, comparator.TYPICAL)
+    assert " rshunt=1e12" in text
+    found = {}
+    for name, deck in (("shunt", text), ("weaker", text.replace(" rshunt=1e12", " rshunt=1e15"))):
+        found[name] = report.simulate(tmp_path / name, deck, ["ready_us", "settle_mv", "top_err_mv"], PDK_ROOT)
+        print(name, {key: f"{value:.4g}" for key, value in found[name].items()})
+    tolerance = bias.FIGURES["ready_us"][1]
+    assert found["weaker"]["ready_us"] == pytest.approx(found["shunt"]["ready_us"], rel=tolerance / 100)
+    assert abs(found["weaker"]["settle_mv"] - found["shunt"]["settle_mv"]) <= bias.FIGURES["settle_mv"][1]
+    assert abs(found["weaker"]["top_err_mv"] - found["shunt"]["top_err_mv"]) <= bias.FIGURES["top_err_mv"][1]

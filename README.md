@@ -28,7 +28,7 @@ The tool reads the YAML target and checks every key before it does anything else
 | `make sizing` | Sizes the reference string, C2, the pass device and first mirror stage, the current array, the switches on C2 and the bias loop from the target, the tables and the Pelgrom fit into `build/sizing/softstart_ramp.json` (user guide pages "Reference path sizing", "Pass device and first mirror stage (ss_feed)", "Current array (ss_array)", "Reset switch and clamp (ss_hold)", "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)") |
 | `make netlist` | Writes the sized cells from their Jinja2 templates into `build/netlist/`; `make views` copies them to `cells/`, where they are committed |
 | `make predictions` | Prints the comparator's supply currents and input headroom that the tables predict at every corner of the specification |
-| `make device-limits` | Holds the gate of every device of the comparator, the current array and the first mirror stage to 3.3 V against its source and drain in their states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/` (user guide page "Device-limit check") |
+| `make device-limits` | Holds the gate of every device of the comparator, the current array, the first mirror stage, the bias loop and the core (its start-up from shutdown and a 10 us VDD ramp, with no shunt) to 3.3 V against its source and drain in their states at VDD 3.6 V, at every process at -40 and 85 C, and writes `build/limits/` (user guide page "Device-limit check") |
 | `make check-predictions` | Runs the benches of the comparator, the reference path, the first mirror stage, the current array, the switches, the bias loop and the core (bias loop and charging path) on their schematics at every corner in ngspice, and five of them over 40 mismatch samples at tt, writes one report a part into `build/report/` and fails when a predicted figure is outside its tolerance (user guide page "Predicted figures") |
 
 The solver sizes the reference path, both mirror stages with the pass device, the current array, the switches on C2 and the bias loop, and the predictions cover those, the charging path's slopes, ratios and steps and the comparator (currents, headroom and offset). The comparator's sizing, the block's netlist and the predictions of the ramp's own rows are not built yet.
@@ -37,4 +37,4 @@ The solver sizes the reference path, both mirror stages with the pass device, th
 
 The project needs the command `signoff`, configured in `signoff/softstart_ramp.toml`. Only a last line of SIGNOFF PASS is signed off. Until then every unmet row and unbuilt part stands in `signoff/pending`, which CI prints.
 
-The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The bias loop's rows (string top, phase margin, READY, supply currents and VCAS) and the charging path's rows (slopes, ratios, steps and reset time, with the switch enables driven by the bench) are met on their schematics and wait for the block's layout in `signoff/pending` (user guide pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)"). Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
+The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The bias loop's rows (string top, its settling at the release, phase margin, supply currents and VCAS) and the charging path's rows (slopes, ratios, steps and reset time, with RST released 2 us after the core's own READY and the switch enables following at the implied times) are met on their schematics and wait for the block's layout in `signoff/pending`. READY now waits for the loop to settle, so the bias loop's own READY row (10 us) is unmet and listed there with its value (user guide pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)"). Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
