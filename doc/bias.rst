@@ -200,11 +200,11 @@ The phase margin in ngspice runs from 58.9 degrees (fs_cold and ff_cold_lowrc) t
 (ff_cold_lowrc). The supply current enabled runs from 1.63 uA (ss_hot_highrc) to 2.21 uA, and in
 shutdown at 3.6 V from 2.5 nA (ss_cold_lowrc) to 11.1 nA.
 
-The start-up benches keep their 1 TOhm shunt on every node. Without it ngspice finds the operating
-point at tt, ss_cold_lowrc, ff_cold_lowrc and fs_cold only through its transient fallback.
-``tests/test_bias.py::test_start_up_with_and_without_the_shunt`` runs the bias bench at tt both ways
-and holds READY, the settling error and the string top of the run without the shunt to those of the
-run with it, each within its tolerance. The device-limit check runs the core's start-up without any
+The start-up benches keep their 1 TOhm shunt on every node. Without any shunt ngspice finds no starting
+state for the bias bench at tt with the new cell: gmin and source stepping fail, and so does the
+transient fallback. ``tests/test_bias.py::test_start_up_with_a_weaker_shunt`` therefore runs the bias
+bench at tt with the shunt and with one 1000 times weaker (under 4 fA a node), and holds READY, the settling error and the string top of the two runs within their
+tolerances (24.4 against 23.2 us for READY). The device-limit check runs the core's start-up without any
 shunt (page "Device-limit check").
 
 Hand calculations

@@ -105,7 +105,7 @@ A string unit of 2 um by 306.845 um is 260 Ohm x 306.845 / (2 + 0.012) plus two 
 Bench
 -----
 
-``benches/charge.sp`` starts ``ss_core`` in shutdown from its own operating point, and EN rises at 10 us. RST falls 2 us after the core's own READY, as the sequencer will release it. An XSPICE digital delay makes this release, and the deck names it as the stimulus that stands for the sequencer's release-delay cell. READY is sampled at the time steps, so the release can come up to 20 ns late. S1, S2, S3 and HOLD rise at the times that the target implies after the release (``jinn-slope timing``: 64, 72, 82.667 and 92.267 us), and RST rises again 10 us after HOLD. The enables are made from these signals as the sequencer will make them, with 1 ns edges at VDDL levels. The run lasts 141 us. The deck states a maximum step of 20 ns, and a run takes about 8 s.
+``benches/charge.sp`` starts ``ss_core`` in shutdown from its own operating point, and EN rises at 10 us. RST falls 2 us after the core's own READY, as the sequencer will release it. An XSPICE digital delay makes this release, and the deck names it as the stimulus that stands for the sequencer's release-delay cell. READY is sampled at the time steps, so the release can come up to 20 ns late. S1, S2, S3 and HOLD rise at the times that the target implies after the release (``jinn-slope timing``: 64, 72, 82.667 and 92.267 us), and RST rises again 10 us after HOLD. The enables are made from these signals as the sequencer will make them, with 1 ns edges at VDDL levels. The run lasts 160 us, long enough for the reset after a READY as late as 45 us after EN. The deck states a maximum step of 20 ns, and a run takes about 9 s.
 
 Slope 1 is fitted over the ramp's window from 0.02 to 0.14 V. At the two slow corners the ramp reaches only 0.125 V by the implied end of segment 1, so the window ends 1 us before S1 there. Slopes 2 to 4 are fitted over the middle 80 % of their segments. Each fit is a least-squares line on the ramp resampled every 20 ns, which gives every point the same weight. The ngspice measure ``integ`` over a window was tried first, and its end points put 0.3 % into slope 4. A step is the line after an edge less the line before it, at the edge. The supply current is the mean of VDD and VDDL over each segment. The reset time runs from RST rising until the ramp has fallen from VREF below 20 mV, and the release time (release_us) runs from EN rising to RST falling.
 
@@ -175,7 +175,7 @@ The path's rows (charge_slope1 to charge_slope4, charge_ratio2 to charge_ratio4,
      - 0.11
      - 2.22
 
-Over the 40 mismatch samples of the same run at tt, slope 1 runs from 2.318 to 2.490 mV/us, and the ratios from 1.988 to 2.020, 2.981 to 3.040 and 4.947 to 5.070 (spreads of 0.34, 0.40 and 0.49 %). The steps stay within -0.046 and -0.019 mV. The release comes 20.7 to 29.5 us after EN. In three samples it comes later than about 28.5 us after EN, so RST rises again too late for the reset to end within the run's 141 us, and ``signoff`` reports the _mc rows as not measured. In the other 37 samples the reset time stays within 0.196 and 0.204 us. The runs of ``make check-predictions`` over seeds 1 to 40 of its own give spreads of 0.35, 0.41 and 0.45 %, against 0.43, 0.50 and 0.55 % predicted.
+Over the 40 mismatch samples of the same run at tt, slope 1 runs from 2.318 to 2.490 mV/us, and the ratios from 1.988 to 2.020, 2.981 to 3.040 and 4.947 to 5.070 (spreads of 0.34, 0.40 and 0.49 %). The steps stay within -0.046 and -0.019 mV. The release comes 20.7 to 29.5 us after EN (``signoff sim`` at tt with 40 samples), and the reset time stays within 0.196 and 0.204 us in every sample. The runs of ``make check-predictions`` over seeds 1 to 40 of its own give spreads of 0.35, 0.41 and 0.45 %, against 0.43, 0.50 and 0.55 % predicted.
 
 Step 1 at ss_cold_lowrc is -0.024 mV, close to the other corners and to the predicted -0.020 mV. The string top is within 0.04 mV of its settled value when RST falls there (settle_mv of the bias bench, page "Bias loop (ss_bias)"), so segment 1 charges at a constant current and its fitted line stays straight.
 
