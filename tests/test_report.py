@@ -155,7 +155,7 @@ def test_check_passes_and_writes_its_reports(tmp_path):
     result = run_check(tmp_path)
     print(result.stdout[-3000:], result.stderr[-2000:])
     assert result.returncode == 0
-    assert "all 308 figures within tolerance" in result.stdout
+    assert "all 322 figures within tolerance" in result.stdout
     for cell, count in (("ss_cmp", 28), ("ss_reference", 42), ("ss_cmp_offset", 1), ("ss_array", 28),
                         ("ss_array_mismatch", 1), ("ss_hold", 14), ("ss_feed", 28), ("ss_feed_mismatch", 1),
                         ("ss_bias", 42), ("ss_bias_ac", 14), ("ss_bias_mismatch", 1),
