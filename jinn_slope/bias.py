@@ -436,8 +436,11 @@ def size(sizing, tables, fit, corners, target, string_ohm):
                                    "for": f"start-up cap of at most {START_LEVEL * 100:.0f} % of the string current"}
         bias["start_mirror"] = {**device(START_MIRROR), "copies": copies, "for": "start-up current into X1"}
         bias["start_level_pct"] = {name: level * 100 for name, (level, _, _) in levels.items()}
+        thresholds = {name: {"start": loop.pull_up_a / (bias["start_sink"]["ng"] * loop.nb_a),
+                             "ready": loop.pull_up_a / (bias["ready_sink"]["ng"] * loop.nb_a)}
+                      for name, loop in loops.items()}
         for name, loop in loops.items():
-            threshold = loop.pull_up_a / (bias["start_sink"]["ng"] * loop.nb_a)
+            threshold = thresholds[name]["start"]
             if threshold >= levels[name][0]:
                 raise BiasError(f"{where}: vref_v: the start-up caps the string current at {levels[name][0] * 100:.0f} % "
                                 f"at {name}, below its own release threshold of {threshold * 100:.0f} %, so it never "
@@ -467,9 +470,8 @@ def size(sizing, tables, fit, corners, target, string_ohm):
             raise BiasError(f"{where}: budget.current_ua: the bias loop draws {supplies[worst] * 1e6:.3f} uA at "
                             f"{worst}, more than its share of {allowance * 1e6:.3f} uA")
         bias["supply_ua"] = {name: value * 1e6 for name, value in supplies.items()}
-        bias["thresholds_pct"] = {name: {"start": 100 * loop.pull_up_a / (bias["start_sink"]["ng"] * loop.nb_a),
-                                         "ready": 100 * loop.pull_up_a / (bias["ready_sink"]["ng"] * loop.nb_a)}
-                                  for name, loop in loops.items()}
+        bias["thresholds_pct"] = {name: {kind: 100 * value for kind, value in shares.items()}
+                                  for name, shares in thresholds.items()}
         bias["vcas_v"] = {name: {f"{vdd:g}": clamp(tables, loops[name].corner, vdd)[0] for vdd in
                                  (target.supply_v.min, target.supply_v.max)} for name in loops}
         low, high = VCAS_WINDOW_V
@@ -498,7 +500,8 @@ def size(sizing, tables, fit, corners, target, string_ohm):
             "vcas_v": bias["vcas_v"],
             "ready_us": {name: figures["ready_us"] for name, figures in timing.items()},
             "settle_mv": {name: figures["settle_mv"] for name, figures in timing.items()},
-            "tolerance": {"ready_us": f"{FIGURES['ready_us'][1]:g} %", "settle_mv": f"{FIGURES['settle_mv'][1]:g} mV","reference_ua": "0.5 %", "taps_mv": f"{FIGURES['tap1_mv'][1]:g} mV",
+            "tolerance": {"reference_ua": "0.5 %", "taps_mv": f"{FIGURES['tap1_mv'][1]:g} mV",
+                          "ready_us": f"{FIGURES['ready_us'][1]:g} %", "settle_mv": f"{FIGURES['settle_mv'][1]:g} mV",
                           "offset_sigma_mv": f"{SIGMA_FIGURES['top_sigma_mv'][1]:g} %",
                           "gain_db": f"{AC_FIGURES['gain_db'][1]:g} dB", "pm_deg": f"{AC_FIGURES['pm_deg'][1]:g} deg",
                           "supply_ua": f"{FIGURES['idd_on_ua'][1]:g} %", "vcas_v": f"{FIGURES['vcas_v'][1]:g} V"},
