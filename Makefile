@@ -54,7 +54,7 @@ pelgrom-doc: $(PELGROM)
 sizing: $(SIZING)
 
 $(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/hold.py jinn_slope/feed.py jinn_slope/bias.py \
-		jinn_slope/charge.py jinn_slope/target.py \
+		jinn_slope/charge.py jinn_slope/target.py jinn_slope/comparator.py cells/ss_cmp.spice \
 		$(TABLES) $(PELGROM) | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
 

@@ -30,10 +30,15 @@ IINJ 0 gp2 dc 0 ac 1
 + v(x2.ks)=0 v(x2.ksb)={vddl} v(x2.ksd)=0 v(x2.kr)=0 v(x2.krb)={vddl} v(x2.rd)=0
 + v(x2.sd)={vddl} v(x2.qd)={vdd-min(0.5,(vdd-3)*1.67)} v(x2.bd)={vdd-min(0.5,(vdd-3)*1.67)} v(x2.qm)=2.0 v(x2.qs)=0.6 v(x2.bs)=0.6
 + v(x2.bt)=0 v(x2.ksp)={vddl} v(x2.krp)={vddl} v(vcas2)=1.25 v(x2.sa)=1.7
-.options klu reltol=1e-4 rshunt=1e11 itl1=5000
+* The transient run for the operating point stops with a time step too small at fs_cold with the
+* trapezoidal method, so it integrates with gear, as the start-up bench does.
+.options klu reltol=1e-4 rshunt=1e11 itl1=5000 method=gear
 .ac dec 40 10 100meg
 
 .control
+* When Newton's method fails, ngspice takes the operating point from a transient run, 10 us long by
+* default. The loop settles over tens of microseconds, so the run is made 300 us long.
+optran 1 1 1 100n 300u 0
 run
 let tv = -v(ga1)/v(gp1)
 let ti = i(vsen)/(1 - i(vsen))

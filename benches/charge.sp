@@ -57,9 +57,11 @@ X1 vref ramp tap1 tap2 tap3 ib1 ib2 ib3 ib4 vcas ready en rst hold e0 e1 e2 e3 e
 
 * A 1 TOhm shunt on every node lets the operating point converge in shutdown at -40 C, where the
 * nodes carry femtoamperes. The step is at most 20 ns, which resolves 0.2 mV at the fastest slope.
-* The run is long enough for the reset after a READY that rises as late as 45 us after EN.
-.options klu reltol=1e-4 rshunt=1e12
-.tran 20n 160u 0 20n
+* The run is long enough for the reset after a READY that rises as late as 90 us after EN.
+* The trapezoidal method stops with a time step too small on A1's tail node at ff_cold_lowrc as the
+* boost lets go, so the deck integrates with gear, as the start-up bench does.
+.options klu reltol=1e-4 rshunt=1e12 method=gear
+.tran 20n 210u 0 20n
 
 .control
 run

@@ -46,11 +46,11 @@ The number of sources is the largest number of units that the target charges C2 
 Sizing
 ------
 
-The solver picks one size for every mirror device, the smallest of 1, 2, 2.5 and 5 um by 10, 20 and 40 um whose current spread keeps every ratio to segment 1 within 2 % at 3 sigma. The reference's mismatch cancels in a ratio, and the ratio of n units spreads by sqrt((n - 1) / n) times one unit's spread, so the 5-unit ratio allows 0.745 % a unit. The spread is taken from the Pelgrom fit at the unit current, with the gm/ID of the tables, plus the kit's absolute spread of 3 nm in W and in L: sigma^2 = ((gm/ID A_VT)^2 + A_beta^2) / (2 W L) + (dW / W)^2 + (dL / L)^2, the fit's figures being those of a pair. The cascodes are as wide as the mirror devices and 2 um long, and the switches are 1 um by 1 um.
+The solver picks one size for every mirror device from 1, 2, 2.5 and 5 um by 10, 20 and 40 um. Its current spread must keep every ratio to segment 1 within 2 % at 3 sigma, and, with the first mirror stage, slope 1 within its share of the slope row (page "Reference path sizing", section "Slope budget"), where the solver takes the array unit and first stage with the least gate area of the two together. The reference's mismatch cancels in a ratio, and the ratio of n units spreads by sqrt((n - 1) / n) times one unit's spread, so the 5-unit ratio allows 0.745 % a unit. The spread is taken from the Pelgrom fit at the unit current, with the gm/ID of the tables, plus the kit's absolute spread of 3 nm in W and in L: sigma^2 = ((gm/ID A_VT)^2 + A_beta^2) / (2 W L) + (dW / W)^2 + (dL / L)^2, the fit's figures being those of a pair. The cascodes are as wide as the mirror devices and 2 um long, and the switches are 1 um by 1 um.
 
 The solver then holds the cascode's VSD over 4 UT to at least 100 mV at every corner of the specification. The cascode's source sits at VDD less the mirror device's VSG, and its drain one VSG of the switch, with its body at VDD, above VSS. It also holds the change of a unit's current from RAMP at 0 V to VREF within 0.5 %: the switch and the cascode each divide the step by their gm/gds, and the mirror device turns what is left into current by its gds/ID.
 
-For the locked target (``make sizing``) the mirror devices are 1 um by 40 um, with 0.61 % a unit (1.64 % for the widest ratio at 3 sigma), and the smallest compliance margin is 554 mV at ss_cold_lowrc.
+For the locked target (``make sizing``) the mirror devices are 2 um by 40 um, with 0.51 % a unit (1.38 % for the widest ratio at 3 sigma), and the smallest compliance margin is 621 mV at ss_cold_lowrc. The 1 um by 40 um unit (0.61 %) meets the ratio budget but would leave the first stage 0.60 % for slope 1, which its NMOS sink reaches only at twice the area.
 
 Figures
 -------
@@ -84,7 +84,7 @@ Figures
    * - unit_sigma_pct
      - Spread of one source's current over the 40 samples, predicted as the unit's spread times sqrt(1 + 1/6)
      - 30 %
-     - 0.54 % against 0.66 % predicted
+     - 0.49 % against 0.55 % predicted
 
 Gate ratings
 ------------

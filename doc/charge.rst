@@ -100,84 +100,55 @@ Predicted figures
 Hand calculation of slope 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A string unit of 2 um by 306.845 um is 260 Ohm x 306.845 / (2 + 0.012) plus two contact ends of 35 Ohm um over 2 um, which is 39.69 kOhm, so the ten units make R_STRING = 396.87 kOhm. Each tile of 57.58 um holds 1.5 fF/um2 x 3,315 um2 plus 40 aF/um x 230 um of edge, 4.982 pF, so C2 is 9.965 pF. Slope 1 is then 0.4 V / (396.87 kOhm x 42 x 9.965 pF) = 2.408 mV/us. The solver predicts 2.408 mV/us, and ngspice gives 2.400 mV/us at tt, 0.3 % lower. The model leaves out the device capacitance on the ramp, and 0.3 % of C2 is 33 fF, about what the clamp's 50 um of drain junction and overlap would add by estimate. That capacitance was not simulated on its own. ``tests/test_charge.py`` holds the hand calculation and the prediction within 0.1 %, and runs the core at tt to hold every predicted figure of the bench within its tolerance.
+A string unit of 2 um by 306.86 um is 260 Ohm x 306.86 / (2 + 0.012) plus two contact ends of 35 Ohm um over 2 um, which is 39.69 kOhm, so the ten units make R_STRING = 396.89 kOhm. Each tile of 57.05 um holds 1.5 fF/um2 x 3,255 um2 plus 40 aF/um x 228 um of edge, 4.891 pF, so C2 is 9.782 pF. Slope 1 is then 0.4 V / (396.89 kOhm x 42 x 9.782 pF) = 2.453 mV/us on C2 alone, which is what this bench sees, and 2.393 mV/us with the 0.244 pF of the four comparators' inputs that the block adds (page "Reference path sizing", section "Slope budget"). ``tests/test_charge.py`` holds the hand calculation and the prediction within 0.1 %, and runs the core at tt to hold every predicted figure of the bench within its tolerance.
 
 Bench
 -----
 
-``benches/charge.sp`` starts ``ss_core`` in shutdown from its own operating point, and EN rises at 10 us. RST falls 2 us after the core's own READY, as the sequencer will release it. An XSPICE digital delay makes this release, and the deck names it as the stimulus that stands for the sequencer's release-delay cell. READY is sampled at the time steps, so the release can come up to 20 ns late. S1, S2, S3 and HOLD rise at the times that the target implies after the release (``jinn-slope timing``: 64, 72, 82.667 and 92.267 us), and RST rises again 10 us after HOLD. The enables are made from these signals as the sequencer will make them, with 1 ns edges at VDDL levels. The run lasts 160 us, long enough for the reset after a READY as late as 45 us after EN. The deck states a maximum step of 20 ns, and a run takes about 9 s.
+``benches/charge.sp`` starts ``ss_core`` in shutdown from its own operating point, and EN rises at 10 us. RST falls 2 us after the core's own READY, as the sequencer will release it. An XSPICE digital delay makes this release, and the deck names it as the stimulus that stands for the sequencer's release-delay cell. READY is sampled at the time steps, so the release can come up to 20 ns late. S1, S2, S3 and HOLD rise at the times that the target implies after the release (``jinn-slope timing``: 64, 72, 82.667 and 92.267 us), and RST rises again 10 us after HOLD. The enables are made from these signals as the sequencer will make them, with 1 ns edges at VDDL levels. The run lasts 210 us, long enough for the reset after a READY as late as 90 us after EN. The deck states a maximum step of 20 ns, and a run takes about 9 s.
 
 Slope 1 is fitted over the ramp's window from 0.02 to 0.14 V. At the two slow corners the ramp reaches only 0.125 V by the implied end of segment 1, so the window ends 1 us before S1 there. Slopes 2 to 4 are fitted over the middle 80 % of their segments. Each fit is a least-squares line on the ramp resampled every 20 ns, which gives every point the same weight. The ngspice measure ``integ`` over a window was tried first, and its end points put 0.3 % into slope 4. A step is the line after an edge less the line before it, at the edge. The supply current is the mean of VDD and VDDL over each segment. The reset time runs from RST rising until the ramp has fallen from VREF below 20 mV, and the release time (release_us) runs from EN rising to RST falling.
+
+The core with the comparators
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/charge_cmp.sp`` is the same bench with four comparators (``cells/ss_cmp.spice``) on the ramp, as the block will have them: INP on RAMP, INN on TAP1, TAP2, TAP3 and VREF, each biased from the core's IB output. Two comparators are enabled at a time and the others sit at their trickle, CMP1 and CMP2 in segment 1 and each later pair one segment on, all of them low while RST is asserted. ``make check-predictions`` holds its four slopes, predicted with the comparators' input capacitance on top of C2, to ngspice at the seven corners within 1 %. The comparators lower slope 1 by 1.9 to 2.3 %. Where the ramp reaches a tap while its comparator is enabled (the two fast cold corners), the outputs rise inside their windows. At the other corners the timers of the bench end each segment before the ramp reaches its tap, so the trips wait for the block's bench.
 
 Results
 -------
 
 The path's rows (charge_slope1 to charge_slope4, charge_ratio2 to charge_ratio4, charge_step1 to charge_step3 and charge_reset, each with an _mc twin over 40 samples) hold each slope within 25 % of the target, each ratio within 5 %, each step within 1 mV and the reset time within 2 us. The path has no layout yet, so ``signoff`` holds the schematic to them, and they stand in ``signoff/pending`` until the block's layout exists. With RST released from READY, every row is met at the seven corners.
 
-.. list-table:: ``benches/charge.sp`` on the schematic, seven corners (``signoff sim signoff/softstart_ramp.toml charge --schematic``)
+.. list-table:: ``benches/charge.sp`` on the schematic, seven corners and 40 samples at tt (``signoff run signoff/softstart_ramp.toml --only spec``)
    :header-rows: 1
-   :widths: 16 10 22 17 20 7 8
+   :widths: 30 35 35
 
-   * - Corner
-     - Release (us)
-     - Slopes (mV/us)
-     - Ratios
-     - Steps (mV)
-     - Reset (us)
-     - Supply (uA)
-   * - tt
-     - 25.17
-     - 2.400, 4.801, 7.202, 12.00
-     - 2.000, 3.000, 5.000
-     - -0.021, -0.021, -0.041
-     - 0.20
-     - 2.13
-   * - ss_cold_lowrc
-     - 19.55
-     - 2.983, 5.965, 8.948, 14.91
-     - 2.000, 3.000, 5.000
-     - -0.024, -0.021, -0.043
-     - 0.23
-     - 2.32
-   * - ff_hot_highrc
-     - 28.08
-     - 1.964, 3.927, 5.890, 9.817
-     - 1.999, 2.999, 4.998
-     - -0.027, -0.017, -0.035
-     - 0.30
-     - 1.90
-   * - ss_hot_highrc
-     - 26.53
-     - 1.961, 3.922, 5.883, 9.806
-     - 2.000, 3.000, 5.000
-     - -0.018, -0.017, -0.034
-     - 0.42
-     - 1.87
-   * - ff_cold_lowrc
-     - 24.84
-     - 2.994, 5.988, 8.982, 14.97
-     - 2.000, 3.000, 5.001
-     - -0.026, -0.026, -0.052
-     - 0.09
-     - 2.51
-   * - sf_hot
-     - 23.67
-     - 2.373, 4.746, 7.119, 11.87
-     - 2.000, 3.000, 5.000
-     - -0.022, -0.020, -0.040
-     - 0.35
-     - 2.07
-   * - fs_cold
-     - 27.17
-     - 2.425, 4.850, 7.275, 12.13
-     - 2.000, 3.000, 5.000
-     - -0.024, -0.024, -0.048
-     - 0.11
-     - 2.22
+   * - Figure
+     - Seven corners
+     - 40 samples at tt
+   * - Slope 1 (mV/us)
+     - 1.999 to 3.049
+     - 2.399 to 2.492
+   * - Slope 2 (mV/us)
+     - 3.997 to 6.098
+     - 4.801 to 4.971
+   * - Slope 3 (mV/us)
+     - 5.996 to 9.148
+     - 7.189 to 7.471
+   * - Slope 4 (mV/us)
+     - 9.993 to 15.25
+     - 11.98 to 12.42
+   * - Ratios 2, 3 and 4
+     - 1.9993 to 2.0001, 2.9991 to 3.0003, 4.9986 to 5.0007
+     - 1.986 to 2.011, 2.969 to 3.014, 4.950 to 5.043
+   * - Steps 1, 2 and 3 (mV)
+     - -0.027 to -0.017, -0.028 to -0.017, -0.056 to -0.035
+     - -0.024 to -0.019, -0.025 to -0.019, -0.048 to -0.039
+   * - Reset (us)
+     - 0.089 to 0.410
+     - 0.192 to 0.201
 
-Over the 40 mismatch samples of the same run at tt, slope 1 runs from 2.318 to 2.490 mV/us, and the ratios from 1.988 to 2.020, 2.981 to 3.040 and 4.947 to 5.070 (spreads of 0.34, 0.40 and 0.49 %). The steps stay within -0.046 and -0.019 mV. The release comes 20.7 to 29.5 us after EN (``signoff sim`` at tt with 40 samples), and the reset time stays within 0.196 and 0.204 us in every sample. The runs of ``make check-predictions`` over seeds 1 to 40 of its own give spreads of 0.35, 0.41 and 0.45 %, against 0.43, 0.50 and 0.55 % predicted.
-
-Step 1 at ss_cold_lowrc is -0.024 mV, close to the other corners and to the predicted -0.020 mV. The string top is within 0.04 mV of its settled value when RST falls there (settle_mv of the bias bench, page "Bias loop (ss_bias)"), so segment 1 charges at a constant current and its fitted line stays straight.
+The release follows READY, 45.6 to 70.5 us after EN. Slope 1 at tt over the 40 samples of ``make check-predictions`` spreads by 0.90 % against 0.89 % predicted, and the ratios by 0.36, 0.44 and 0.48 % against 0.36, 0.42 and 0.46 % predicted.
 
 Not covered yet
 ---------------

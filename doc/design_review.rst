@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell, of the review of the tables and of the review of the bias loop and the charging path (findings R1 to R26 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell", "Review of the tables and the signed-off comparator" and "Review of the bias loop and the charging path"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
+This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell, of the review of the tables and of the review of the bias loop and the charging path (findings R1 to R28 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell", "Review of the tables and the signed-off comparator" and "Review of the bias loop and the charging path"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
 
 The comparator is the only cell with a layout so far. Its layout is drawn from the schematic ``cells/ss_cmp.spice``, and ``signoff run signoff/softstart_ramp.toml`` checks it in DRC and LVS, extracts it and simulates the extracted netlist in the bench ``benches/cmp.sp`` at the seven corners and over 40 mismatch samples at tt. The bench's rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_out_0, cmp_kick_on and cmp_kick_off, each with an _mc twin, and cmp_cas_vgd, which has none. The same run holds the bias loop and the charging path to their rows on the schematic (pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)").
 
@@ -144,6 +144,16 @@ The comparator is the only cell with a layout so far. Its layout is drawn from t
      - The 1 TOhm shunt on every node of the start-up, shutdown, charge and limits decks set the shutdown state. At ff, -40 C and 3.6 V it held the pass gate at 3.10 V where the transient operating point without it gives 3.57 V, so the start-up began gentler than on silicon (tt -40 C went from 2.80 V, met, to 3.56 V, over, in R25).
      - The shunt stays on the start-up benches, because without it ngspice finds the operating point at tt, ss_cold_lowrc, ff_cold_lowrc and fs_cold only through its transient fallback. A test compares the bias bench's start-up with the shunt and with one 1000 times weaker, because without any shunt ngspice finds no starting state for the new cell at tt. The device-limit check of the core's start-up carries no shunt and runs from the transient operating point at -40 C.
      - ``tests/test_bias.py::test_start_up_with_a_weaker_shunt`` runs the bias bench at tt with both shunts and holds READY, the settling error and the string top within their tolerances. ``benches/core_limits.sp`` (R25) runs without any shunt, and the bias loop's limits deck run without its shunt stays within 3.3 V (3.04 V).
+   * - R27
+     - medium
+     - The slope budget left out the comparators' input capacitance on SS_RAMP (four ss_cmp lower slope 1 by 2 %) and took the first mirror stage's spread as a constant 1 % where its sized sigma was 1.33 %. The slowest extreme then came to about 0.73 of the target at 3 sigma, which sign-off, with mismatch at tt only, cannot see.
+     - C2's prediction holds the comparators' input capacitance, read from the tables for the drawn comparator (244 fF at tt). The solver centres slope 1 so that the passives and a mismatch allowance put both extremes on the row (3.21 % for the locked target), gives the output conductance and A1's offset 0.5 % each, and sizes the array unit and the first stage together for the rest, in root sum of squares at 3 sigma. The array unit is now 2 by 40 um (0.51 %), the pass units 2 by 20 um and the NMOS sink one 10 by 40 um finger (0.68 % for the stage). The sizing file states both extremes and the margin, and a sizing outside the row is refused (page "Reference path sizing", section "Slope budget").
+     - ``make sizing`` puts slope 1 at +24.97 and -24.98 % at 3 sigma, 0.02 % inside the row. ``make check-predictions`` holds the slopes of ``benches/charge_cmp.sp`` (the core with four comparators on the ramp) to the prediction at the seven corners within 0.39 %, and slope 1's spread over 40 samples at tt (0.896 %) to its prediction (0.893 %) within 30 %. Forty samples estimate a spread within about 22 %, so the 0.02 % margin is a statement of the model, which the samples agree with. ``tests/test_slope_budget.py`` holds the allowance to a hand figure, the extremes just inside and just past the row, and the split between the array and the first stage in both orders.
+   * - R28
+     - medium
+     - The bias loop held 1,908 um2 of gate area (the NMOS compensation capacitor 900 um2) against its 1,300 um2 share, nothing predicted or checked the area, and with the comparator at 3,175 um2 the block came to about 36,000 um2 against the 30,000 um2 row.
+     - The compensation at X1 is a 34.8 um square cap_cmim over the loop (1.79 pF at tt) with 237.5 um2 of NMOS capacitor beside it. Miller compensation was not taken, because the path from X1 to the pass gate inverts with a gain of only about 0.4 and the path from X1 to the string top does not invert. A1's tail is a quarter pass unit, its pair four 5 by 10 um fingers and each load a stack of four 1 by 20 um devices, and the loop holds 1,276 um2 of gate area. The solver predicts every part's drawn area from the rules in "Reference path sizing", section "Area", and refuses a sizing whose sized parts exceed ``budget.area_mm2`` in placed area, or whose loop exceeds its share, naming that key.
+     - ``make sizing``: 24,761 um2 placed for the sized parts. The comparator's prediction, 3,261 um2, is within 2.7 % of its drawn 3,175 um2 (``tests/test_area.py``, tolerance 15 %). ``tests/test_area.py`` and ``tests/test_bias.py`` hold an area budget just past and just inside the sum and the loop's share, and ``make sizing`` of a 100 um2 budget is refused naming ``budget.area_mm2``. With the generator's trunks the sized parts take 31,477 um2 and the block with four drawn comparators 45,320 um2, so the area row stays in the pending list (jinn:block_area). The loop's rows are met on the schematic at the seven corners in ``signoff run signoff/softstart_ramp.toml`` (page "Bias loop (ss_bias)"), with READY at 43.6 to 68.5 us, slower than before, against the unmet bias_ready row, and bias_settle_mc at most 0.168 mV over the 40 samples.
 
 Deviation from the plan
 -----------------------

@@ -46,9 +46,9 @@ Every PMOS unit sits under a PMOS cascode whose gate is on VCAS, and the sink un
 Sizing
 ------
 
-The solver chooses the PMOS unit and the NMOS unit separately, each the smallest of the current array's candidate sizes (1, 2, 2.5 and 5 um by 10, 20 and 40 um) whose current spread is within 1 % at the first stage's unit current (144.5 nA at typical) and whose drain under its cascode keeps 100 mV over saturation and 4 UT at every corner. Saturation is taken as the overdrive VGS - VT, or zero below threshold. The cascodes are 5 um by 2 um, so that their VGS, and with it the room left for the unit under them, stays small.
+The stage's ratio spreads by sqrt(sigma_p^2 (1 + 1/7) + sigma_n^2), from one PMOS unit against the seven of the pass device and the NMOS sink against its diode. That spread moves every slope together, so it takes a share of the slope row with A1's offset and the array's unit (page "Reference path sizing", section "Slope budget"). For each PMOS unit of the current array's candidate sizes (1, 2, 2.5 and 5 um by 10, 20 and 40 um, at most 40 um2, one finger) the solver gives the rest of the share to the NMOS, whose diode and sink may take one to four fingers, and keeps the pair with the least gate area, counting eight PMOS units and two NMOS devices. Each unit's drain under its cascode must keep 100 mV over saturation and 4 UT at every corner. Saturation is taken as the overdrive VGS - VT, or zero below threshold. The cascodes are 5 um by 2 um, so that their VGS, and with it the room left for the unit under them, stays small.
 
-For the locked target (``make sizing``) the PMOS units are 1 um by 10 um (0.90 % a unit) and the NMOS diode and sink 5 um by 20 um (0.93 %). The smallest margins are 366 mV for the pass units (ss_hot_highrc) and 229 mV for the sink (ss_cold_lowrc).
+For the locked target (``make sizing``) the PMOS units are 2 um by 20 um (0.47 % a unit) and the NMOS diode and sink two fingers of 5 um by 40 um (0.47 %), which spread the ratio by 0.68 % against a share of 0.69 %. The smallest margins are 360 mV for the pass units (ss_hot_highrc) and 228 mV for the sink (ss_cold_lowrc).
 
 Figures
 -------
@@ -82,7 +82,7 @@ Figures
    * - ratio_sigma_pct
      - Spread of the ratio over the 40 samples, predicted from both mirrors
      - 30 %
-     - 1.333 % against 1.336 % predicted
+     - 0.666 % against 0.685 % predicted
 
 Gate ratings
 ------------

@@ -87,7 +87,7 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md``, ``ss_feed_mismatch.md``, ``ss_bias.md``, ``ss_bias_ac.md``, ``ss_bias_mismatch.md``, ``ss_core.md`` and ``ss_core_mismatch.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. With one ngspice thread a run it took 1 minute 51 seconds on 8 cores (``make check-predictions``, 322 figures, with the time to READY and the settling error of the bias loop among them), most of it the 40 mismatch runs of the bias loop and of the core, each from shutdown.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md``, ``ss_feed_mismatch.md``, ``ss_bias.md``, ``ss_bias_ac.md``, ``ss_bias_mismatch.md``, ``ss_core.md``, ``ss_core_mismatch.md`` and ``ss_core_cmp.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. With one ngspice thread a run and four workers it took 7 minutes on 8 cores shared with another run (``make check-predictions JOBS=4``, 351 figures, with the slopes of the core with four comparators on the ramp and slope 1's spread over 40 samples among them), most of it the 40 mismatch runs of the bias loop and of the core, each from shutdown.
 
 The table below is the comparator's report of ``make check-predictions`` on 8 cores with the tables of ``make tables``.
 

@@ -54,14 +54,15 @@ def diode(tables, corner, length, width, current, vsb=0.0, device="pmos"):
     raise ModelError(f"{corner.name}: a {device} diode of {width:g} by {length:g} um does not settle")
 
 
-def unit_sigma_pct(tables, fit, length, width, current, device="pmos"):
+def unit_sigma_pct(tables, fit, length, width, current, device="pmos", fingers=1):
     """Current sigma of one mirror device against another, in %, at the typical corner.
 
     The fit's A_VT and A_beta are pair figures. The kit's absolute spread of W and L adds a term
-    of its own that does not shrink with the area, which a narrow unit feels: 0.3 % at 1 um.
+    of its own that does not shrink with the area, which a narrow unit feels: 0.3 % at 1 um. A device
+    of several fingers is read at its finger width and keeps that term.
     """
-    point = diode(tables, TYPICAL, length, width, current, device=device)
-    area = length * width
+    point = diode(tables, TYPICAL, length, width, current / fingers, device=device)
+    area = length * width * fingers
     threshold = point["gm_id"] * fit[device]["a_vt_mv_um"] * 1e-3
     factor = fit[device]["a_beta_pct_um"] * 1e-2
     edges = (fit[device]["dw_um"] / width) ** 2 + (fit[device]["dl_um"] / length) ** 2
@@ -123,12 +124,18 @@ def output_error_pct(tables, sizes, corner, current, span):
     return span / at_ramp["gm_gds"] / cascode["gm_gds"] * mirror_gds_id * 100
 
 
-def size(sizing, tables, fit, corners):
-    """The array's devices for the unit current of the sizing, checked for compliance at every corner."""
+def size(sizing, tables, fit, corners, limit_pct=None):
+    """The array's devices for the unit current of the sizing, checked for compliance at every corner.
+
+    The unit's spread is held within the ratio budget, and within limit_pct where that is tighter.
+    """
     current, units = sizing["currents"]["unit_a"], sizing["mirror"]["units"]
     factor = ratio_factor(units)
+    limit = RATIO_ERROR_3SIGMA_PCT / (3 * factor)
+    if limit_pct is not None:
+        limit = min(limit, limit_pct)
     try:
-        width, length, sigma = mirror_size(tables, fit, current, RATIO_ERROR_3SIGMA_PCT / (3 * factor))
+        width, length, sigma = mirror_size(tables, fit, current, limit)
         sizes = {"w_um": width, "l_um": length}
         margins = {corner.name: compliance(tables, sizes, corner, current) for corner in corners}
         errors = {corner.name: output_error_pct(tables, sizes, corner, current, corner.vref) for corner in corners}
@@ -142,7 +149,9 @@ def size(sizing, tables, fit, corners):
     if errors[worst] > OUTPUT_ERROR_PCT:
         raise ArrayError(f"the unit's current moves by {errors[worst]:.3f} % from 0 V to VREF at {worst}, "
                          f"more than {OUTPUT_ERROR_PCT:g} %")
+    count = sizing["mirror"]["second"] + max(units)
     return {
+        "gate_um2": count * width * (length + CASCODE_L_UM),
         "reference_units": sizing["mirror"]["second"],
         "sources": max(units),
         "mirror": {"w_um": width, "l_um": length, "sigma_pct": sigma,

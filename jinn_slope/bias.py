@@ -18,26 +18,34 @@ CASCODE_P = (0.5, 2.0, 1)
 PULL_UP = (0.5, 40.0, 1)
 SENSE_DIODE = (1.0, 5.0, 1)
 
-# A copy of a quarter pass unit feeds NB. A1's tail is a whole pass unit, because the loop must settle
-# within a few microseconds of the start-up.
+# A copy of a quarter pass unit feeds NB.
 COPY = (0.5, 20.0, 1)
+
+# A1's tail is a quarter pass unit too. The small tail keeps gm1, and with it the compensation at X1,
+# small, and the boost slews X1 during the start-up.
+TAIL = (0.5, 20.0, 1)
 
 # PB2 and the comparator copies are short, because a long copy draws its channel charge out of the
 # node under its cascode when PB2 falls at start-up, and takes that node below VSS.
 PB2_DIODE = (1.0, 4.0, 1)
 
-# The pass-gate diode is two pass units, so A1's output stage carries two unit currents. Fewer
-# put the pass-gate pole too close to the crossover.
-DIODE_UNITS = 2
+# The pass-gate diode is three pass units, so A1's output stage carries three unit currents. The
+# output device then sits deeper in strong inversion, which lowers the gain after X1, and the pass-gate
+# pole moves up.
+DIODE_UNITS = 3
 
 # The output device sits in strong inversion, so the gain after A1's first stage (its gm/ID
-# times VREF) stays low and the compensation at X1 stays small.
+# times VREF) stays low and the compensation at X1 stays small. At 40 um it leaves saturation at the hot
+# corners, which spreads the crossover and lengthens READY.
 OUTPUT = (1.0, 20.0, 1)
 
-# The loads are stacks of two 1 by 20 um devices. Longer loads keep their share of the offset lower,
-# but put the mirror's pole so low that the loop rings for tens of microseconds after the start-up.
+# The loads are stacks of four 1 by 20 um devices, so their share of the offset stays low with a small
+# pair. Their mirror pole sits just above the crossover, and the phase margin pays for it. In a stack of two
+# 1 by 40 um devices the kit's model throws the node between them to 7 V for 0.1 us as DA rises at
+# ff, -40 C, which the device-limit check flags, so the stack is made of shorter devices.
 LOAD = (1.0, 20.0, 1)
-LOAD_STACK = 2
+LOAD_STACK = 4
+LOAD_TABLE_L_UM = 40.0
 
 # Start-up: a current from an NMOS on VCAS charges X1 into a replica of the output device at the output
 # device's length, which caps the string current below its final value. VCAS follows the NMOS threshold,
@@ -45,30 +53,52 @@ LOAD_STACK = 2
 START_MIRROR = (1.0, 2.0, 1)
 START_COPIES = range(1, 5)
 START_CASCODE = (2.0, 1.0, 1)
-START_REFERENCE_W_UM = 1.0
+START_REFERENCE_W_UM = 0.5
 START_REFERENCE_LENGTHS_UM = (2.0, 2.5, 3.0, 4.0, 5.0, 7.0, 10.0, 20.0, 40.0)
-REPLICA_FINGER_UM = 5.0
-REPLICA_FINGERS = 4
+REPLICA_FINGER_UM = 2.5
+REPLICA_FINGERS = 1
 START_LEVEL = 0.95
 
 # A1's tail is boosted by a copy of a second VCAS reference until the READY sense trips, so A1 slews
 # X1 the rest of the way after the start-up has let go.
 BOOST_REFERENCE = (1.0, 5.0, 1)
 
-# READY: once the sense trips, a copy of NB runs an NMOS capacitor down from VDDL, and READY rises as
-# it passes the inverter's threshold, taken as VDDL / 2.
-DELAY_FINGER_UM = 5.0
-DELAY_L_UM = 10.0
+# The boost mirror is 1 to 1, so its current is the reference's alone. Its devices keep the W / L of a
+# pass unit at a quarter of the length, because a weaker diode lets the reference pull BD down to about
+# 0.2 V when EN rises, 3.4 V under VDD at fs, -40 C.
+BOOST = (0.5, 5.0, 1)
+
+# READY: once the sense trips, a long NMOS on NB runs an NMOS capacitor down from VDDL, and READY rises
+# as it passes the inverter's threshold, taken as VDDL / 2. The sink carries about a sixteenth of NB, so
+# the capacitor stays small.
+DELAY_SINK = (0.5, 40.0, 1)
+DELAY_FINGER_UM = 2.5
+DELAY_L_UM = 5.0
 DELAY_FINGERS = range(1, 61)
 SETTLE_MV = 1.0
+
+# READY is sized for a quarter of the settling row. Sized for the whole row, one of the 40 mismatch
+# samples at tt was still 1.6 mV short 2 us after READY, because its load mirror's slow pole-zero tail
+# outlasts the crossover's time constant.
+READY_SETTLE_MV = 0.25
 RELEASE_US = 2.0
 
-PAIR_L_UM = 20.0
+PAIR_L_UM = 10.0
 PAIR_FINGER_UM = 5.0
 PAIR_FINGERS = range(1, 9)
-COMPENSATION_L_UM = 10.0
-COMPENSATION_FINGER_UM = 10.0
-COMPENSATION_FINGERS = range(1, 41)
+
+# Compensation at X1: a square cap_cmim over the loop's devices, its plate and the spacing around it
+# within the loop's share of MIM, then NMOS capacitor fingers beside it if the plate alone falls short.
+MIM_SHARE_UM2 = 1300.0
+MIM_SPACING_UM = 0.6
+MIM_STEP_UM = 0.1
+MIM_SMALLEST_UM = 5.0
+COMPENSATION_L_UM = 5.0
+COMPENSATION_FINGER_UM = 2.5
+COMPENSATION_FINGERS = range(0, 81)
+
+# Gate area of the loop's MOS devices, the plan's 1,300 of 30,000 um2 of the block
+GATE_SHARE_OF_AREA = 1300.0 / 30000.0
 BIAS_COPY_W_UM = 0.5
 BIAS_COPY_LENGTHS_UM = (2.0, 2.5, 3.0, 3.5, 4.0, 5.0, 6.0)
 
@@ -86,9 +116,9 @@ OFFSET_SHARE_OF_VREF = 0.005
 OFFSET_MODEL_MARGIN = 0.9
 VCAS_WINDOW_V = (0.95, 1.65)
 
-# The margin is a settling target as much as a stability one: below about 60 degrees the loop rings for
-# longer than READY may wait. The model reads within a few degrees of ngspice for this loop.
-PHASE_MARGIN_DEG = 60.0
+# The model reads within a few degrees of ngspice for this loop. Each 5 degrees over 50 costs about
+# 150 um2 of NMOS capacitor beside the MIM, and READY waits for the slower crossover.
+PHASE_MARGIN_DEG = 50.0
 START_RELEASE = 0.3
 READY_THRESHOLD = 0.5
 LOOP_SHARE_OF_BUDGET = 0.23
@@ -229,9 +259,28 @@ class Loop:
         raise ModelError(f"{CELL} {self.corner.name}: A1's pair does not settle")
 
     def load(self):
-        """Load point, the stack of LOAD_STACK devices taken as one device that much narrower."""
+        """Load point, the stack of LOAD_STACK devices taken as one long device, read at LOAD_TABLE_L_UM
+        with its width scaled to the same W / L."""
         width, length, _ = LOAD
-        return diode(self.tables, self.corner, length, width / LOAD_STACK, self.tail_a / 2, device="nmos")
+        return diode(self.tables, self.corner, LOAD_TABLE_L_UM, width * LOAD_TABLE_L_UM / (length * LOAD_STACK),
+                     self.tail_a / 2, device="nmos")
+
+    def output_drain(self):
+        """Drain of the output device, the source of its cascode on VCAS."""
+        width, length, _ = CASCODE_N
+        drain = 0.5
+        for _ in range(ITERATIONS):
+            found = point(self.tables, self.corner, "nmos", CASCODE_N, self.corner.vdd - self.vsg - drain, drain,
+                          id_w=self.output_a / width)
+            moved = self.vcas - found["vgs"]
+            if abs(moved - drain) < SETTLED_V:
+                return moved
+            drain = moved
+        raise ModelError(f"{CELL} {self.corner.name}: the output cascode does not settle")
+
+    def mim_farad(self):
+        mim = self.bias["mim"]
+        return solver.cmim_farad(mim["w_um"], mim["l_um"], self.corner.cap, self.corner.temp)
 
     def small_signal(self):
         tables, corner, bias = self.tables, self.corner, self.bias
@@ -240,7 +289,7 @@ class Loop:
         half = self.tail_a / 2
         gm1 = pair["gm_id"] * half
         gm_load = load["gm_id"] * half
-        output = point(tables, corner, "nmos", OUTPUT, 0.5, id_w=self.output_a / OUTPUT[0])
+        output = point(tables, corner, "nmos", OUTPUT, self.output_drain(), id_w=self.output_a / OUTPUT[0])
         diode_point = point(tables, corner, "pmos", (self.unit[0] * DIODE_UNITS, self.unit[1], DIODE_UNITS),
                             self.vsg, id_w=self.output_a / (self.unit[0] * DIODE_UNITS))
         gm2 = output["gm_id"] * self.output_a
@@ -248,15 +297,16 @@ class Loop:
         gm_pass = self.pass_point["gm_id"] * self.reference
         after = gm2 / gm_diode * gm_pass * self.ohm
 
-        # capacitances from the tables' Cgg of each gate on the node
+        # capacitances from the MIM and the tables' Cgg of each gate on the node
         compensation = size_of(bias["compensation"])
         x1 = output["vgs"]
-        c_x1 = (point(tables, corner, "nmos", compensation, 0.1, vgs=x1)["cgg_w"] * compensation[0]
-                + output["cgg_w"] * OUTPUT[0])
+        c_x1 = self.mim_farad() + output["cgg_w"] * OUTPUT[0]
+        if compensation[2]:
+            c_x1 += point(tables, corner, "nmos", compensation, 0.1, vgs=x1)["cgg_w"] * compensation[0]
         c_gp = ((self.units + 2) * self.pass_point["cgg_w"] * self.unit[0]
                 + diode_point["cgg_w"] * self.unit[0] * DIODE_UNITS
                 + point(tables, corner, "pmos", COPY, 1.0, vgs=self.vsg)["cgg_w"] * COPY[0])
-        c_da = 2 * LOAD_STACK * load["cgg_w"] * LOAD[0]
+        c_da = 2 * LOAD_STACK * LOAD[0] * LOAD[1] * load["cgg_w"] / LOAD_TABLE_L_UM
         c_top = pair["cgg_w"] * size_of(bias["pair"])[0]
 
         unity = gm1 * after / c_x1
@@ -279,12 +329,17 @@ class Loop:
         output = current(tables, corner, "nmos", OUTPUT, x1, 0.5)
         return output * self.units / DIODE_UNITS / self.reference, x1, pull
 
+    def delay_sink_a(self):
+        """Current of the READY sink, a long NMOS on NB's diode."""
+        gate = diode(self.tables, self.corner, SENSE_DIODE[1], SENSE_DIODE[0], self.nb_a, device="nmos")["vgs"]
+        return current(self.tables, self.corner, "nmos", DELAY_SINK, gate, 0.75 * self.corner.vddl)
+
     def delay_s(self, fingers):
-        """Time for the NB copy to run the READY capacitor down from VDDL to VDDL / 2."""
+        """Time for the READY sink to run the READY capacitor down from VDDL to VDDL / 2."""
         size = (DELAY_FINGER_UM, DELAY_L_UM, 1)
         level = 0.75 * self.corner.vddl
         farads = point(self.tables, self.corner, "nmos", size, 0.1, vgs=level)["cgg_w"] * DELAY_FINGER_UM * fingers
-        return farads * self.corner.vddl / 2 / self.nb_a
+        return farads * self.corner.vddl / 2 / self.delay_sink_a()
 
     def supply_a(self):
         """VDD and VDDL current enabled: string, A1, the copies and the sense pull-ups."""
@@ -294,6 +349,45 @@ class Loop:
 
 def size_of(entry):
     return (entry["w_um"], entry["l_um"], entry["ng"])
+
+
+def mim(side):
+    """A square cap_cmim plate of the given side, with its area and its footprint with the spacing."""
+    return {"w_um": side, "l_um": side, "plate_um2": side * side,
+            "footprint_um2": (side + 2 * MIM_SPACING_UM) ** 2}
+
+
+def mim_sides():
+    """Plate sides from the smallest up to the largest whose footprint fits the loop's share."""
+    largest = math.floor((math.sqrt(MIM_SHARE_UM2) - 2 * MIM_SPACING_UM) / MIM_STEP_UM + 1e-9) * MIM_STEP_UM
+    count = int(round((largest - MIM_SMALLEST_UM) / MIM_STEP_UM)) + 1
+    return [round(MIM_SMALLEST_UM + index * MIM_STEP_UM, 6) for index in range(max(count, 0))]
+
+
+# Instances of each role in the cell, beside the load stacks, the start-up copies, the comparator copies,
+# the pass-gate diode and the clamp, which gate_area_um2 counts from the sizing
+ROLE_COUNTS = {"tail": 1, "pair": 2, "compensation": 1, "output": 1, "line": 1, "line_diode": 1, "sense_diode": 2,
+               "start_sink": 1, "ready_sink": 1, "delay_sink": 1, "pull_up": 2, "start_reference": 1,
+               "start_cascode": 1, "replica": 1, "boost_reference": 1, "boost": 2, "delay": 1, "enable": 1,
+               "cascode_n": 2, "logic_p": 10, "logic_n": 11}
+
+
+def unit_entry(sizing):
+    return {"w_um": sizing["feed"]["pmos"]["w_um"], "l_um": sizing["feed"]["pmos"]["l_um"]}
+
+
+def gate_area_um2(bias, unit):
+    """Sum of W L over every MOS device of the cell, each repeated or stacked device counted."""
+    area = lambda entry: entry["w_um"] * entry["l_um"]
+    total = sum(count * area(bias[role]) for role, count in ROLE_COUNTS.items())
+    total += 2 * bias["load"]["stack"] * area(bias["load"])
+    total += (1 + bias["start_mirror"]["copies"]) * area(bias["start_mirror"])
+    total += bias["copies"] * area(bias["bias_copy"]) + (1 + bias["copies"]) * area(bias["cascode_p"])
+    total += bias["diode_units"] * area(unit)
+    for *_, text in bias["clamp_devices"]:
+        values = dict(word.split("=") for word in text.split())
+        total += float(values["w"].rstrip("u")) * float(values["l"].rstrip("u"))
+    return total
 
 
 def offset_sigma_mv(tables, fit, loop, pair_size):
@@ -335,17 +429,18 @@ def size(sizing, tables, fit, corners, target, string_ohm):
     unit = (sizing["feed"]["pmos"]["w_um"], sizing["feed"]["pmos"]["l_um"], 1)
     bias = {
         "diode_units": DIODE_UNITS,
-        "tail": {**device(unit), "for": "A1's tail, one pass unit copied from the pass gate, for settling"},
+        "tail": {**device(TAIL), "for": "A1's tail, a quarter pass unit, low gm1 for a small compensation"},
         "load": {**device(LOAD), "stack": LOAD_STACK, "for": "low share of A1's offset"},
         "output": {**device(OUTPUT), "for": "strong inversion, low gain after A1's first stage"},
         "line": {**device(COPY), "for": "NB, a quarter unit"},
         "line_diode": {**device(PB2_DIODE), "for": "PB2, short so the copies on it stay short"},
         "sense_diode": {**device(SENSE_DIODE), "for": "NB, the mirror of the start-up and READY sinks"},
+        "delay_sink": {**device(DELAY_SINK), "for": "READY run-down current, about a sixteenth of NB"},
         "start_cascode": {**device(START_CASCODE), "for": "start-up current into X1, under VCAS"},
         "replica": {**device((REPLICA_FINGER_UM, OUTPUT[1], 1), REPLICA_FINGERS),
                     "for": "replica of the output device that caps the string current during the start-up"},
         "boost_reference": {**device(BOOST_REFERENCE), "for": "A1's tail boost until the READY sense trips"},
-        "boost": {**device(unit), "for": "A1's tail boost, a mirror of pass units"},
+        "boost": {**device(BOOST), "for": "A1's tail boost, a 1 to 1 mirror"},
         "pull_up": {**device(PULL_UP), "for": "threshold current of the start-up and READY senses"},
         "clamp_p": {**device(CLAMP_P), "stack": CLAMP_STACK, "for": "VCAS clamp current"},
         "clamp_n": {**device(CLAMP_N), "stack": CLAMP_STACK, "for": "VCAS about 1.2 V"},
@@ -360,8 +455,8 @@ def size(sizing, tables, fit, corners, target, string_ohm):
     try:
         # comparator bias copies from PB2, nearest the comparator's bias current at tt
         trial = {**bias, "bias_copy": device((BIAS_COPY_W_UM, BIAS_COPY_LENGTHS_UM[0], 1)),
-                 "pair": device((PAIR_FINGER_UM, PAIR_L_UM, 1), 1),
-                 "compensation": device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, 1), 1)}
+                 "pair": device((PAIR_FINGER_UM, PAIR_L_UM, 1), 1), "mim": mim(MIM_SMALLEST_UM),
+                 "compensation": {**device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, 1)), "w_um": 0.0, "ng": 0}}
         typical = Loop(tables, sizing, trial, TYPICAL, string_ohm(TYPICAL))
         copies = {length: current(tables, TYPICAL, "pmos", (BIAS_COPY_W_UM, length, 1), typical.pb2_vsg, 1.0)
                   for length in BIAS_COPY_LENGTHS_UM}
@@ -388,26 +483,38 @@ def size(sizing, tables, fit, corners, target, string_ohm):
 
         # input range: the pair's source must leave the tail in saturation at the lowest supply
         for corner in corners:
-            loop = Loop(tables, sizing, {**bias, "compensation": trial["compensation"]}, corner, string_ohm(corner))
+            loop = Loop(tables, sizing, {**bias, "compensation": trial["compensation"], "mim": trial["mim"]}, corner,
+                        string_ohm(corner))
             _, source = loop.pair()
             headroom = corner.vdd - source - 4 * thermal(corner)
             if headroom < 0.1:
                 raise BiasError(f"{where}: vref_v: A1's pair puts its source at {source:.3f} V at {corner.name}, "
                                 f"which leaves the tail {headroom * 1e3:.0f} mV over 4 UT")
 
-        # compensation: fewest 10 um fingers that keep the phase margin at every corner
-        margins = None
-        for count in COMPENSATION_FINGERS:
-            bias["compensation"] = device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, count), count)
-            margins = {corner.name: Loop(tables, sizing, bias, corner, string_ohm(corner)).small_signal()["pm_deg"]
-                       for corner in corners}
+        # compensation: the smallest MIM plate that keeps the phase margin at every corner, then the fewest
+        # NMOS fingers beside the largest plate
+        sides = mim_sides()
+        if not sides:
+            raise BiasError(f"{where}: budget.area_mm2: no MIM plate of {MIM_SMALLEST_UM:g} um fits the loop's "
+                            f"share of {MIM_SHARE_UM2:g} um2 with {MIM_SPACING_UM:g} um around it")
+        bias["compensation"] = dict(trial["compensation"])
+        loops = [Loop(tables, sizing, bias, corner, string_ohm(corner)) for corner in corners]
+        margin_of = lambda: {loop.corner.name: loop.small_signal()["pm_deg"] for loop in loops}
+        choices = [(side, 0) for side in sides] + [(sides[-1], count) for count in COMPENSATION_FINGERS if count]
+        for side, count in choices:
+            bias["mim"] = mim(side)
+            if count:
+                bias["compensation"] = device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, count), count)
+            margins = margin_of()
             if min(margins.values()) >= PHASE_MARGIN_DEG:
                 break
         else:
             worst = min(margins, key=margins.get)
             raise BiasError(f"{where}: vref_v: A1 keeps {margins[worst]:.1f} degrees at {worst} with the largest "
                             f"compensation, less than {PHASE_MARGIN_DEG:g}")
-        bias["compensation"]["for"] = f"phase margin of at least {PHASE_MARGIN_DEG:g} degrees"
+        bias["mim"]["pf"] = {loop.corner.name: loop.mim_farad() * 1e12 for loop in loops}
+        bias["mim"]["for"] = f"phase margin of at least {PHASE_MARGIN_DEG:g} degrees, over the loop's devices"
+        bias["compensation"]["for"] = f"phase margin of at least {PHASE_MARGIN_DEG:g} degrees beside the largest MIM"
         bias["compensation"]["pm_deg"] = margins
 
         # start-up and READY sinks: fingers of the NB mirror that trip at their share of the string current
@@ -422,7 +529,11 @@ def size(sizing, tables, fit, corners, target, string_ohm):
         chosen, weakest = None, None
         for length in START_REFERENCE_LENGTHS_UM:
             for copies in START_COPIES:
-                levels = {name: loop.start_level(length, copies) for name, loop in loops.items()}
+                # a pull that takes the replica past the tables is far above any cap
+                try:
+                    levels = {name: loop.start_level(length, copies) for name, loop in loops.items()}
+                except TableError:
+                    continue
                 highest = max(level for level, _, _ in levels.values())
                 if weakest is None or highest < weakest[0]:
                     weakest = (highest, max(levels, key=lambda name: levels[name][0]))
@@ -448,7 +559,7 @@ def size(sizing, tables, fit, corners, target, string_ohm):
 
         # READY: fewest capacitor fingers whose run-down covers the loop's settling at every corner
         small = {name: loop.small_signal() for name, loop in loops.items()}
-        settling = {name: math.log(target.vref_v * 1e3 / SETTLE_MV) / (2 * math.pi * figures["unity_hz"])
+        settling = {name: math.log(target.vref_v * 1e3 / READY_SETTLE_MV) / (2 * math.pi * figures["unity_hz"])
                     for name, figures in small.items()}
         for count in DELAY_FINGERS:
             if all(loop.delay_s(count) >= settling[name] - RELEASE_US * 1e-6 for name, loop in loops.items()):
@@ -458,9 +569,20 @@ def size(sizing, tables, fit, corners, target, string_ohm):
             raise BiasError(f"{where}: vref_v: no READY capacitor of at most {DELAY_FINGERS[-1]} fingers covers the "
                             f"loop's settling of {settling[worst] * 1e6:.1f} us at {worst}")
         bias["delay"] = {**device((DELAY_FINGER_UM, DELAY_L_UM, 1), count),
-                         "for": f"READY after the loop has settled within {SETTLE_MV:g} mV, less the "
+                         "for": f"READY after the loop has settled within {READY_SETTLE_MV:g} mV, less the "
                                 f"{RELEASE_US:g} us release delay"}
         bias["settling_us"] = {name: value * 1e6 for name, value in settling.items()}
+
+        # area: MOS gate area and the MIM footprint against the loop's shares
+        gate = gate_area_um2(bias, unit_entry(sizing))
+        share = GATE_SHARE_OF_AREA * target.budget.area_mm2 * 1e6
+        if gate > share:
+            raise BiasError(f"{where}: budget.area_mm2: the bias loop's MOS devices take {gate:.1f} um2 of gate area, "
+                            f"more than its share of {share:.1f} um2")
+        bias["gate_um2"] = gate
+        bias["gate_share_um2"] = share
+        bias["mim_um2"] = bias["mim"]["footprint_um2"]
+        bias["mim_share_um2"] = MIM_SHARE_UM2
 
         # current budget of the loop
         supplies = {name: loop.supply_a() for name, loop in loops.items()}

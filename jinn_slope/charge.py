@@ -1,7 +1,7 @@
 # Charging path: the array, C2, the reset switch and the clamp behind the bias loop
 import math
 
-from jinn_slope import array, bias, hold, solver
+from jinn_slope import array, bias, comparator, hold, solver
 from jinn_slope.comparator import TYPICAL, ModelError
 from jinn_slope.tables import TableError
 
@@ -41,6 +41,7 @@ REASONS = {
 }
 
 SIGMA_FIGURES = {
+    "slope1_sigma_pct": ("%", 30.0, "pct"),
     "ratio2_sigma_pct": ("%", 30.0, "pct"),
     "ratio3_sigma_pct": ("%", 30.0, "pct"),
     "ratio4_sigma_pct": ("%", 30.0, "pct"),
@@ -55,9 +56,13 @@ def units(sizing):
     return sizing["mirror"]["units"]
 
 
-def slopes(sizing, corner, string_ohm):
+# the slopes of the core with the four comparators on the ramp
+LOADED_FIGURES = {name: FIGURES[name] for name in ("slope1", "slope2", "slope3", "slope4")}
+
+
+def slopes(sizing, corner, string_ohm, load=0.0):
     """The four slopes in mV/us at a corner: VREF over R_STRING, the mirror ratio and C2, times the units."""
-    unit = corner.vref / string_ohm / sizing["mirror"]["ratio"] / hold.capacitance(sizing, corner) * 1e-3
+    unit = corner.vref / string_ohm / sizing["mirror"]["ratio"] / (hold.capacitance(sizing, corner) + load) * 1e-3
     return [count * unit for count in units(sizing)]
 
 
@@ -169,7 +174,30 @@ def predict(sizing, tables, corners, string_ohm):
     return found
 
 
+def slope1_sigma_pct(sizing, vref):
+    """Spread of slope 1 at tt, in %: A1's offset, the first stage's ratio and one unit against its reference."""
+    offset = sizing["bias"]["pair"]["sigma_mv"] / (vref * 1e3) * 100
+    cells = sizing["array"]
+    unit = cells["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / cells["reference_units"])
+    return math.sqrt(offset ** 2 + sizing["feed"]["ratio_sigma_pct"] ** 2 + unit ** 2)
+
+
 def predict_sigma(sizing):
-    """Spread of each ratio to segment 1 at tt, in %."""
-    return {TYPICAL.name: {f"ratio{index + 2}_sigma_pct": sigma
-                           for index, sigma in enumerate(ratio_sigmas_pct(sizing))}}
+    """Spread of slope 1 and of each ratio to segment 1 at tt, in %."""
+    found = {"slope1_sigma_pct": slope1_sigma_pct(sizing, TYPICAL.vref)}
+    found.update({f"ratio{index + 2}_sigma_pct": sigma for index, sigma in enumerate(ratio_sigmas_pct(sizing))})
+    return {TYPICAL.name: found}
+
+
+def predict_loaded(sizing, tables, corners, string_ohm, comparator_path):
+    """Slopes of the core with the four comparators on the ramp, at each corner."""
+    found = {}
+    for corner in corners:
+        try:
+            load = comparator.ramp_load_farad(tables, comparator_path, corner)
+        except ModelError as error:
+            found[corner.name] = {name: ModelError(f"{CELL} {corner.name}: {name}: {error}") for name in LOADED_FIGURES}
+            continue
+        segment = slopes(sizing, corner, string_ohm(corner), load)
+        found[corner.name] = {f"slope{index + 1}": value for index, value in enumerate(segment)}
+    return found

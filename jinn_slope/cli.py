@@ -139,22 +139,36 @@ def check_predictions(arguments):
     return 0
 
 
-def size_block(target, tables, fit, corners):
-    """Every sized part of the block, each step on the parts before it."""
-    from jinn_slope import array, bias, charge, feed, hold, solver
+COMPARATOR = "cells/ss_cmp.spice"
 
-    sizing = solver.solve(target)
-    sizing["array"] = array.size(sizing, tables, fit, corners)
-    sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
-    sizing["feed"] = feed.size(sizing, tables, fit, corners)
-    ohm = solver.Reference.of(sizing).ohm_at
-    sizing["bias"] = bias.size(sizing, tables, fit, corners, target, ohm)
-    sizing["charge"] = charge.size(sizing, tables, corners, target, ohm)
+
+def size_block(target, tables, fit, corners, comparator_path=COMPARATOR):
+    """Every sized part of the block, each step on the parts before it."""
+    from jinn_slope import array, bias, charge, comparator, feed, hold, solver
+
+    sizing = solver.solve(target, comparator.ramp_load_farad(tables, comparator_path, comparator.TYPICAL))
+    try:
+        try:
+            sizing["array"], sizing["feed"] = feed.split(sizing, tables, fit, corners)
+        except array.ArrayError as error:
+            raise array.ArrayError(f"{target.path}: slopes_mv_per_us[0]: the unit current of the array: {error}") from None
+        sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
+        ohm = solver.Reference.of(sizing).ohm_at
+        sizing["bias"] = bias.size(sizing, tables, fit, corners, target, ohm)
+        sizing["slope"] = solver.slope_extremes(sizing, target)
+        sizing["charge"] = charge.size(sizing, tables, corners, target, ohm)
+    except (array.ArrayError, feed.FeedError, hold.HoldError, bias.BiasError, charge.ChargeError,
+            solver.SolverError) as error:
+        # C2 sets the unit current that every later step sizes for, so an area budget that bounds C2 binds
+        if sizing["c2"]["bound_by"] != "budget.area_mm2":
+            raise
+        raise solver.SolverError(f"{target.path}: budget.area_mm2: C2 of {sizing['c2']['farad'] * 1e12:.3g} pF, which "
+                                 f"the area budget bounds, leaves no sizing ({error})") from None
     return sizing
 
 
 def size(arguments):
-    from jinn_slope import array, bias, charge, comparator, feed, hold, report, solver
+    from jinn_slope import area, array, bias, charge, comparator, feed, generate, hold, report, solver
     from jinn_slope.lookup import Tables
 
     command = (f"jinn-slope size {arguments.target} --tables {arguments.tables} --fit {arguments.fit} "
@@ -167,8 +181,7 @@ def size(arguments):
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     except array.ArrayError as error:
-        print(f"jinn-slope: {arguments.target}: slopes_mv_per_us[0]: the unit current of the array: {error}",
-              file=sys.stderr)
+        print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     except feed.FeedError as error:
         print(f"jinn-slope: {arguments.target}: vref_v: the first mirror stage: {error}", file=sys.stderr)
@@ -177,6 +190,12 @@ def size(arguments):
         print(f"jinn-slope: {arguments.target}: vref_v: the reset switch and clamp of C2: {error}", file=sys.stderr)
         return 2
     except (TargetError, solver.SolverError, TableError, comparator.ModelError, report.ReportError) as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    try:
+        texts = generate.render(sizing, arguments.out, "jinn-slope size")
+        sizing["area_um2"] = area.predict(sizing, texts, COMPARATOR, target)
+    except (generate.GenerateError, area.AreaError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
     solver.write(sizing, arguments.out, command)
@@ -204,14 +223,24 @@ def size(arguments):
     loop = sizing["bias"]
     worst = min(loop["compensation"]["pm_deg"], key=loop["compensation"]["pm_deg"].get)
     print(f"bias: pair {loop['pair']['w_um']:g} by {loop['pair']['l_um']:g} um ({loop['pair']['sigma_mv']:.3f} mV "
-          f"offset sigma), compensation {loop['compensation']['w_um']:g} by {loop['compensation']['l_um']:g} um "
-          f"({loop['compensation']['pm_deg'][worst]:.1f} degrees at {worst}), "
-          f"at most {max(loop['supply_ua'].values()):.3f} uA")
+          f"offset sigma), MIM {loop['mim']['w_um']:g} by {loop['mim']['l_um']:g} um and NMOS "
+          f"{loop['compensation']['w_um']:g} by {loop['compensation']['l_um']:g} um at X1 "
+          f"({loop['compensation']['pm_deg'][worst]:.1f} degrees at {worst}), at most "
+          f"{max(loop['supply_ua'].values()):.3f} uA, {loop['gate_um2']:.0f} um2 of gate and "
+          f"{loop['mim_um2']:.0f} um2 of MIM")
     path = sizing["charge"]["predicted"]
     print(f"charge: slopes {', '.join(f'{value:.3f}' for value in path['slopes_mv_per_us']['typical'])} mV/us at tt, "
           f"ratio error {max(path['ratio_3sigma_pct']):.2f} % at 3 sigma, steering step "
           f"{max(abs(value) for steps in path['step_mv'].values() for value in steps):.3f} mV at most, "
           f"{path['area_um2']['total']:.0f} um2 of devices")
+    slope = sizing["slope"]
+    print(f"slope budget: slope 1 at {slope['fastest_3sigma_pct']:+.2f} and {slope['slowest_3sigma_pct']:+.2f} % at the "
+          f"extremes with A1's offset, the first stage and an array unit at 3 sigma "
+          f"({slope['sized_3sigma_pct']:.2f} %), {slope['margin_pct']:.2f} % left to the row")
+    found = sizing["area_um2"]
+    print(f"area: {', '.join(f'{name} {sum(value.values()):.0f}' for name, value in found['parts'].items())} um2 "
+          f"with trunks; the sized parts {found['sized_placed']:.0f} um2 placed ({found['sized']:.0f} um2 with trunks), "
+          f"the block {found['total']:.0f} um2")
     print(f"size: wrote {arguments.out}")
     return 0
 

@@ -166,6 +166,30 @@ class Model:
         return found
 
 
+# While the ramp runs, two comparators are enabled and two sit at their trickle tail
+ENABLED_ON_RAMP = 2
+TRICKLE_ON_RAMP = 2
+
+
+def ramp_load_farad(tables, schematic, corner):
+    """Input capacitance of the four comparators on the ramp, from the input device's Cgg.
+
+    Below its tap the ramp's input device carries the whole tail, and its gate is read at TAP_V less
+    10 mV. The source follows the gate there, so Cgg overstates the charge a little (244 against
+    213 fF at tt in the four-comparator bench).
+    """
+    model = Model(tables, sizes(Path(schematic)), corner)
+    width = model.cell["XM1"]["w"]
+    try:
+        found = 0.0
+        for enabled, count in ((True, ENABLED_ON_RAMP), (False, TRICKLE_ON_RAMP)):
+            _, point = model.settle(model.tail(enabled)[2], TAP_V - 0.01)
+            found += count * point["cgg_w"] * width
+    except TableError as error:
+        raise ModelError(f"{CELL} {corner.name}: the input capacitance on the ramp: {error}") from None
+    return found
+
+
 TYPICAL = Corner("tt", "tt", 3.3, 1.2, 27.0)
 OFFSET_FIGURES = {"trip1_sigma_mv": ("mV", 30.0, "pct")}
 

@@ -61,11 +61,18 @@ def bias_values(bias, feed):
     """Template values of the bias loop: one size string a device role, and the clamp's devices."""
     roles = ("tail", "pair", "load", "compensation", "output", "line", "line_diode", "sense_diode", "pull_up",
              "start_sink", "ready_sink", "start_reference", "start_mirror", "start_cascode", "replica",
-             "boost_reference", "boost", "delay", "bias_copy", "logic_p", "logic_n", "enable", "cascode_n", "cascode_p")
+             "boost_reference", "boost", "delay", "delay_sink", "bias_copy", "logic_p", "logic_n", "enable", "cascode_n",
+             "cascode_p")
     sizes = {role: sized(bias[role]) for role in roles}
+
+    # no NMOS capacitor beside the MIM when the plate alone keeps the margin
+    if not bias["compensation"]["ng"]:
+        sizes["compensation"] = ""
     unit, units = feed["pmos"], bias["diode_units"]
     sizes["diode"] = f"w={number(unit['w_um'] * units)}u l={number(unit['l_um'])}u ng={units}"
+    mim = bias["mim"]
     return {"d": sizes, "copies": bias["copies"], "load_stack": bias["load"]["stack"],
+            "mim": f"w={number(mim['w_um'])}u l={number(mim['l_um'])}u",
             "start_copies": bias["start_mirror"]["copies"],
             "clamp_stack": bias["clamp_p"]["stack"], "clamp": bias["clamp_devices"]}
 
@@ -88,6 +95,7 @@ def render(sizing, sizing_path, command):
             "ss_array": array_values(sizing["array"], sizing["mirror"]["units"]),
             "ss_hold": {**switch_values(sizing["hold"], "reset"), **switch_values(sizing["hold"], "clamp")},
             "ss_feed": {"pass_units": sizing["feed"]["pass_units"],
+                        "nmos_ng": sizing["feed"]["nmos"].get("ng", 1),
                         **{f"{part}_{key}": number(sizing["feed"][part][f"{key}_um"])
                            for part in ("pmos", "pmos_cascode", "nmos", "nmos_cascode") for key in ("w", "l")}},
             "ss_bias": bias_values(sizing["bias"], sizing["feed"]),

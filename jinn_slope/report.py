@@ -176,6 +176,7 @@ def parts(tables, sizing_path, limits, fit_path):
         loop_spread = bias.predict_sigma(sizing)
         path = charge.predict(sizing, tables, corner_list, ohm)
         path_spread = charge.predict_sigma(sizing)
+        loaded = charge.predict_loaded(sizing, tables, corner_list, ohm, "cells/ss_cmp.spice")
     except generate.GenerateError as error:
         raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
@@ -227,8 +228,13 @@ def parts(tables, sizing_path, limits, fit_path):
          "title": "slopes, ratios, steps, supply current and reset time with the switch enables from the bench"},
         {"cell": "ss_core_mismatch", "figures": charge.SIGMA_FIGURES, "predicted": path_spread,
          "bench": "benches/charge.sp", "schematics": core_cells, "params": "", "corners": [comparator.TYPICAL],
-         "seeds": OFFSET_SEEDS, "sampled": {f"ratio{k}_sigma_pct": f"ratio{k}" for k in (2, 3, 4)},
-         "relative": True, "title": f"spread of each ratio to slope 1 over {len(OFFSET_SEEDS)} mismatch samples at tt"},
+         "seeds": OFFSET_SEEDS,
+         "sampled": {"slope1_sigma_pct": "slope1", **{f"ratio{k}_sigma_pct": f"ratio{k}" for k in (2, 3, 4)}},
+         "relative": True,
+         "title": f"spread of slope 1 and of each ratio to it over {len(OFFSET_SEEDS)} mismatch samples at tt"},
+        {"cell": "ss_core_cmp", "figures": charge.LOADED_FIGURES, "predicted": loaded,
+         "bench": "benches/charge_cmp.sp", "schematics": core_cells + ["cells/ss_cmp.spice"], "params": "",
+         "title": "slopes with the four comparators on the ramp"},
     ]
 
 

@@ -39,8 +39,10 @@ MIRROR_STAGE_RANGE = (2, 16)
 C2_AREA_SHARE = 0.24
 CHARGE_CURRENT_SHARE = 0.012
 
-# slope error outside the passives, in %: A1's offset, mirror ratio and output conductance
-OTHER_SLOPE_ERROR_PCT = 0.5 + 1.0 + 0.5
+# Slope error outside the passives, in %. The array's output conductance and A1's offset (at 3 sigma)
+# are held to these by their own sizing, and the first mirror stage takes what the row leaves at 3 sigma.
+OUTPUT_SLOPE_ERROR_PCT = 0.5
+OFFSET_SLOPE_ERROR_PCT = 0.5
 
 
 class SolverError(Exception):
@@ -95,12 +97,13 @@ def nearest_ratio(value):
 class Reference:
     """String, C2 and mirror of one sizing, evaluated at any corner."""
 
-    def __init__(self, units, length, tiles, side):
-        self.units, self.length, self.tiles, self.side = units, length, tiles, side
+    def __init__(self, units, length, tiles, side, load=0.0):
+        self.units, self.length, self.tiles, self.side, self.load = units, length, tiles, side, load
 
     @classmethod
     def of(cls, sizing):
-        return cls(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"])
+        return cls(sizing["string"]["units"], sizing["string"]["l_um"], sizing["c2"]["tiles"], sizing["c2"]["w_um"],
+                   sizing["c2"].get("load_farad", 0.0))
 
     def ohm_at(self, corner):
         """String resistance at a corner of the specification."""
@@ -112,14 +115,38 @@ class Reference:
     def c2_farad(self, corner="typ", temperature=NOMINAL_C):
         return self.tiles * cmim_farad(self.side, self.side, corner, temperature)
 
+    def ramp_farad(self, corner="typ", temperature=NOMINAL_C):
+        """C2 with the comparators' inputs on the ramp, which the MIM corners leave alone."""
+        return self.c2_farad(corner, temperature) + self.load
+
 
 def spread(reference, temperatures):
     """Fastest and slowest slope against the typical, with the line-width delta on top of the corners."""
-    nominal = reference.string_ohm() * reference.c2_farad()
+    nominal = reference.string_ohm() * reference.ramp_farad()
     cold, hot = temperatures
-    fast = nominal / (reference.string_ohm("bcs", cold, LINE_WIDTH_DELTA_UM[1]) * reference.c2_farad("bcs", cold))
-    slow = nominal / (reference.string_ohm("wcs", hot, LINE_WIDTH_DELTA_UM[0]) * reference.c2_farad("wcs", hot))
+    fast = nominal / (reference.string_ohm("bcs", cold, LINE_WIDTH_DELTA_UM[1]) * reference.ramp_farad("bcs", cold))
+    slow = nominal / (reference.string_ohm("wcs", hot, LINE_WIDTH_DELTA_UM[0]) * reference.ramp_farad("wcs", hot))
     return fast, slow
+
+
+def random_allowance(fast, slow, tolerance_pct):
+    """Largest error e (a fraction) on top of the passives that keeps both extremes within the row.
+
+    With the slope centred at 2 / (fast (1 + e) + slow (1 - e)), both extremes sit exactly at the row
+    when (1 + e) / (1 - e) = slow (1 + t) / (fast (1 - t)).
+    """
+    share = tolerance_pct / 100
+    ratio = slow * (1 + share) / (fast * (1 - share))
+    return (ratio - 1) / (ratio + 1)
+
+
+def centring_for(fast, slow, error):
+    return 2 / (fast * (1 + error) + slow * (1 - error))
+
+
+def extremes_pct(fast, slow, centring, error):
+    """Error of the fastest and the slowest slope against the target, in %, with error on each."""
+    return (fast * centring * (1 + error) - 1) * 100, (1 - slow * centring * (1 - error)) * 100
 
 
 def c2_tiles(target_farad):
@@ -132,21 +159,27 @@ def c2_tiles(target_farad):
     return tiles, math.floor(side / GRID_UM + 1e-9) * GRID_UM
 
 
-def c2_budget(target, centring):
-    """Largest C2 within the area and current budgets, and the budget key that bounds it."""
+def c2_budget(target, centring, load_farad=0.0):
+    """Largest C2 within the area and current budgets, and the budget key that bounds it.
+
+    The charging units drive the comparators' inputs as well as C2, so the current budget holds both.
+    """
     plate_um2 = C2_AREA_SHARE * target.budget.area_mm2 * 1e6
     tiles = math.ceil(plate_um2 / MIM_TILE_MAX_UM ** 2)
     by_area = tiles * cmim_farad(math.sqrt(plate_um2 / tiles), math.sqrt(plate_um2 / tiles))
     units = max(segment.units for segment in implied_timing(target).segments)
     slope1 = target.slopes_mv_per_us[0] * 1e3
-    by_current = CHARGE_CURRENT_SHARE * target.budget.current_ua * 1e-6 / (units * centring * slope1)
+    by_current = CHARGE_CURRENT_SHARE * target.budget.current_ua * 1e-6 / (units * centring * slope1) - load_farad
     if by_current <= by_area:
         return by_current, "budget.current_ua"
     return by_area, "budget.area_mm2"
 
 
-def solve(target):
-    """Size the string, C2 and the mirror ratio so that the typical slope sits at the centre of the spread."""
+def solve(target, load_farad=0.0):
+    """Size the string, C2 and the mirror ratio so that the typical slope sits at the centre of the spread.
+
+    load_farad is the comparators' input capacitance on the ramp, which the slope is centred with.
+    """
     where = str(target.path)
     timing = implied_timing(target)
     units, taps = string_units(target.breakpoints_of_vref, where)
@@ -156,14 +189,16 @@ def solve(target):
     # centre the slope, take C2 from the budgets, then fit the unit length to the mirror ratio, until
     # the length settles
     length = 100.0
-    centring = 2 / sum(spread(Reference(units, length, 1, MIM_TILE_MAX_UM), (cold, hot)))
+    fast, slow = spread(Reference(units, length, 1, MIM_TILE_MAX_UM, load_farad), (cold, hot))
+    centring = centring_for(fast, slow, random_allowance(fast, slow, target.tolerance.slope_pct))
     for _ in range(20):
-        farad, bound = c2_budget(target, centring)
+        farad, bound = c2_budget(target, centring, load_farad)
         tiles, side = c2_tiles(farad)
-        reference = Reference(units, length, tiles, side)
+        reference = Reference(units, length, tiles, side, load_farad)
         fast, slow = spread(reference, (cold, hot))
-        centring = 2 / (fast + slow)
-        unit_current = centring * slope1 * reference.c2_farad()
+        allowance = random_allowance(fast, slow, target.tolerance.slope_pct)
+        centring = centring_for(fast, slow, allowance)
+        unit_current = centring * slope1 * reference.ramp_farad()
         ratio, stages = nearest_ratio(REFERENCE_CURRENT_A / unit_current)
         unit = target.vref_v / (ratio * unit_current) / units
         contacts = 2 * RPPD_CONTACT_OHM_UM / STRING_UNIT_W_UM
@@ -174,14 +209,19 @@ def solve(target):
         length = moved
         if settled:
             break
-    reference = Reference(units, length, tiles, side)
+    reference = Reference(units, length, tiles, side, load_farad)
     fast, slow = spread(reference, (cold, hot))
+    allowance = random_allowance(fast, slow, target.tolerance.slope_pct)
+    centring = centring_for(fast, slow, allowance)
 
-    # hold the spread to the target's slope tolerance
-    spread_pct = max(fast * centring - 1, 1 - slow * centring) * 100
-    if spread_pct + OTHER_SLOPE_ERROR_PCT > target.tolerance.slope_pct:
-        raise SolverError(f"{where}: tolerance.slope_pct: the passives spread the slope by {spread_pct:.1f} % "
-                          f"and the rest by {OTHER_SLOPE_ERROR_PCT:g} %, beyond {target.tolerance.slope_pct:g} %")
+    # what the row leaves the mismatch at 3 sigma, once A1's offset has its allowance
+    spread_pct = max(extremes_pct(fast, slow, centring, 0.0))
+    random = allowance * 100 - OUTPUT_SLOPE_ERROR_PCT
+    if random <= OFFSET_SLOPE_ERROR_PCT:
+        raise SolverError(f"{where}: tolerance.slope_pct: the passives spread the slope by {spread_pct:.1f} %, "
+                          f"which leaves {allowance * 100:.2f} % within {target.tolerance.slope_pct:g} %, no more "
+                          f"than the output conductance and A1's offset take "
+                          f"({OUTPUT_SLOPE_ERROR_PCT + OFFSET_SLOPE_ERROR_PCT:g} %)")
     reference_current = target.vref_v / reference.string_ohm()
     unit_current = reference_current / ratio
     return {
@@ -191,15 +231,45 @@ def solve(target):
                    "l_um": length, "unit_ohm": rppd_ohm(STRING_UNIT_W_UM, length),
                    "total_ohm": reference.string_ohm()},
         "c2": {"tiles": tiles, "w_um": side, "l_um": side, "farad": reference.c2_farad(), "bound_by": bound,
-               "budget_farad": farad},
+               "budget_farad": farad, "load_farad": load_farad},
         "mirror": {"ratio": ratio, "first": stages[0], "second": stages[1],
                    "units": [segment.units for segment in timing.segments]},
         "currents": {"reference_a": reference_current, "unit_a": unit_current},
         "slope": {"centring": centring, "fast": fast * centring, "slow": slow * centring,
-                  "spread_pct": spread_pct, "other_pct": OTHER_SLOPE_ERROR_PCT,
-                  "typical_mv_per_us": [units_on * unit_current / reference.c2_farad() * 1e-3
+                  "spread_pct": spread_pct, "allowance_pct": allowance * 100,
+                  "output_pct": OUTPUT_SLOPE_ERROR_PCT, "offset_pct": OFFSET_SLOPE_ERROR_PCT,
+                  "random_3sigma_pct": random,
+                  "typical_mv_per_us": [units_on * unit_current / reference.ramp_farad() * 1e-3
                                         for units_on in (segment.units for segment in timing.segments)]},
     }
+
+
+def slope_extremes(sizing, target):
+    """Slope 1 at both extremes with the passives, the output conductance and its sized spread at 3 sigma.
+
+    A1's offset, the first stage's ratio and one array unit against its reference are independent, so
+    they add in root sum of squares. Returns the sizing's slope entry with the extremes and the margin
+    left to the row.
+    """
+    slope = dict(sizing["slope"])
+    offset = 3 * sizing["bias"]["pair"]["sigma_mv"] / (target.vref_v * 1e3) * 100
+    first = 3 * sizing["feed"]["ratio_sigma_pct"]
+    cells = sizing["array"]
+    unit = 3 * cells["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / cells["reference_units"])
+    random = math.sqrt(offset ** 2 + first ** 2 + unit ** 2)
+    error = (OUTPUT_SLOPE_ERROR_PCT + random) / 100
+    fast, slow = slope["fast"] / slope["centring"], slope["slow"] / slope["centring"]
+    high, low = extremes_pct(fast, slow, slope["centring"], error)
+    margin = target.tolerance.slope_pct - max(high, low)
+    if margin < 0:
+        raise SolverError(f"{target.path}: tolerance.slope_pct: with A1's offset ({offset:.2f} %), the first "
+                          f"stage ({first:.2f} %) and an array unit ({unit:.2f} %) at 3 sigma slope 1 reaches "
+                          f"{max(high, low):.2f} % at its {'fastest' if high >= low else 'slowest'} extreme, beyond "
+                          f"{target.tolerance.slope_pct:g} %")
+    slope.update({"offset_3sigma_pct": offset, "first_stage_sized_3sigma_pct": first, "unit_3sigma_pct": unit,
+                  "sized_3sigma_pct": random, "fastest_3sigma_pct": high, "slowest_3sigma_pct": -low,
+                  "margin_pct": margin})
+    return slope
 
 
 # figures of the reference bench that the sizing predicts, with the tolerance it claims

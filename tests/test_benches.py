@@ -75,14 +75,14 @@ def run_loop(folder, offset, *rises_us):
 @pytest.fixture(scope="module")
 def cores(tmp_path_factory):
     base = tmp_path_factory.mktemp("charge")
-    cases = {"early": (3.5,), "latest": (40.0,), "glitch": (3.5, 6.0)}
+    cases = {"early": (3.5,), "latest": (85.0,), "glitch": (3.5, 6.0)}
     with ThreadPoolExecutor(max_workers=4) as pool:
         futures = {name: pool.submit(run_core, base / name, *rises) for name, rises in cases.items()}
         return {name: future.result() for name, future in futures.items()}
 
 
 # release 2 us after READY, to within one 20 ns step, and each edge at its segment's end after it
-@pytest.mark.parametrize("case, release_us", [("early", 5.5), ("latest", 42.0), ("glitch", 8.0)])
+@pytest.mark.parametrize("case, release_us", [("early", 5.5), ("latest", 87.0), ("glitch", 8.0)])
 def test_release_follows_ready(cores, case, release_us):
     figures = cores[case]
     print(f"{case}: release {figures['release_us']:.4f} us after EN")
@@ -103,7 +103,7 @@ def test_slopes_of_the_stand_in(cores, case):
 
 
 # READY that never rises, or so late that the second RST edge is past the run, prints no figure
-@pytest.mark.parametrize("rises_us", [(), (50.0,)])
+@pytest.mark.parametrize("rises_us", [(), (100.0,)])
 def test_late_or_missing_ready_fails(tmp_path, rises_us):
     with pytest.raises(ReportError, match="figure release_us is printed 0 times"):
         run_core(tmp_path, *rises_us)

@@ -12,7 +12,7 @@ from jinn_slope import bias, comparator, generate, report, solver
 from jinn_slope.comparator import ModelError
 from jinn_slope.cli import main
 from jinn_slope.lookup import Tables
-from jinn_slope.netlist import length_um
+from jinn_slope.netlist import flat_devices, length_um
 from jinn_slope.tables import TableError
 from jinn_slope.target import read_target
 
@@ -105,7 +105,9 @@ def test_vref_just_past_the_largest_pair(loop, scale):
     sigma = bias.offset_sigma_mv(loop.tables, loop.fit, typical, largest)
     vref = sigma * 3 / (bias.OFFSET_MODEL_MARGIN * bias.OFFSET_SHARE_OF_VREF * 1e3) * scale
     print(f"VREF {vref:.4f} V, largest pair {sigma:.4f} mV")
-    target = dataclasses.replace(loop.target, vref_v=vref)
+    # the largest pair is over the loop's share of the area, so the area budget is opened up
+    budget = dataclasses.replace(loop.target.budget, area_mm2=1.0)
+    target = dataclasses.replace(loop.target, vref_v=vref, budget=budget)
     if scale < 1:
         with pytest.raises(bias.BiasError, match=f"softstart_ramp.yaml: vref_v: no pair of at most {fingers}"):
             loop.run(target=target)
@@ -152,21 +154,104 @@ def test_corner_order_leaves_the_sizing(loop):
             loop.run(corners=corners, target=short)
 
 
+def least_margin(loop, sizing):
+    return min(bias.Loop(loop.tables, loop.sizing, sizing, corner, loop.ohm(corner)).small_signal()["pm_deg"]
+               for corner in loop.corners)
+
+
+def nmos_fingers(count):
+    return bias.device((bias.COMPENSATION_FINGER_UM, bias.COMPENSATION_L_UM, count), count)
+
+
+def opened(loop):
+    """The locked target with room for a loop that a moved limit makes larger than its area share."""
+    return dataclasses.replace(loop.target, budget=dataclasses.replace(loop.target.budget, area_mm2=1.0))
+
+
+# The locked sizing takes the largest plate and NMOS fingers beside it. One finger fewer misses, and
+# a target a hair past the reached margin takes one finger more.
 @pytest.mark.parametrize("step, more", [(-0.01, 0), (0.01, 1)])
 def test_fewest_compensation_fingers(loop, monkeypatch, step, more):
     chosen = loop.found["compensation"]
     reached = min(chosen["pm_deg"].values())
+    assert loop.found["mim"]["w_um"] == bias.mim_sides()[-1] and chosen["ng"] > 0
 
     # check one finger fewer misses
-    fewer = {**loop.found, "compensation": bias.device((bias.COMPENSATION_FINGER_UM, bias.COMPENSATION_L_UM, 1),
-                                                       chosen["ng"] - 1)}
-    below = min(bias.Loop(loop.tables, loop.sizing, fewer, corner, loop.ohm(corner)).small_signal()["pm_deg"]
-                for corner in loop.corners)
+    below = least_margin(loop, {**loop.found, "compensation": nmos_fingers(chosen["ng"] - 1)})
     print(f"{chosen['ng']} fingers reach {reached:.2f} degrees, one fewer {below:.2f}")
     assert below < bias.PHASE_MARGIN_DEG
 
     monkeypatch.setattr(bias, "PHASE_MARGIN_DEG", reached + step)
-    assert loop.run()["compensation"]["ng"] == chosen["ng"] + more
+    assert loop.run(target=opened(loop))["compensation"]["ng"] == chosen["ng"] + more
+
+
+# A target that the plate alone meets: the smallest plate that keeps it, one step smaller just misses,
+# and no NMOS fingers are drawn.
+def test_smallest_mim_plate(loop, monkeypatch):
+    sides = bias.mim_sides()
+    empty = {**nmos_fingers(1), "w_um": 0.0, "ng": 0}
+    target = least_margin(loop, {**loop.found, "compensation": empty, "mim": bias.mim(sides[len(sides) // 2])})
+    monkeypatch.setattr(bias, "PHASE_MARGIN_DEG", target - 0.001)
+    found = loop.run()
+    side = found["mim"]["w_um"]
+    smaller = least_margin(loop, {**found, "mim": bias.mim(round(side - bias.MIM_STEP_UM, 6))})
+    print(f"target {target - 0.001:.3f} degrees: plate {side:g} um, one step smaller {smaller:.3f} degrees")
+    assert found["compensation"]["ng"] == 0 and side == sides[len(sides) // 2]
+    assert smaller < target - 0.001 <= min(found["compensation"]["pm_deg"].values())
+    assert "XCX" not in generate.render({**loop.sizing, "bias": found}, "test", "test")["ss_bias"]
+
+
+# The MIM share just past and just inside the smallest plate's footprint
+@pytest.mark.parametrize("step, passes", [(-0.01, False), (0.01, True)])
+def test_mim_share_just_past_the_smallest_plate(loop, monkeypatch, step, passes):
+    footprint = bias.mim(bias.MIM_SMALLEST_UM)["footprint_um2"]
+    monkeypatch.setattr(bias, "MIM_SHARE_UM2", footprint + step)
+    print(f"share {footprint + step:.2f} um2 against {footprint:.2f} um2")
+    if passes:
+        assert bias.mim_sides() == [bias.MIM_SMALLEST_UM]
+        return
+    assert bias.mim_sides() == []
+    with pytest.raises(bias.BiasError, match="softstart_ramp.yaml: budget.area_mm2: no MIM plate"):
+        loop.run()
+
+
+def test_largest_mim_plate_fits_the_share():
+    side = bias.mim_sides()[-1]
+    assert bias.mim(side)["footprint_um2"] <= bias.MIM_SHARE_UM2
+    assert bias.mim(side + bias.MIM_STEP_UM)["footprint_um2"] > bias.MIM_SHARE_UM2
+    print(f"largest plate {side:g} um, {bias.mim(side)['footprint_um2']:.1f} um2 with its spacing")
+
+
+# Nothing meets the margin: the refusal names the same worst corner in both orders.
+def test_compensation_refused_in_both_corner_orders(loop, monkeypatch):
+    monkeypatch.setattr(bias, "COMPENSATION_FINGERS", range(0, 2))
+    monkeypatch.setattr(bias, "PHASE_MARGIN_DEG", 80.0)
+    found = set()
+    for corners in (loop.corners, loop.corners[::-1]):
+        with pytest.raises(bias.BiasError, match="with the largest compensation, less than 80") as refused:
+            loop.run(corners=corners)
+        found.add(str(refused.value).split(" at ")[1].split()[0])
+    worst = min(loop.found["compensation"]["pm_deg"], key=loop.found["compensation"]["pm_deg"].get)
+    print(f"refused at {found}")
+    assert found == {worst}
+
+
+# The gate area the solver states is the netlist's, each stacked and repeated device counted, and it is
+# refused a hair past the share that budget.area_mm2 gives the loop.
+@pytest.mark.parametrize("scale, passes", [(0.999, False), (1.001, True)])
+def test_gate_area_just_past_its_share(loop, scale, passes):
+    gate = loop.found["gate_um2"]
+    cells = [ROOT / "cells" / f"{cell}.spice" for cell in ("ss_bias", "ss_string", "ss_feed")]
+    drawn = sum(item["w"] * item["l"] for item in flat_devices(cells, "ss_bias_core") if "." not in item["name"])
+    assert gate == pytest.approx(drawn, abs=1e-6)
+    area = gate / bias.GATE_SHARE_OF_AREA * 1e-6 * scale
+    target = dataclasses.replace(loop.target, budget=dataclasses.replace(loop.target.budget, area_mm2=area))
+    print(f"{gate:.1f} um2 of gate, share {gate * scale:.1f} um2")
+    if passes:
+        assert loop.run(target=target)["gate_um2"] == gate
+        return
+    with pytest.raises(bias.BiasError, match=f"{loop.target.path}: budget.area_mm2: the bias loop's MOS devices"):
+        loop.run(target=target)
 
 
 @pytest.mark.parametrize("option", ["--tables", "--fit"])
@@ -242,7 +327,7 @@ def test_clamp_refuses_a_supply_below_its_floor():
 def test_start_level_just_past(loop, monkeypatch, step, same):
     highest = max(loop.found["start_level_pct"].values()) / 100
     monkeypatch.setattr(bias, "START_LEVEL", highest + step)
-    found = loop.run()
+    found = loop.run(target=opened(loop))
     print(f"limit {highest + step:.4f}: cap {max(found['start_level_pct'].values()):.2f} %")
     chosen = (found["start_reference"]["l_um"], found["start_mirror"]["copies"])
     assert (chosen == (loop.found["start_reference"]["l_um"], loop.found["start_mirror"]["copies"])) == same
@@ -297,11 +382,15 @@ def test_fewest_delay_fingers(loop):
 def test_ready_timing_against_the_hand_figure(loop):
     typical = bias.Loop(loop.tables, loop.sizing, loop.found, comparator.TYPICAL, loop.ohm(comparator.TYPICAL))
     small = typical.small_signal()
-    settling = math.log(loop.target.vref_v / 1e-3) / (2 * math.pi * small["unity_hz"])
+    settling = math.log(loop.target.vref_v / (bias.READY_SETTLE_MV * 1e-3)) / (2 * math.pi * small["unity_hz"])
     assert loop.found["settling_us"]["tt"] == pytest.approx(settling * 1e6, rel=1e-6)
     fingers = loop.found["delay"]["ng"]
     farads = 4.0e-15 * bias.DELAY_FINGER_UM * bias.DELAY_L_UM * fingers
-    hand = farads * comparator.TYPICAL.vddl / 2 / typical.nb_a
+
+    # the sink's current in strong inversion, W / L against NB's diode
+    ratio = (bias.DELAY_SINK[0] / bias.DELAY_SINK[1]) / (bias.SENSE_DIODE[0] / bias.SENSE_DIODE[1])
+    assert typical.delay_sink_a() == pytest.approx(typical.nb_a * ratio, rel=0.5)
+    hand = farads * comparator.TYPICAL.vddl / 2 / typical.delay_sink_a()
     delay = typical.delay_s(fingers)
     print(f"run-down {delay * 1e6:.2f} us, hand {hand * 1e6:.2f} us at 4 fF/um2; settling {settling * 1e6:.2f} us")
     assert delay == pytest.approx(hand, rel=0.5)
@@ -331,3 +420,16 @@ def test_start_up_with_a_weaker_shunt(tmp_path):
     assert found["weaker"]["ready_us"] == pytest.approx(found["shunt"]["ready_us"], rel=tolerance / 100)
     assert abs(found["weaker"]["settle_mv"] - found["shunt"]["settle_mv"]) <= bias.FIGURES["settle_mv"][1]
     assert abs(found["weaker"]["top_err_mv"] - found["shunt"]["top_err_mv"]) <= bias.FIGURES["top_err_mv"][1]
+
+
+# The output device's drain is VCAS less the cascode's VGS at the output current, and the device sits
+# above 0.1 V there at every corner.
+def test_output_drain_under_its_cascode(loop):
+    for corner in loop.corners:
+        item = bias.Loop(loop.tables, loop.sizing, loop.found, corner, loop.ohm(corner))
+        drain = item.output_drain()
+        found = bias.point(loop.tables, corner, "nmos", bias.CASCODE_N, corner.vdd - item.vsg - drain, drain,
+                           id_w=item.output_a / bias.CASCODE_N[0])
+        print(f"{corner.name}: drain {drain:.3f} V, VCAS {item.vcas:.3f} V")
+        assert drain + found["vgs"] == pytest.approx(item.vcas, abs=1e-5)
+        assert 0.1 < drain < item.vcas

@@ -25,19 +25,25 @@ def sizing():
     return size_block(read_target(TARGET), Tables(TABLES), comparator.read_fit(FIT), report.corners(LIMITS))
 
 
-# hand figure: the spread of 1/(R C) with the line-width delta on the bcs and wcs corners
+# Hand figure: the spread of 1/(R C) with the line-width delta on the bcs and wcs corners, the
+# comparators' load a share of the ramp's capacitance that the MIM corners leave alone, and the
+# slope centred so that the row's allowance on top puts both extremes on the row.
 def test_spread_against_the_hand_figure(sizing):
     cold, hot = -40 - 27, 85 - 27
-    fast = 1 / ((234 / 260) * (1 + 170e-6 * cold + 0.4e-6 * cold ** 2) * (2.012 / 2.048) * 0.9)
-    slow = 1 / ((286 / 260) * (1 + 170e-6 * hot + 0.4e-6 * hot ** 2) * (2.012 / 1.988) * 1.1)
-    centring = 2 / (fast + slow)
-    spread = (fast - slow) / (fast + slow) * 100
+    share = sizing["c2"]["load_farad"] / (sizing["c2"]["farad"] + sizing["c2"]["load_farad"])
+    fast = 1 / ((234 / 260) * (1 + 170e-6 * cold + 0.4e-6 * cold ** 2) * (2.012 / 2.048) * (1 - 0.1 * (1 - share)))
+    slow = 1 / ((286 / 260) * (1 + 170e-6 * hot + 0.4e-6 * hot ** 2) * (2.012 / 1.988) * (1 + 0.1 * (1 - share)))
+    ratio = slow * 1.25 / (fast * 0.75)
+    allowance = (ratio - 1) / (ratio + 1)
+    centring = 2 / (fast * (1 + allowance) + slow * (1 - allowance))
+    spread = max(fast * centring - 1, 1 - slow * centring) * 100
     slope = sizing["slope"]
-    print(f"hand: centring {centring:.4f}, spread {spread:.2f} %; solver: {slope['centring']:.4f}, "
-          f"{slope['spread_pct']:.2f} %")
+    print(f"hand: centring {centring:.4f}, spread {spread:.2f} %, allowance {allowance * 100:.2f} %; solver: "
+          f"{slope['centring']:.4f}, {slope['spread_pct']:.2f} %, {slope['allowance_pct']:.2f} %")
     assert slope["centring"] == pytest.approx(centring, abs=0.001)
     assert slope["spread_pct"] == pytest.approx(spread, abs=0.1)
-    assert slope["fast"] == pytest.approx(1 + spread / 100, abs=1e-3)
+    assert slope["allowance_pct"] == pytest.approx(allowance * 100, abs=0.05)
+    assert slope["fast"] * (1 + allowance) == pytest.approx(1.25, abs=1e-3)
 
 
 def test_typical_slopes_follow_the_units(sizing):
@@ -63,7 +69,8 @@ def test_one_tile_up_to_its_largest():
 def test_ten_picofarad_takes_two_tiles(sizing):
     c2 = sizing["c2"]
     assert c2["tiles"] == 2 and c2["w_um"] == c2["l_um"] <= 75.0
-    assert c2["farad"] == pytest.approx(10e-12, rel=1e-3)
+    assert c2["farad"] + c2["load_farad"] == pytest.approx(10e-12, rel=1e-3)
+    assert 0.15e-12 < c2["load_farad"] < 0.3e-12
 
 
 # string units and mirror stages
@@ -93,17 +100,19 @@ def test_prime_ratio_has_no_stages():
     assert solver.mirror_stages(41) is None and solver.mirror_stages(34) is None
 
 
-# the target's tolerance, just either side of what the passives need
-def test_slope_tolerance_just_inside(tmp_path):
-    text = (CASES / "tight_slope.yaml").read_text().replace("slope_pct: 24.2", "slope_pct: 24.21")
-    path = tmp_path / "target.yaml"
+# The target's tolerance, just either side of what the passives, the output conductance and A1's
+# offset need. tight_slope.yaml asks for 23.15 %, which leaves the first stage nothing.
+@pytest.mark.parametrize("tolerance, refused", [("23.15", True), ("23.16", False)])
+def test_slope_tolerance_either_side(tmp_path, tolerance, refused):
+    text = (CASES / "tight_slope.yaml").read_text().replace("slope_pct: 23.15", f"slope_pct: {tolerance}")
+    path = tmp_path / "tight_slope.yaml"
     path.write_text(text)
-    assert solver.solve(read_target(path))["slope"]["spread_pct"] < 22.21
-
-
-def test_slope_tolerance_just_past_is_refused():
-    with pytest.raises(SolverError, match="tight_slope.yaml: tolerance.slope_pct: the passives spread"):
-        solver.solve(read_target(CASES / "tight_slope.yaml"))
+    if refused:
+        with pytest.raises(SolverError, match="tight_slope.yaml: tolerance.slope_pct: the passives spread"):
+            solver.solve(read_target(path))
+    else:
+        slope = solver.solve(read_target(path))["slope"]
+        assert solver.OFFSET_SLOPE_ERROR_PCT < slope["random_3sigma_pct"] < solver.OFFSET_SLOPE_ERROR_PCT + 0.02
 
 
 # the commands, which write nothing on bad input

@@ -17,7 +17,7 @@ budget:
   area_mm2: 0.03
   shutdown_current_na: 50
 tolerance:
-  slope_pct: 24.2
+  slope_pct: 23.15
   slope_ratio_pct: 5
   trip_mv: 10
   step_mv: 2
