@@ -501,17 +501,28 @@ def size(sizing, tables, fit, corners, target, string_ohm):
         loops = [Loop(tables, sizing, bias, corner, string_ohm(corner)) for corner in corners]
         margin_of = lambda: {loop.corner.name: loop.small_signal()["pm_deg"] for loop in loops}
         choices = [(side, 0) for side in sides] + [(sides[-1], count) for count in COMPENSATION_FINGERS if count]
-        for side, count in choices:
+
+        def margins_with(choice):
+            side, count = choice
             bias["mim"] = mim(side)
-            if count:
-                bias["compensation"] = device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, count), count)
-            margins = margin_of()
-            if min(margins.values()) >= PHASE_MARGIN_DEG:
-                break
-        else:
+            bias["compensation"] = (device((COMPENSATION_FINGER_UM, COMPENSATION_L_UM, count), count) if count
+                                    else dict(trial["compensation"]))
+            return margin_of()
+
+        # the margin grows with the compensation, so the first choice that keeps it is found by halving
+        margins = margins_with(choices[-1])
+        if min(margins.values()) < PHASE_MARGIN_DEG:
             worst = min(margins, key=margins.get)
             raise BiasError(f"{where}: vref_v: A1 keeps {margins[worst]:.1f} degrees at {worst} with the largest "
                             f"compensation, less than {PHASE_MARGIN_DEG:g}")
+        low, high = -1, len(choices) - 1
+        while high - low > 1:
+            middle = (low + high) // 2
+            if min(margins_with(choices[middle]).values()) >= PHASE_MARGIN_DEG:
+                high = middle
+            else:
+                low = middle
+        margins = margins_with(choices[high])
         bias["mim"]["pf"] = {loop.corner.name: loop.mim_farad() * 1e12 for loop in loops}
         bias["mim"]["for"] = f"phase margin of at least {PHASE_MARGIN_DEG:g} degrees, over the loop's devices"
         bias["compensation"]["for"] = f"phase margin of at least {PHASE_MARGIN_DEG:g} degrees beside the largest MIM"
