@@ -185,11 +185,14 @@ def predict(sizing, tables, corners):
 SIGMA_FIGURES = {"unit_sigma_pct": ("%", 30.0, "pct")}
 
 
+def copy_sigma_pct(cells):
+    """Spread of one unit against the reference it copies, in %, as slope 1 sees it."""
+    return cells["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / cells["reference_units"])
+
+
 def predict_sigma(sizing):
     """Spread of one unit's current at tt, in %, with the mismatch of the reference it copies."""
-    array = sizing["array"]
-    sigma = array["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / array["reference_units"])
-    return {TYPICAL.name: {"unit_sigma_pct": sigma}}
+    return {TYPICAL.name: {"unit_sigma_pct": copy_sigma_pct(sizing["array"])}}
 
 
 def bench_reference(sizing):

@@ -177,8 +177,7 @@ def predict(sizing, tables, corners, string_ohm):
 def slope1_sigma_pct(sizing, vref):
     """Spread of slope 1 at tt, in %: A1's offset, the first stage's ratio and one unit against its reference."""
     offset = sizing["bias"]["pair"]["sigma_mv"] / (vref * 1e3) * 100
-    cells = sizing["array"]
-    unit = cells["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / cells["reference_units"])
+    unit = array.copy_sigma_pct(sizing["array"])
     return math.sqrt(offset ** 2 + sizing["feed"]["ratio_sigma_pct"] ** 2 + unit ** 2)
 
 

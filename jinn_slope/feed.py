@@ -151,11 +151,6 @@ def size(sizing, tables, fit, corners, limit):
     return feed
 
 
-def array_sigma_pct(cells):
-    """Spread of one array unit against the reference it copies, in %, as slope 1 sees it."""
-    return cells["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / cells["reference_units"])
-
-
 def split(sizing, tables, fit, corners):
     """The array and the first stage with the least gate area whose spreads share slope 1's budget.
 
@@ -177,7 +172,7 @@ def split(sizing, tables, fit, corners):
         if (cells["mirror"]["w_um"], cells["mirror"]["l_um"]) in seen:
             continue
         seen.add((cells["mirror"]["w_um"], cells["mirror"]["l_um"]))
-        rest = limit ** 2 - offset ** 2 - array_sigma_pct(cells) ** 2
+        rest = limit ** 2 - offset ** 2 - array.copy_sigma_pct(cells) ** 2
         if rest <= 0:
             continue
         try:

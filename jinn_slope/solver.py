@@ -2,6 +2,7 @@
 import json
 import math
 
+from jinn_slope import array
 from jinn_slope.files import replace_text
 from jinn_slope.target import implied_timing
 
@@ -254,8 +255,7 @@ def slope_extremes(sizing, target):
     slope = dict(sizing["slope"])
     offset = 3 * sizing["bias"]["pair"]["sigma_mv"] / (target.vref_v * 1e3) * 100
     first = 3 * sizing["feed"]["ratio_sigma_pct"]
-    cells = sizing["array"]
-    unit = 3 * cells["mirror"]["sigma_pct"] * math.sqrt(1 + 1 / cells["reference_units"])
+    unit = 3 * array.copy_sigma_pct(sizing["array"])
     random = math.sqrt(offset ** 2 + first ** 2 + unit ** 2)
     error = (OUTPUT_SLOPE_ERROR_PCT + random) / 100
     fast, slow = slope["fast"] / slope["centring"], slope["slow"] / slope["centring"]

@@ -26,7 +26,7 @@ def test_locked_target_sizes_the_feed():
     stage = sizing["feed"]
     print(stage)
     assert stage["pass_units"] == sizing["mirror"]["first"]
-    unit = feed.array_sigma_pct(sizing["array"])
+    unit = array.copy_sigma_pct(sizing["array"])
     offset = feed.solver.OFFSET_SLOPE_ERROR_PCT / 3
     assert (stage["ratio_sigma_pct"] ** 2 + unit ** 2 + offset ** 2) ** 0.5 <= sizing["slope"]["random_3sigma_pct"] / 3
     for name in ("pass_margin_mv", "sink_margin_mv"):

@@ -62,7 +62,7 @@ def sized(first_sigma, offset_mv=0.6):
 
 
 def first_stage_limit(offset_mv=0.6):
-    """First-stage sigma that puts the extremes exactly on the row, by hand."""
+    """First-stage sigma that puts the extremes exactly on the row, worked apart from the solver."""
     fast, slow = 1.2687, 0.8076
     allowance = solver.random_allowance(fast, slow, 25.0) * 100
     random = (allowance - solver.OUTPUT_SLOPE_ERROR_PCT) / 3
@@ -102,7 +102,7 @@ def test_locked_target_keeps_its_extremes_inside():
     slope = sizing["slope"]
     print(slope)
     first = 3 * sizing["feed"]["ratio_sigma_pct"]
-    unit = 3 * feed.array_sigma_pct(sizing["array"])
+    unit = 3 * array.copy_sigma_pct(sizing["array"])
     assert slope["first_stage_sized_3sigma_pct"] == pytest.approx(first, rel=1e-9)
     assert slope["unit_3sigma_pct"] == pytest.approx(unit, rel=1e-9)
     assert math.hypot(first, unit, solver.OFFSET_SLOPE_ERROR_PCT) <= slope["random_3sigma_pct"] * (1 + 1e-9)
