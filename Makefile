@@ -9,7 +9,7 @@ JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 TABLES := build/tables/manifest.json
 PELGROM := build/tables/pelgrom.json
 SIZING := build/sizing/softstart_ramp.json
-GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias ss_charge ss_core
+GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias ss_charge ss_core ss_cmp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
@@ -50,11 +50,12 @@ pelgrom-doc: $(PELGROM)
 	$(VENV)/bin/pip install --no-cache-dir -q -e ".[doc]"
 	$(PYTHON) -m jinn_slope.charts --pelgrom $(PELGROM) --out doc/figures
 
-# size the reference string, C2, the mirror stages, the current array, the switches on C2 and the bias loop
+# size the comparator, the reference string, C2, the mirror stages, the current array, the switches on C2 and the bias loop
 sizing: $(SIZING)
 
 $(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py jinn_slope/hold.py jinn_slope/feed.py jinn_slope/bias.py \
-		jinn_slope/charge.py jinn_slope/target.py jinn_slope/comparator.py cells/ss_cmp.spice \
+		jinn_slope/charge.py jinn_slope/target.py jinn_slope/comparator.py jinn_slope/area.py jinn_slope/generate.py \
+		$(wildcard jinn_slope/templates/*.j2) \
 		$(TABLES) $(PELGROM) | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
 

@@ -50,7 +50,7 @@ The solver picks one size for every mirror device from 1, 2, 2.5 and 5 um by 10,
 
 The solver then holds the cascode's VSD over 4 UT to at least 100 mV at every corner of the specification. The cascode's source sits at VDD less the mirror device's VSG, and its drain one VSG of the switch, with its body at VDD, above VSS. It also holds the change of a unit's current from RAMP at 0 V to VREF within 0.5 %: the switch and the cascode each divide the step by their gm/gds, and the mirror device turns what is left into current by its gds/ID.
 
-For the locked target (``make sizing``) the mirror devices are 2 um by 40 um, with 0.51 % a unit (1.38 % for the widest ratio at 3 sigma), and the smallest compliance margin is 621 mV at ss_cold_lowrc. The 1 um by 40 um unit (0.61 %) meets the ratio budget but would leave the first stage 0.60 % for slope 1, which its NMOS sink reaches only at twice the area.
+For the locked target (``make sizing``) the mirror devices are 5 um by 40 um, with 0.43 % a unit (1.16 % for the widest ratio at 3 sigma), and the smallest compliance margin is 690 mV at ss_cold_lowrc. The solver sizes the array unit and the first stage together for the least gate area within the mismatch allowance of slope 1 (2.58 % at 3 sigma, page "Reference path sizing", section "Slope budget"). The smaller comparator that the solver now sizes puts less of the ramp's capacitance outside C2, so the passives spread slope 1 more and leave less to the mismatch than with the earlier 2 um by 40 um unit.
 
 Figures
 -------

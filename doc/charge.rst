@@ -100,7 +100,7 @@ Predicted figures
 Hand calculation of slope 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A string unit of 2 um by 306.86 um is 260 Ohm x 306.86 / (2 + 0.012) plus two contact ends of 35 Ohm um over 2 um, which is 39.69 kOhm, so the ten units make R_STRING = 396.89 kOhm. Each tile of 57.05 um holds 1.5 fF/um2 x 3,255 um2 plus 40 aF/um x 228 um of edge, 4.891 pF, so C2 is 9.782 pF. Slope 1 is then 0.4 V / (396.89 kOhm x 42 x 9.782 pF) = 2.453 mV/us on C2 alone, which is what this bench sees, and 2.393 mV/us with the 0.244 pF of the four comparators' inputs that the block adds (page "Reference path sizing", section "Slope budget"). ``tests/test_charge.py`` holds the hand calculation and the prediction within 0.1 %, and runs the core at tt to hold every predicted figure of the bench within its tolerance.
+A string unit of 2 um by 306.815 um is 260 Ohm x 306.815 / (2 + 0.012) plus two contact ends of 35 Ohm um over 2 um, which is 39.68 kOhm, so the ten units make R_STRING = 396.83 kOhm. Each tile of 57.415 um holds 1.5 fF/um2 x 3,296 um2 plus 40 aF/um x 230 um of edge, 4.954 pF, so C2 is 9.908 pF. Slope 1 is then 0.4 V / (396.83 kOhm x 42 x 9.908 pF) = 2.422 mV/us on C2 alone, which is what this bench sees, and 2.393 mV/us with the 0.122 pF of the four comparators' inputs that the block adds (page "Reference path sizing", section "Slope budget"). ``tests/test_charge.py`` holds the hand calculation and the prediction within 0.1 %, and runs the core at tt to hold every predicted figure of the bench within its tolerance.
 
 Bench
 -----

@@ -147,13 +147,13 @@ The comparator is the only cell with a layout so far. Its layout is drawn from t
    * - R27
      - medium
      - The slope budget left out the comparators' input capacitance on SS_RAMP (four ss_cmp lower slope 1 by 2 %) and took the first mirror stage's spread as a constant 1 % where its sized sigma was 1.33 %. The slowest extreme then came to about 0.73 of the target at 3 sigma, which sign-off, with mismatch at tt only, cannot see.
-     - C2's prediction holds the comparators' input capacitance, read from the tables for the drawn comparator (244 fF at tt). The solver centres slope 1 so that the passives and a mismatch allowance put both extremes on the row (3.21 % for the locked target), gives the output conductance and A1's offset 0.5 % each, and sizes the array unit and the first stage together for the rest, in root sum of squares at 3 sigma. The array unit is now 2 by 40 um (0.51 %), the pass units 2 by 20 um and the NMOS sink one 10 by 40 um finger (0.68 % for the stage). The sizing file states both extremes and the margin, and a sizing outside the row is refused (page "Reference path sizing", section "Slope budget").
-     - ``make sizing`` puts slope 1 at +24.97 and -24.98 % at 3 sigma, 0.02 % inside the row. ``make check-predictions`` holds the slopes of ``benches/charge_cmp.sp`` (the core with four comparators on the ramp) to the prediction at the seven corners within 0.39 %, and slope 1's spread over 40 samples at tt (0.896 %) to its prediction (0.893 %) within 30 %. Forty samples estimate a spread within about 22 %, so the 0.02 % margin is a statement of the model, which the samples agree with. ``tests/test_slope_budget.py`` holds the allowance to a hand figure, the extremes just inside and just past the row, and the split between the array and the first stage in both orders.
+     - C2's prediction holds the comparators' input capacitance, read from the tables for the comparator that the solver sizes first (122 fF at tt). The solver centres slope 1 so that the passives and a mismatch allowance put both extremes on the row (3.08 % for the locked target), gives the output conductance and A1's offset 0.5 % each, and sizes the array unit and the first stage together for the rest, in root sum of squares at 3 sigma. The array unit is now 5 by 40 um, the pass units 2 by 20 um and the NMOS sink one 10 by 40 um finger. The sizing file states both extremes and the margin, and a sizing outside the row is refused (page "Reference path sizing", section "Slope budget").
+     - ``make sizing`` puts slope 1 at +24.93 and -24.96 % at 3 sigma, 0.04 % inside the row. ``make check-predictions`` holds the slopes of ``benches/charge_cmp.sp`` (the core with four comparators on the ramp) to the prediction at the seven corners within 0.32 %, and slope 1's spread over 40 samples at tt (0.839 %) to its prediction (0.842 %) within 30 %. Forty samples estimate a spread within about 22 %, so the 0.04 % margin is a statement of the model, which the samples agree with. ``tests/test_slope_budget.py`` holds the allowance to a hand figure, the extremes just inside and just past the row, and the split between the array and the first stage in both orders.
    * - R28
      - medium
      - The bias loop held 1,908 um2 of gate area (the NMOS compensation capacitor 900 um2) against its 1,300 um2 share, nothing predicted or checked the area, and with the comparator at 3,175 um2 the block came to about 36,000 um2 against the 30,000 um2 row.
-     - The compensation at X1 is a 34.8 um square cap_cmim over the loop (1.79 pF at tt) with 237.5 um2 of NMOS capacitor beside it. Miller compensation was not taken, because the path from X1 to the pass gate inverts with a gain of only about 0.4 and the path from X1 to the string top does not invert. A1's tail is a quarter pass unit, its pair four 5 by 10 um fingers and each load a stack of four 1 by 20 um devices, and the loop holds 1,276 um2 of gate area. The solver predicts every part's drawn area from the rules in "Reference path sizing", section "Area", and refuses a sizing whose sized parts exceed ``budget.area_mm2`` in placed area, or whose loop exceeds its share, naming that key.
-     - ``make sizing``: 24,761 um2 placed for the sized parts. The comparator's prediction, 3,261 um2, is within 2.7 % of its drawn 3,175 um2 (``tests/test_area.py``, tolerance 15 %). ``tests/test_area.py`` and ``tests/test_bias.py`` hold an area budget just past and just inside the sum and the loop's share, and ``make sizing`` of a 100 um2 budget is refused naming ``budget.area_mm2``. With the generator's trunks the sized parts take 31,477 um2 and the block with four drawn comparators 45,320 um2, so the area row stays in the pending list (jinn:block_area). The loop's rows are met on the schematic at the seven corners in ``signoff run signoff/softstart_ramp.toml`` (page "Bias loop (ss_bias)"), with READY at 43.6 to 68.5 us, slower than before, against the unmet bias_ready row, and bias_settle_mc at most 0.168 mV over the 40 samples.
+     - The compensation at X1 is a 34.8 um square cap_cmim over the loop (1.79 pF at tt) with 237.5 um2 of NMOS capacitor beside it. Miller compensation was not taken, because the path from X1 to the pass gate inverts with a gain of only about 0.4 and the path from X1 to the string top does not invert. A1's tail is a quarter pass unit, its pair four 5 by 10 um fingers and each load a stack of four 1 by 20 um devices, and the loop holds 1,276 um2 of gate area. The comparator is sized by the solver and drawn again in 818 um2 (page "Comparator (ss_cmp)"). The solver predicts every part's drawn area from the rules in "Reference path sizing", section "Area", in the style in which the comparator is drawn, and refuses a sizing whose block exceeds ``budget.area_mm2``, or whose loop exceeds its share, naming that key.
+     - ``make sizing``: 22,947 um2 for the block, without the wiring between its parts. The comparator's prediction, 719 um2, is 12 % under its drawn 818 um2 (``tests/test_area.py``, tolerance 15 %). ``tests/test_area.py`` and ``tests/test_bias.py`` hold an area budget just past and just inside the block's sum and the loop's share, and ``make sizing`` of a 100 um2 or a 15,000 um2 budget is refused naming ``budget.area_mm2``. The area row itself waits for the block's layout in the pending list. The loop's rows are met on the schematic at the seven corners in ``signoff run signoff/softstart_ramp.toml`` (page "Bias loop (ss_bias)"), with READY at 43.6 to 68.5 us, slower than before, against the unmet bias_ready row, and bias_settle_mc at most 0.168 mV over the 40 samples.
 
 Deviation from the plan
 -----------------------

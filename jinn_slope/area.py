@@ -5,17 +5,23 @@ from pathlib import Path
 
 from jinn_slope.netlist import NetlistError, devices, flat_devices
 
-# HV PCell: Activ between and beside the gates, with its contact column
-DIFFUSION_UM = 0.36
+# HV PCell: a device is ng (L + 0.38) + 0.30 um long and its finger width tall
+DIFFUSION_UM = 0.38
+DEVICE_EDGE_UM = 0.30
 
-# Layout generator: units side by side in rows, each row between a drain channel and a gate channel
-# (two drain tracks and one gate track over the first of each), regions in guard rings, and one
-# vertical trunk a net beside the regions
-UNIT_GAP_UM = 1.0
-ROW_OVERHEAD_UM = 4.4
-RING_UM = 0.5 + 1.0
-REGION_GAP_UM = 3.5
-TRUNK_PITCH_UM = 0.8
+# Layout generator: devices side by side in rows, one Metal2 track a net running over them, a gate strap
+# above each row, regions in guard rings, and Metal3 trunks over the devices
+UNIT_GAP_UM = 0.34
+STRAP_UM = 0.41
+ROW_GAP_UM = 0.77
+TRACK_PITCH_UM = 0.5
+TRACK_PAD_UM = 0.29
+TRACKS_A_DEVICE = 3
+RING_UM = 0.4 + 0.5
+WELL_GAP_UM = 1.24
+SUPPLY_WELL_GAP_UM = 3.04
+OUTLINE_UM = 0.62
+TRUNK_PITCH_UM = 0.5
 
 # rppd: a contact head at each end of a body, and the bodies of a string side by side with their
 # salicide block between them
@@ -36,7 +42,6 @@ LOGIC_UM2 = 800.0
 # parts of the core whose MOS devices are placed together, and the instances of ss_bias_core that
 # belong to other parts
 MOS_PARTS = {"first_stage": "ss_feed", "array": "ss_array", "switches": "ss_hold"}
-SIZED_PARTS = ("c2_and_string", "first_stage", "array", "switches", "bias_loop")
 OTHER_INSTANCES = ("XS.", "XF.")
 
 
@@ -45,9 +50,13 @@ class AreaError(Exception):
 
 
 def unit_um2(width, length, fingers):
-    """One device with its gap in a row and its share of the row's channels."""
-    along = fingers * length + (fingers + 1) * DIFFUSION_UM + UNIT_GAP_UM
-    return along * (width / fingers + ROW_OVERHEAD_UM)
+    """One device with its gap in a row and its share of the strap and the gap to the next row.
+
+    A short device still carries the tracks of its drain, gate and source, so its row is raised to them.
+    """
+    along = fingers * (length + DIFFUSION_UM) + DEVICE_EDGE_UM + UNIT_GAP_UM
+    height = max(width / fingers, TRACK_PAD_UM + TRACK_PITCH_UM * (TRACKS_A_DEVICE - 1))
+    return along * (height + STRAP_UM + ROW_GAP_UM)
 
 
 def region_um2(unit_area):
@@ -58,10 +67,12 @@ def region_um2(unit_area):
 
 
 def mos_um2(items):
-    """Placed area of MOS devices and the area of their trunks.
+    """Placed area of MOS devices and the area their trunks add.
 
-    One region a kind and body net, the regions stacked, and one trunk for each net but the supplies
-    along the stack. items are (model, width, length, fingers, body, nets), width in um over all fingers.
+    One region a kind and body net, the regions stacked from the PMOS wells down, with the n-well's
+    margin around the stack. The Metal3 trunks run over the devices and add width only where they do
+    not fit over the widest region. items are (model, width, length, fingers, body, nets), width in um
+    over all fingers.
     """
     regions, nets = {}, set()
     for model, width, length, fingers, body, terminals in items:
@@ -70,10 +81,15 @@ def mos_um2(items):
         nets.update(net for net in terminals if net not in SUPPLIES)
     if not regions:
         return {"placed": 0.0, "trunks": 0.0}
-    areas = [region_um2(value) for value in regions.values()]
+    order = sorted(regions, key=lambda key: key[0] != "sg13_hv_pmos")
+    areas = [region_um2(regions[key]) for key in order]
     side = max(math.sqrt(value) for value in areas)
-    height = sum(value / side for value in areas) + REGION_GAP_UM * (len(areas) - 1)
-    return {"placed": side * height, "trunks": len(nets) * TRUNK_PITCH_UM * height}
+    gaps = sum(SUPPLY_WELL_GAP_UM if upper[0] == lower[0] == "sg13_hv_pmos" else WELL_GAP_UM
+               for upper, lower in zip(order, order[1:]))
+    height = sum(value / side for value in areas) + gaps + 2 * OUTLINE_UM
+    width = side + 2 * OUTLINE_UM
+    extra = max(0.0, len(nets) * TRUNK_PITCH_UM - side)
+    return {"placed": width * height, "trunks": extra * height}
 
 
 def items_of(found):
@@ -113,7 +129,7 @@ def loop_items(paths):
             and not any(item["name"].startswith(f"XC.{prefix}") for prefix in OTHER_INSTANCES)]
 
 
-def block_um2(sizing, folder, comparator_path, comparators=4):
+def block_um2(sizing, folder, comparators=4):
     """Placed and trunk area of each part of the block, from the generated netlists in folder."""
     folder = Path(folder)
     string, c2 = sizing["string"], sizing["c2"]
@@ -127,30 +143,27 @@ def block_um2(sizing, folder, comparator_path, comparators=4):
     plates = [entry for entry in (sizing["bias"].get("mim"),) if entry]
     plate = sum(mim_um2(1, math.sqrt(entry["w_um"] * entry["l_um"])) for entry in plates)
     parts["bias_loop"] = {"placed": max(loop["placed"], plate), "trunks": loop["trunks"]}
-    cell = netlist_um2(comparator_path, "ss_cmp")
+    cell = netlist_um2(folder / "ss_cmp.spice", "ss_cmp")
     parts["comparators"] = {name: comparators * value for name, value in cell.items()}
     parts["logic"] = {"placed": LOGIC_UM2, "trunks": 0.0}
     return {"parts": parts,
-            "sized_placed": sum(parts[name]["placed"] for name in SIZED_PARTS),
-            "sized": sum(sum(parts[name].values()) for name in SIZED_PARTS),
             "total": sum(sum(value.values()) for value in parts.values()),
             "loop_gate_um2": sum(item["w"] * item["l"] for item in items)}
 
 
-def predict(sizing, texts, comparator_path, target):
-    """Area of the sizing from its netlists, refused when the parts that the solver sizes exceed the budget.
+def predict(sizing, texts, target):
+    """Area of the sizing from its netlists, refused when the block exceeds budget.area_mm2.
 
-    The refusal holds the placed area of those parts (devices, their spacing and guard rings) to
-    budget.area_mm2. Their trunks, the comparators (the drawn cell) and the logic (an estimate) are in
-    the block's total, which is reported beside it.
+    The block is every part that the solver sizes, with its devices, spacing, guard rings and trunks,
+    and the logic's estimate. The wiring between the parts is not in it.
     """
     with tempfile.TemporaryDirectory() as folder:
         for cell, text in texts.items():
             (Path(folder) / f"{cell}.spice").write_text(text)
-        found = block_um2(sizing, folder, comparator_path)
+        found = block_um2(sizing, folder)
     budget = target.budget.area_mm2 * 1e6
-    if found["sized_placed"] > budget:
-        parts = ", ".join(f"{name} {found['parts'][name]['placed']:.0f}" for name in SIZED_PARTS)
-        raise AreaError(f"{target.path}: budget.area_mm2: the sized parts take {found['sized_placed']:.0f} um2 "
-                        f"placed ({parts}), more than {budget:.0f} um2")
+    if found["total"] > budget:
+        parts = ", ".join(f"{name} {sum(value.values()):.0f}" for name, value in found["parts"].items())
+        raise AreaError(f"{target.path}: budget.area_mm2: the block takes {found['total']:.0f} um2 ({parts}), "
+                        f"more than {budget:.0f} um2")
     return found

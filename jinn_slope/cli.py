@@ -139,14 +139,19 @@ def check_predictions(arguments):
     return 0
 
 
-COMPARATOR = "cells/ss_cmp.spice"
-
-
-def size_block(target, tables, fit, corners, comparator_path=COMPARATOR):
+def size_block(target, tables, fit, corners):
     """Every sized part of the block, each step on the parts before it."""
     from jinn_slope import array, bias, charge, comparator, feed, hold, solver
 
-    sizing = solver.solve(target, comparator.ramp_load_farad(tables, comparator_path, comparator.TYPICAL))
+    # the comparator first, because its input pair loads the ramp, with A1's offset at its allowance
+    allowance = bias.OFFSET_SHARE_OF_VREF * target.vref_v * 1e3 / comparator.SIGMA_COUNT
+    try:
+        chosen = comparator.size(tables, fit, corners, target, allowance)
+    except comparator.SizeError as error:
+        raise solver.SolverError(str(error)) from None
+    load = comparator.ramp_load_farad(tables, comparator.model_sizes(chosen["cell"]), comparator.TYPICAL)
+    sizing = solver.solve(target, load)
+    sizing["comparator"] = comparator.entry(chosen, allowance)
     try:
         try:
             sizing["array"], sizing["feed"] = feed.split(sizing, tables, fit, corners)
@@ -155,10 +160,11 @@ def size_block(target, tables, fit, corners, comparator_path=COMPARATOR):
         sizing["hold"] = hold.size(sizing, tables, corners, target.vref_v)
         ohm = solver.Reference.of(sizing).ohm_at
         sizing["bias"] = bias.size(sizing, tables, fit, corners, target, ohm)
+        comparator.hold_trip(sizing["comparator"], sizing["bias"]["pair"]["sigma_mv"], target)
         sizing["slope"] = solver.slope_extremes(sizing, target)
         sizing["charge"] = charge.size(sizing, tables, corners, target, ohm)
     except (array.ArrayError, feed.FeedError, hold.HoldError, bias.BiasError, charge.ChargeError,
-            solver.SolverError) as error:
+            solver.SolverError, comparator.SizeError) as error:
         # C2 sets the unit current that every later step sizes for, so an area budget that bounds C2 binds
         if sizing["c2"]["bound_by"] != "budget.area_mm2":
             raise
@@ -194,7 +200,7 @@ def size(arguments):
         return 2
     try:
         texts = generate.render(sizing, arguments.out, "jinn-slope size")
-        sizing["area_um2"] = area.predict(sizing, texts, COMPARATOR, target)
+        sizing["area_um2"] = area.predict(sizing, texts, target)
     except (generate.GenerateError, area.AreaError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
@@ -233,14 +239,18 @@ def size(arguments):
           f"ratio error {max(path['ratio_3sigma_pct']):.2f} % at 3 sigma, steering step "
           f"{max(abs(value) for steps in path['step_mv'].values() for value in steps):.3f} mV at most, "
           f"{path['area_um2']['total']:.0f} um2 of devices")
+    part = sizing["comparator"]
+    devices = part["devices"]
+    print(f"comparator: pair {devices['XM1']['w_um']:g} by {devices['XM1']['l_um']:g} um, loads {devices['XN1']['w_um']:g} "
+          f"by {devices['XN1']['l_um']:g} um, tail of {part['tail_units']} units, trip {part['trip_3sigma_mv']:.2f} mV at "
+          f"3 sigma with A1's offset, {part['gate_um2']:.0f} um2 of gate")
     slope = sizing["slope"]
     print(f"slope budget: slope 1 at {slope['fastest_3sigma_pct']:+.2f} and {slope['slowest_3sigma_pct']:+.2f} % at the "
           f"extremes with A1's offset, the first stage and an array unit at 3 sigma "
           f"({slope['sized_3sigma_pct']:.2f} %), {slope['margin_pct']:.2f} % left to the row")
     found = sizing["area_um2"]
     print(f"area: {', '.join(f'{name} {sum(value.values()):.0f}' for name, value in found['parts'].items())} um2 "
-          f"with trunks; the sized parts {found['sized_placed']:.0f} um2 placed ({found['sized']:.0f} um2 with trunks), "
-          f"the block {found['total']:.0f} um2")
+          f"with trunks, the block {found['total']:.0f} um2 against {target.budget.area_mm2 * 1e6:.0f} um2")
     print(f"size: wrote {arguments.out}")
     return 0
 

@@ -7,7 +7,7 @@ import jinja2
 from jinn_slope.files import replace_text
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed", "ss_bias", "ss_charge", "ss_core")
+CELLS = ("ss_string", "ss_c2", "ss_array", "ss_hold", "ss_feed", "ss_bias", "ss_charge", "ss_core", "ss_cmp")
 
 
 class GenerateError(Exception):
@@ -22,7 +22,7 @@ def read_sizing(path):
         raise GenerateError(f"{path}: {error.strerror}; run 'make sizing' first") from None
     except ValueError as error:
         raise GenerateError(f"{path}: not JSON ({error})") from None
-    for key in ("string", "c2", "array", "mirror", "hold", "feed", "bias", "charge"):
+    for key in ("string", "c2", "array", "mirror", "hold", "feed", "bias", "charge", "comparator"):
         if not isinstance(sizing, dict) or not isinstance(sizing.get(key), dict):
             raise GenerateError(f"{path}: key '{key}' is missing")
     return sizing
@@ -104,6 +104,7 @@ def render(sizing, sizing_path, command):
         ports = {"enables": enables, "complements": [f"{name}B" for name in enables]}
         values["ss_charge"] = ports
         values["ss_core"] = {**ports, "copies": sizing["bias"]["copies"]}
+        values["ss_cmp"] = {"d": {name: sized(entry) for name, entry in sizing["comparator"]["devices"].items()}}
     except (KeyError, TypeError, ValueError) as error:
         raise GenerateError(f"{sizing_path}: key {error} is missing or garbled") from None
     return {cell: environment.get_template(f"{cell}.spice.j2").render(command=command, sizing_path=sizing_path,

@@ -50,8 +50,8 @@ class SolverError(Exception):
     pass
 
 
-def on_grid(value):
-    return round(value / GRID_UM) * GRID_UM
+def up_to_grid(value):
+    return math.ceil(value / GRID_UM - 1e-9) * GRID_UM
 
 
 def rppd_ohm(width, length, sheet="typ", temperature=NOMINAL_C, delta=0.0):
@@ -205,7 +205,8 @@ def solve(target, load_farad=0.0):
         contacts = 2 * RPPD_CONTACT_OHM_UM / STRING_UNIT_W_UM
         if unit <= contacts:
             raise SolverError(f"{where}: vref_v: a string unit of {unit:.3g} Ohm is below its contact resistance")
-        moved = on_grid((unit - contacts) * (STRING_UNIT_W_UM + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM["typ"])
+        # round the unit up, so that the string's current never passes the units' share of the budget
+        moved = up_to_grid((unit - contacts) * (STRING_UNIT_W_UM + RPPD_WIDTH_OFFSET_UM) / RPPD_SHEET_OHM["typ"])
         settled = abs(moved - length) < GRID_UM / 2
         length = moved
         if settled:

@@ -6,12 +6,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "layout")]
 
-from drawing import Block, LayoutError, Region, Row, Unit  # noqa: E402
+from drawing import Block, LayoutError, Region, Row, Unit, fit, pack, row_width  # noqa: E402
 from jinn_slope.netlist import NetlistError, devices, ports  # noqa: E402
 
 KIND = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}
 MOVING = ("D1", "D2", "O2", "OUT", "S", "INP", "PL")
-TRUNKS = ("D1", "IBIAS", "D2", "VCAS", "O2", "EN", "OUT", "XM", "INP", "XA", "INN", "XL", "S", "PB", "PL")
 
 
 def split(device, parts, tag=None):
@@ -23,53 +22,96 @@ def split(device, parts, tag=None):
                  {"D": drain, "G": gate, "S": source, "B": body}, tag) for _ in range(parts)]
 
 
+def chunks(device, width, layout):
+    """Units of as many fingers as fit in width, the last one taking the rest."""
+    drain, gate, source, body = device["nets"]
+    finger = device["w"] / device["ng"]
+
+    def unit(fingers):
+        made = Unit(device["name"], KIND[device["model"]], finger * fingers, device["l"], fingers,
+                    {"D": drain, "G": gate, "S": source, "B": body})
+        made.build(layout)
+        return made
+
+    one = unit(1)
+    pitch = one.columns[1].center().x - one.columns[0].center().x
+    most = max(1, min(device["ng"], int((width - one.width) / pitch + 1e-6) + 1))
+    counts = [most] * (device["ng"] // most) + ([device["ng"] % most] if device["ng"] % most else [])
+    return [unit(count) for count in counts]
+
+
 def dummy(device, net):
     finger = device["w"] / device["ng"]
     return Unit("dummy", KIND[device["model"]], finger, device["l"], 1, {"D": net, "G": net, "S": net, "B": net}, "dummy")
 
 
-def floorplan(items):
+def floorplan(items, layout):
     found = {device["name"]: device for device in items}
 
-    def take(name, parts=1):
+    def device(name):
         if name not in found:
             raise LayoutError(f"the schematic has no device {name}")
-        return split(found[name], parts)
+        return found[name]
 
-    # input pair, ABBA over BAAB with a dummy at each end
-    a, b = take("XM1", 4), take("XM2", 4)
-    ends = [dummy(found["XM1"], "VDD") for _ in range(4)]
-    pair_top = [ends[0], a[0], b[0], b[1], a[1], ends[1]]
-    pair_bottom = [ends[2], b[2], a[2], a[3], b[3], ends[3]]
+    def take(name, parts=1):
+        units = split(device(name), parts)
+        for unit in units:
+            unit.build(layout)
+        return units
+
+    def spare(name):
+        unit = dummy(found[name], "VDD")
+        unit.build(layout)
+        return unit
+
+    def matched(first, second):
+        sizes = [tuple(found[name][key] for key in ("w", "l", "ng")) for name in (first, second) if name in found]
+        if len(sizes) == 2 and sizes[0] != sizes[1]:
+            raise LayoutError(f"{first} and {second} differ in size, so their units cannot share a centroid")
+
+    # input pair, ABBA in one row with a dummy at each end
+    matched("XM1", "XM2")
+    a, b = take("XM1", 2), take("XM2", 2)
+    pair = [spare("XM1"), a[0], b[0], b[1], a[1], spare("XM1")] + take("XPB")
+    tail = take("XPT")
 
     # loads interdigitated, AB over BA
+    matched("XN1", "XN2")
     load_a, load_b = take("XN1", 2), take("XN2", 2)
-    loads = [load_a[0], load_b[0], load_b[1], load_a[1]]
+    loads = [[load_a[0], load_b[0]], [load_b[1], load_a[1]]]
+    width = max(row_width(units) for units in [pair, tail] + loads)
 
-    pmos = Region("pmos", "ntap", "VDD", [Row(take("XPB") + take("XPT")), Row(pair_top), Row(pair_bottom)])
+    # bias mirrors off IBIAS in units as long as the rows allow
+    legs = pack(chunks(device("XNTM"), width, layout), width)
+    rows = loads + legs + pack(take("XNB") + take("XNTT") + chunks(device("XNLM"), width, layout), width)
+
+    # switches beside the legs they cut, where there is room
+    fit(rows, take("XNTS")[0], width, len(loads))
+    fit(rows, take("XNTC")[0], width, len(loads) + len(legs) - 1)
+    fit(rows, take("XNLS")[0], width, len(rows) - 1)
+
+    # Place the second stage beside the VDDL well. Its row shares one track grid with the VDDL row,
+    # which keeps O2 to a single short track.
+    second = take("XN5") + take("XN5S") + take("XNO")
+
+    pmos = Region("pmos", "ntap", "VDD", [Row(tail), Row(pair)])
+    nmos = Region("nmos", "ptap", "VSS", [Row(units) for units in rows] + [Row(second, indent=True)])
     logic = Region("logic", "ntap", "VDDL", [Row(take("XPL") + take("XP2") + take("XPU") + take("XPO"))])
-    # mirrors off IBIAS in fingers of the diode's width, one pair of fingers a row
-    tail, second = take("XNTM", 4), take("XNLM", 2)
-    nmos = Region("nmos", "ptap", "VSS", [
-        Row(take("XNTS") + take("XNTC") + take("XNLS") + take("XN5") + take("XN5S") + take("XNO")),
-        Row(loads[:2]),
-        Row(loads[2:]),
-        Row(take("XNB") + take("XNTT")),
-    ] + [Row([unit]) for unit in tail + second])
     placed = {unit.device for region in (pmos, logic, nmos) for row in region.rows for unit in row.units}
     missing = sorted(set(found) - placed)
     if missing:
         raise LayoutError(f"devices with no place in the floorplan: {', '.join(missing)}")
-    return [pmos, logic, nmos]
+    return [pmos, nmos], logic
 
 
 def build(netlist, gds):
     items = devices(netlist, "ss_cmp")
     names = ports(netlist, "ss_cmp")
     block = Block("ss_cmp", supplies=("VDD", "VDDL", "VSS"), moving=MOVING)
-    block.place(floorplan(items), region_gaps=(4.5, 2.5))
+    stack, corner = floorplan(items, block.layout)
+    block.place(stack, corner)
     block.draw_units()
-    block.draw_routing(names, TRUNKS)
+    block.draw_routing(names)
     block.draw_rings()
     block.finish()
     missing = sorted(set(names) - {net for _, net in block.labels})
@@ -80,7 +122,9 @@ def build(netlist, gds):
     partial = gds.with_suffix(".partial.gds")
     block.layout.write(str(partial))
     os.replace(partial, gds)
-    print(f"ss_cmp: {len(items)} devices, {block.width:.1f} x {block.height:.1f} um, written to {gds}")
+    box = block.outline
+    print(f"ss_cmp: {len(items)} devices, {box.width():.2f} x {box.height():.2f} um = {box.area():.1f} um2, "
+          f"written to {gds}")
 
 
 netlist = globals().get("netlist", str(ROOT / "cells" / "ss_cmp.spice"))

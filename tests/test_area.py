@@ -36,9 +36,11 @@ def with_area(target, area_mm2):
     return dataclasses.replace(target, budget=dataclasses.replace(target.budget, area_mm2=area_mm2))
 
 
-# hand figure: four 10 um gates with five diffusions and a gap, by the finger and the row's channels
+# hand figures: four 10 um fingers of 5 um with the strap and the row gap, and a short device raised to its
+# three tracks
 def test_unit_against_the_hand_figure():
-    assert area.unit_um2(20.0, 10.0, 4) == pytest.approx((40 + 5 * 0.36 + 1.0) * (5.0 + 4.4), rel=1e-12)
+    assert area.unit_um2(20.0, 10.0, 4) == pytest.approx((4 * 10.38 + 0.30 + 0.34) * (5.0 + 0.41 + 0.77), rel=1e-12)
+    assert area.unit_um2(0.5, 1.0, 1) == pytest.approx((1.38 + 0.30 + 0.34) * (0.29 + 1.0 + 0.41 + 0.77), rel=1e-12)
 
 
 def test_diffusion_against_the_kit_pcell():
@@ -49,25 +51,37 @@ def test_diffusion_against_the_kit_pcell():
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     length = float(result.stdout.split()[-1])
-    assert length == pytest.approx(4 * 10.0 + 5 * area.DIFFUSION_UM, abs=0.05)
+    assert length == pytest.approx(4 * (10.0 + area.DIFFUSION_UM) + area.DEVICE_EDGE_UM, abs=0.05)
 
 
-# supplies run in the rings, so only the other nets take trunks
-def test_trunks_leave_the_supplies_out():
+# one region inside the n-well's margin, its trunks over the devices
+def test_one_region_with_its_outline():
     items = [("sg13_hv_nmos", 5.0, 10.0, 1, "VSS", ["A", "B", "VSS"])]
-    region = area.region_um2(area.unit_um2(5.0, 10.0, 1))
+    side = area.region_um2(area.unit_um2(5.0, 10.0, 1)) ** 0.5
     found = area.mos_um2(items)
-    assert found["placed"] == pytest.approx(region, rel=1e-12)
-    assert found["trunks"] == pytest.approx(2 * area.TRUNK_PITCH_UM * region ** 0.5, rel=1e-12)
+    assert found["placed"] == pytest.approx((side + 2 * area.OUTLINE_UM) ** 2, rel=1e-12)
+    assert found["trunks"] == 0.0
+
+
+# trunks add width only when they do not fit over the devices, and the supplies take none
+@pytest.mark.parametrize("supply", [False, True])
+def test_trunks_past_the_width(supply):
+    nets = [f"N{index}" for index in range(60)]
+    items = [("sg13_hv_nmos", 1.0, 1.0, 1, "VSS", [net, "VSS" if supply else net, "VSS"]) for net in nets]
+    found = area.mos_um2(items)
+    side = area.region_um2(sum(area.unit_um2(1.0, 1.0, 1) for _ in nets)) ** 0.5
+    height = side + 2 * area.OUTLINE_UM
+    assert found["trunks"] == pytest.approx((60 * area.TRUNK_PITCH_UM - side) * height, rel=1e-12)
 
 
 def test_regions_by_kind_and_body():
     nmos = ("sg13_hv_nmos", 5.0, 10.0, 1, "VSS", ["A", "A", "VSS"])
     pmos = ("sg13_hv_pmos", 5.0, 10.0, 1, "VDD", ["A", "A", "VDD"])
     logic = ("sg13_hv_pmos", 5.0, 10.0, 1, "VDDL", ["A", "A", "VDDL"])
-    one = area.mos_um2([nmos])["placed"]
+    side = area.region_um2(area.unit_um2(5.0, 10.0, 1)) ** 0.5
     three = area.mos_um2([nmos, pmos, logic])["placed"]
-    assert three == pytest.approx(3 * one + 2 * area.REGION_GAP_UM * one ** 0.5, rel=1e-12)
+    height = 3 * side + area.SUPPLY_WELL_GAP_UM + area.WELL_GAP_UM + 2 * area.OUTLINE_UM
+    assert three == pytest.approx((side + 2 * area.OUTLINE_UM) * height, rel=1e-12)
 
 
 # C2 over the string: the larger of the two, in both orders
@@ -76,7 +90,7 @@ def test_c2_and_string_take_the_larger(tiles, side, string_wins):
     sizing = built()
     sizing = {**sizing, "c2": {**sizing["c2"], "tiles": tiles, "w_um": side, "l_um": side}}
     texts = generate.render(sizing, "sizing.json", "test")
-    found = area.predict(sizing, texts, COMPARATOR, with_area(read_target(TARGET), 1.0))
+    found = area.predict(sizing, texts, with_area(read_target(TARGET), 1.0))
     string = sizing["string"]
     plates = area.mim_um2(tiles, side)
     body = area.string_um2(string["units"], string["dummies"], string["w_um"], string["l_um"])
@@ -84,26 +98,27 @@ def test_c2_and_string_take_the_larger(tiles, side, string_wins):
     assert (body > plates) == string_wins
 
 
-# the area budget just past and just inside the sized parts' sum
+# the area budget just past and just inside the block's sum
 @pytest.mark.parametrize("scale, refused", [(0.9999, True), (1.0001, False)])
 def test_area_budget_either_side_of_the_sum(scale, refused):
     sizing = built()
     texts = generate.render(sizing, "sizing.json", "test")
     target = read_target(TARGET)
-    found = area.predict(sizing, texts, COMPARATOR, with_area(target, 1.0))
-    budget = with_area(target, found["sized_placed"] * scale * 1e-6)
+    found = area.predict(sizing, texts, with_area(target, 1.0))
+    budget = with_area(target, found["total"] * scale * 1e-6)
     if refused:
-        with pytest.raises(AreaError, match="softstart_ramp.yaml: budget.area_mm2: the sized parts take"):
-            area.predict(sizing, texts, COMPARATOR, budget)
+        with pytest.raises(AreaError, match="softstart_ramp.yaml: budget.area_mm2: the block takes"):
+            area.predict(sizing, texts, budget)
     else:
-        assert area.predict(sizing, texts, COMPARATOR, budget)["sized_placed"] == pytest.approx(found["sized_placed"])
+        assert area.predict(sizing, texts, budget)["total"] == pytest.approx(found["total"])
 
 
 def test_missing_comparator_netlist_fails(tmp_path):
     sizing = built()
     texts = generate.render(sizing, "sizing.json", "test")
-    with pytest.raises(AreaError, match="none.spice"):
-        area.predict(sizing, texts, tmp_path / "none.spice", with_area(read_target(TARGET), 1.0))
+    del texts["ss_cmp"]
+    with pytest.raises(AreaError, match="ss_cmp.spice"):
+        area.predict(sizing, texts, with_area(read_target(TARGET), 1.0))
 
 
 def test_netlist_with_no_mos_fails(tmp_path):

@@ -56,13 +56,14 @@ def test_missing_limits_fail(tmp_path):
 
 
 # figures printed by ngspice
-LOG = "idd_on_ua = 2.1\nidd_trickle_ua = 1.0e-01\nvsd_margin_160_mv = 530\nvsd_margin_0_mv = 342.5\n"
+LOG = ("trip1_mv = 0.75\ntrip3_mv = 2.49\nidd_on_ua = 2.1\nidd_trickle_ua = 1.0e-01\nvsd_margin_160_mv = 530\n"
+       "vsd_margin_0_mv = 342.5\n")
 
 
 def test_figures_are_read():
     figures = report.read_figures(LOG, comparator.FIGURES, "log")
-    assert figures == {"idd_on_ua": 2.1, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 530.0,
-                       "vsd_margin_0_mv": 342.5}
+    assert figures == {"trip1_mv": 0.75, "trip3_mv": 2.49, "idd_on_ua": 2.1, "idd_trickle_ua": 0.1,
+                       "vsd_margin_160_mv": 530.0, "vsd_margin_0_mv": 342.5}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -79,10 +80,10 @@ def test_missing_or_garbled_figures_fail(text, message):
 
 # tolerances, a case just past each in both senses
 def rows(idd, margin):
-    predicted = {"tt": {"idd_on_ua": idd, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": margin,
-                        "vsd_margin_0_mv": 300.0}}
-    simulated = {"tt": {"idd_on_ua": 2.0, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 500.0,
-                        "vsd_margin_0_mv": 300.0}}
+    predicted = {"tt": {"trip1_mv": 0.7, "trip3_mv": 2.5, "idd_on_ua": idd, "idd_trickle_ua": 0.1,
+                        "vsd_margin_160_mv": margin, "vsd_margin_0_mv": 300.0}}
+    simulated = {"tt": {"trip1_mv": 0.7, "trip3_mv": 2.5, "idd_on_ua": 2.0, "idd_trickle_ua": 0.1,
+                        "vsd_margin_160_mv": 500.0, "vsd_margin_0_mv": 300.0}}
     return {row["figure"]: row["met"] for row in report.compare(predicted, simulated)}
 
 
@@ -123,11 +124,11 @@ def test_bench_bias_is_the_model_bias():
     assert "ibias=25n" in BENCH.read_text() and IBIAS_A == 25e-9
 
 
-# hand figures: the drawn mirror ratios with IBIAS of 25 nA
+# hand figures: the drawn mirror ratios with IBIAS of 25 nA (trickle leg 0.2, full leg 4, second stage 3)
 def test_supply_currents_against_the_drawn_ratios():
     figures = comparator.predict(built(), SCHEMATIC, [TT])["tt"]
-    trickle = 25e-3 * (1 + 0.4 + 8 * 0.4)
-    enabled = 25e-3 * (1 + 8.4 + 8 * 8.4 + 2 * 4)
+    trickle = 25e-3 * (1 + 0.2 + 8 * 0.2)
+    enabled = 25e-3 * (1 + 4.2 + 8 * 4.2 + 2 * 3)
     print(f"trickle {figures['idd_trickle_ua']:.4f} uA against a hand figure of {trickle:.4f} uA, "
           f"enabled {figures['idd_on_ua']:.4f} uA against {enabled:.4f} uA")
     assert figures["idd_trickle_ua"] == pytest.approx(trickle, rel=0.15)
@@ -155,8 +156,8 @@ def test_check_passes_and_writes_its_reports(tmp_path):
     result = run_check(tmp_path)
     print(result.stdout[-3000:], result.stderr[-2000:])
     assert result.returncode == 0
-    assert "all 351 figures within tolerance" in result.stdout
-    for cell, count in (("ss_cmp", 28), ("ss_reference", 42), ("ss_cmp_offset", 1), ("ss_array", 28),
+    assert "all 365 figures within tolerance" in result.stdout
+    for cell, count in (("ss_cmp", 42), ("ss_reference", 42), ("ss_cmp_offset", 1), ("ss_array", 28),
                         ("ss_array_mismatch", 1), ("ss_hold", 14), ("ss_feed", 28), ("ss_feed_mismatch", 1),
                         ("ss_bias", 56), ("ss_bias_ac", 14), ("ss_bias_mismatch", 1),
                         ("ss_core", 105), ("ss_core_mismatch", 4), ("ss_core_cmp", 28)):
@@ -190,11 +191,11 @@ def test_garbled_fit_is_refused(tmp_path, text):
 
 
 # hand figure: the offset of "Comparator (ss_cmp)", section "Input offset", from the kit's per-device
-# parameters (4.5 and 7.0 mV um), the pair and load areas and a load-to-input gm ratio of 0.361
+# parameters (4.5 and 7.0 mV um), the pair and load areas (20 and 28 um2) and a load-to-input gm ratio of 0.488
 def test_offset_against_the_hand_figure():
     fit = comparator.read_fit(ROOT / "build" / "tables" / "pelgrom.json")
     predicted = comparator.predict_offset(built(), SCHEMATIC, fit)["tt"]["trip1_sigma_mv"]
-    hand = (2 * (4.5 / 40 ** 0.5) ** 2 + 2 * (0.361 * 7.0 / 32 ** 0.5) ** 2) ** 0.5
+    hand = (2 * (4.5 / 20 ** 0.5) ** 2 + 2 * (0.488 * 7.0 / 28 ** 0.5) ** 2) ** 0.5
     print(f"offset sigma {predicted:.3f} mV predicted, hand figure {hand:.3f} mV")
     assert predicted == pytest.approx(hand, rel=0.1)
 
@@ -222,10 +223,10 @@ def test_bench_without_a_figure_fails(tmp_path):
 
 
 def test_refused_prediction_is_a_failed_row():
-    predicted = {"tt": {"idd_on_ua": comparator.ModelError("ss_cmp tt: idd_on_ua: refused"),
+    predicted = {"tt": {"trip1_mv": 0.7, "trip3_mv": 2.5, "idd_on_ua": comparator.ModelError("ss_cmp tt: idd_on_ua: refused"),
                         "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 500.0, "vsd_margin_0_mv": 300.0}}
-    simulated = {"tt": {"idd_on_ua": 2.0, "idd_trickle_ua": 0.1, "vsd_margin_160_mv": 500.0,
-                        "vsd_margin_0_mv": 300.0}}
+    simulated = {"tt": {"trip1_mv": 0.7, "trip3_mv": 2.5, "idd_on_ua": 2.0, "idd_trickle_ua": 0.1,
+                        "vsd_margin_160_mv": 500.0, "vsd_margin_0_mv": 300.0}}
     found = {row["figure"]: row for row in report.compare(predicted, simulated)}
     assert found["idd_on_ua"]["met"] is False and "refused" in found["idd_on_ua"]["refused"]
     assert found["idd_trickle_ua"]["met"] is True

@@ -114,8 +114,8 @@ def test_locked_target_keeps_its_extremes_inside():
 def test_comparator_load_against_the_bench():
     tables, _ = built()
     load = comparator.ramp_load_farad(tables, ROOT / "cells" / "ss_cmp.spice", comparator.TYPICAL)
-    print(f"load {load * 1e15:.1f} fF; the four-comparator bench drew 213 fF at tt")
-    assert 213e-15 * 0.9 < load < 213e-15 * 1.3
+    print(f"load {load * 1e15:.1f} fF; the four-comparator bench drew 107 fF at tt")
+    assert 107e-15 * 0.9 < load < 107e-15 * 1.3
 
 
 def test_load_lowers_c2_and_keeps_the_unit_current():

@@ -70,7 +70,7 @@ def test_ten_picofarad_takes_two_tiles(sizing):
     c2 = sizing["c2"]
     assert c2["tiles"] == 2 and c2["w_um"] == c2["l_um"] <= 75.0
     assert c2["farad"] + c2["load_farad"] == pytest.approx(10e-12, rel=1e-3)
-    assert 0.15e-12 < c2["load_farad"] < 0.3e-12
+    assert 0.08e-12 < c2["load_farad"] < 0.2e-12
 
 
 # string units and mirror stages
@@ -147,8 +147,8 @@ def test_size_and_netlist_commands(tmp_path):
 @pytest.mark.parametrize("text, message", [
     ("{not json", "not JSON"),
     ("[]", "key 'string' is missing"),
-    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}, "bias": {}, "charge": {}}',
-     "missing or garbled"),
+    ('{"string": {}, "c2": {}, "array": {}, "mirror": {}, "hold": {}, "feed": {}, "bias": {}, "charge": {}, '
+     '"comparator": {}}', "missing or garbled"),
 ])
 def test_netlist_command_refuses_a_bad_sizing(tmp_path, capsys, text, message):
     path = tmp_path / "sizing.json"
