@@ -87,7 +87,7 @@ The solver searches three quantities together: the length of the pair (four fing
 
 For the target ``targets/softstart_ramp.yaml`` (``make sizing``) the solver chooses the sizes of the section "Circuit", with four full-leg units, three second-stage units and 222 um2 of gate in all. The trip reaches 7.80 mV at 3 sigma with A1's sized offset (0.597 mV at one sigma). The worst predicted trip is 2.38 mV (trip3 at ss_hot_highrc), and the offset term is 5.42 mV. If no design meets the budget, the solver stops with an error that names tolerance.trip_mv, and nothing is written.
 
-The table checks the solver's model at tt by hand. The solver column is ``Model`` and ``Trip`` of ``jinn_slope/comparator.py`` at tt, on the tables in ``build/tables`` and the sizes of ``cells/ss_cmp.spice``. The ngspice column is the schematic at tt, from the bench run of the section "Figures" or from the offset study of the section "Input offset".
+The table puts a hand calculation of each figure beside the solver's model at tt. The solver column is ``Model`` and ``Trip`` of ``jinn_slope/comparator.py`` at tt, on the tables in ``build/tables`` and the sizes of ``cells/ss_cmp.spice``. The ngspice column is the schematic at tt, from the bench run of the section "Figures" or from the offset study of the section "Input offset".
 
 .. list-table::
    :header-rows: 1

@@ -17,7 +17,7 @@ At 0.16 V input each input device carries half the tail. At 0 V input, with INN 
 
 The bench does not set the drain voltages of the NMOS legs, so the model takes fixed values from the operating point of the earlier, hand-sized schematic at tt: 0.45 V for XNTM, 0.49 V for XNTT and 0.46 V for XNLM. They were not read again for the sized cell, whose legs are 4 um long. The supply currents agree with ngspice within 1.1 % at every corner (table below).
 
-The trip error is the static trip point plus the delay of the first stage. Past the static point the first stage's output current gm (vin - vtrip) charges D2 from near VSS to the gate voltage at which XN5 carries the second stage's current, so the delay adds sqrt(2 C_D2 V_GS5 s / gm) at slope s. The static point is that gate voltage less the load diode's, over the first stage's gain. C_D2 holds the gate overlaps of XM2, XN2 and XN5 and the Cgg of XN5, not the junctions. The page "Comparator (ss_cmp)", section "Sizing", works the figure at tt by hand.
+The trip error is the static trip point plus the delay of the first stage. Past the static point the first stage's output current gm (vin - vtrip) charges D2 from near VSS to the gate voltage at which XN5 carries the second stage's current, so the delay adds sqrt(2 C_D2 V_GS5 s / gm) at slope s. The static point is that gate voltage less the load diode's, over the first stage's gain. C_D2 holds the gate overlaps of XM2, XN2 and XN5 and the Cgg of XN5, not the junctions. The page "Comparator (ss_cmp)", section "Sizing", gives the hand calculation of the figure at tt.
 
 Offset model
 ------------

@@ -291,23 +291,6 @@ def gate_um2(cell):
     return sum(item["w"] * item["l"] for item in cell.values())
 
 
-def tail_sigma_pct(model, fit):
-    """Spread of the full tail from the NMOS unit ratio and the PMOS copy ratio, in %.
-
-    The fit's A_VT and A_beta are pair figures, so one device takes half of their square.
-    """
-    _, leg, tail = model.tail(True)
-    terms = 0.0
-    for name, device, current in (("XNB", "nmos", IBIAS_A), ("XNTM", "nmos", leg), ("XPB", "pmos", leg),
-                                  ("XPT", "pmos", tail)):
-        size = model.cell[name]
-        point = model.gate(device, name, current)
-        threshold = point["gm_id"] * fit[device]["a_vt_mv_um"] * 1e-3
-        factor = fit[device]["a_beta_pct_um"] * 1e-2
-        terms += (threshold ** 2 + factor ** 2) / (2 * size["w"] * size["l"])
-    return math.sqrt(terms) * 100
-
-
 class Trip:
     """Trip error of the comparator on a rising ramp, from the tables.
 
@@ -384,17 +367,15 @@ def evaluate(tables, fit, corners, cell, points, budget=None, a1_sigma_mv=0.0):
 
 
 def figures(tables, fit, corners, cell, points):
-    """Every predicted figure of a sized comparator."""
+    """Every predicted figure of a sized comparator: the trips at the target's points and the bench's others."""
     sizes = model_sizes(cell)
     found = evaluate(tables, fit, corners, cell, points)
-    found["tail_sigma_pct"] = float(tail_sigma_pct(Model(tables, sizes, TYPICAL), fit))
     for corner in corners:
-        model = Model(tables, sizes, corner)
-        half = model.tail(True)[2] / 2
-        for name, value in (("idd_on_ua", model.idd_on()), ("idd_trickle_ua", model.idd_trickle()),
-                            ("vsd_margin_160_mv", model.margin(half, TAP_V)),
-                            ("vsd_margin_0_mv", model.margin(2 * half, 0.0))):
-            found.setdefault(name, {})[corner.name] = float(value)
+        for name, value in Model(tables, sizes, corner).figures().items():
+            if isinstance(value, ModelError):
+                raise value
+            if name not in BENCH_TRIPS:
+                found.setdefault(name, {})[corner.name] = value
     return found
 
 
@@ -422,7 +403,7 @@ def size(tables, fit, corners, target, a1_sigma_mv):
         # second stage: fewest units that swing O2 within its share of the trip at the fastest slope
         second_units = None
         for count in SECOND_UNITS:
-            cell = cell_of(TAIL_COPIES, count, 1.0, PAIR_LENGTHS_UM[0], LOAD_LENGTHS_UM[0])
+            cell = cell_of(TAIL_UNITS[0], count, TRICKLE_WIDTHS_UM[0], PAIR_LENGTHS_UM[0], LOAD_LENGTHS_UM[0])
             slew = max(o2_slew_mv(Model(tables, model_sizes(cell), corner), slopes[1]) for corner in corners)
             if slew <= O2_SLEW_MV:
                 second_units = count
