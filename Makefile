@@ -9,7 +9,7 @@ JOBS ?= $(shell getconf _NPROCESSORS_ONLN)
 TABLES := build/tables/manifest.json
 PELGROM := build/tables/pelgrom.json
 SIZING := build/sizing/softstart_ramp.json
-GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias ss_charge ss_core ss_cmp
+GENERATED := ss_string ss_c2 ss_array ss_hold ss_feed ss_bias ss_charge ss_core ss_cmp ss_seq
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 export PDK := ihp-sg13g2
 
@@ -59,9 +59,11 @@ $(SIZING): targets/softstart_ramp.yaml jinn_slope/solver.py jinn_slope/array.py 
 		$(TABLES) $(PELGROM) | $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli size targets/softstart_ramp.yaml --out $(SIZING)
 
-# write the sized cells into build/netlist, and copy them into cells/ as the committed views
+# write the sized cells and the mapped sequencer into build/netlist, and copy them into cells/ as the
+# committed views
 netlist: $(SIZING)
 	$(PYTHON) -m jinn_slope.cli netlist $(SIZING) --out build/netlist
+	$(PYTHON) -m jinn_slope.cli synth rtl/softstart_seq.v --out build/netlist --pdk-root $(PDK_ROOT)
 
 views: netlist
 	cp $(GENERATED:%=build/netlist/%.spice) cells/

@@ -28,7 +28,7 @@ The comparator is the only cell with a layout so far. Its layout is drawn from t
      - high
      - A 100 ns POR_N pulse after DONE left C2 near 0.31 V with CMP1 to CMP3 still high. The edge-clocked flip-flops saw no edge, HOLD did not set and the ramp ran past VREF.
      - The latches are level-sensitive, and each sets while its comparator is high and the latch below it is set. RST is held until C2 is discharged (see R14).
-     - Not built yet. Sequencer Icarus tests with simultaneous edges and a comparator already high (order of work 5). Mode benches with 100 ns POR_N pulses, block at schematic level (order of work 6).
+     - Partly. ``tests/test_sequencer.py`` runs the RTL in Icarus with CMP1 and CMP2 rising together (case together), every comparator high at the release (high_at_release) and a 1 ns POR_N pulse after DONE with the comparators still high (pulse_done), and the chain sets in order in each (page "Sequencer (ss_seq)"). The mode benches with 100 ns POR_N pulses on the block at schematic level are not built yet (order of work 6).
    * - R4
      - high
      - At the slow corners a fixed 120 us run ends before trip3, so slope4 and ratio4 do not exist. Under c2_doubled S1 does not trip and the slope window is missing, which voids the run instead of failing a row.
@@ -83,7 +83,7 @@ The comparator is the only cell with a layout so far. Its layout is drawn from t
      - high
      - An unpowered CMP1 reads low, so READY and "CMP1 reads low" were met together and the start-up glitch of CMP1 set S1 after RST fell. Short POR_N pulses still released RST with C2 charged.
      - RST is released at least 2 us after the last of EN, POR_N and READY, from a delay cell. The latches are held clear while RST is asserted, and the CMP1 condition is dropped.
-     - Not built yet. Mode benches with EN after POR_N, both together and 100 ns POR_N pulses in segments 1 and 3 and after DONE, block at schematic level (order of work 6).
+     - Partly. The sequencer's Icarus cases por_first, en_first and ready_pulse release RST one delay after the last of EN, POR_N and READY, with a stand-in of the delay cell (page "Sequencer (ss_seq)"). The delay cell itself and the mode benches with EN after POR_N, both together and 100 ns POR_N pulses in segments 1 and 3 and after DONE, block at schematic level, are not built yet (order of work 6).
    * - R15
      - high
      - With input wells on their sources, powering comparators up and down kicked SS_RAMP by several millivolts, so step1 and step2 reached 4 to 6 mV against the 2 mV row.
@@ -183,7 +183,7 @@ The second review of the plan raised the four cases below. None of them was simu
      - Both thresholds are measured at the comparator output, ahead of the release delay. Pending row jinn:por_reference.
    * - S3
      - A very short POR_N or EN pulse clears the latches but may leave the RST delay capacitor above the lower threshold of its Schmitt trigger. RST then ends with the pulse and the ramp continues from where it was.
-     - Not built yet, listed in the pending list.
+     - Partly built. The sequencer stores the request until the delay cell reports its capacitor empty, and its Icarus cases delay_restart and pulse_done restart the delay after 1 ns and 100 ns POR_N pulses against a stand-in of the cell. The delay cell is not built yet, listed in the pending list.
      - The reset request is stored in an asynchronous latch that is cleared only once the delay capacitor is sensed discharged. The benches sweep the pulse width down to the shortest pulse that clears a latch. Pending row jinn:reset_pulse_width.
    * - S4
      - The por_bor block has no stated reference. Compared with VREF, which starts at 0 V before the bandgap is up, it releases POR_N at a low VDD.

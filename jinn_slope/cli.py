@@ -270,6 +270,23 @@ def netlist(arguments):
     return 0
 
 
+def synth(arguments):
+    from jinn_slope import synth as mapping
+
+    pdk_root = arguments.pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("jinn-slope: PDK_ROOT is not set and --pdk-root is not given", file=sys.stderr)
+        return 2
+    command = f"jinn-slope synth {arguments.rtl} --latch-map {arguments.latch_map} --out {arguments.out}"
+    try:
+        written = mapping.build(arguments.rtl, arguments.latch_map, pdk_root, arguments.work, arguments.out, command)
+    except mapping.SynthError as error:
+        print(f"jinn-slope: {error}", file=sys.stderr)
+        return 2
+    print(f"synth: wrote {written} and {Path(arguments.work) / 'softstart_seq.v'}")
+    return 0
+
+
 def device_limits(arguments):
     from jinn_slope import device_limits as limits
 
@@ -343,6 +360,13 @@ def main(argv=None):
     writer.add_argument("sizing")
     writer.add_argument("--out", default="build/netlist")
     writer.set_defaults(run=netlist)
+    mapper = commands.add_parser("synth", help="map the sequencer to sg13g2_stdcell and write its subcircuit")
+    mapper.add_argument("rtl")
+    mapper.add_argument("--latch-map", default="rtl/seq_latch_map.v")
+    mapper.add_argument("--out", default="build/netlist")
+    mapper.add_argument("--work", default="build/synth")
+    mapper.add_argument("--pdk-root")
+    mapper.set_defaults(run=synth)
     rating = commands.add_parser("device-limits", help="hold every gate voltage of a cell to its rating in every state")
     rating.add_argument("--deck", required=True)
     rating.add_argument("--schematic", required=True)

@@ -1,0 +1,123 @@
+Sequencer (ss_seq)
+==================
+
+The sequencer turns the four comparator outputs into the switch enables of the ramp. It is written in Verilog (``rtl/softstart_seq.v``), tested in Icarus, co-simulated in ngspice and mapped by Yosys to sg13g2_stdcell at 1.2 V. The mapped netlist ``cells/ss_seq.spice`` is the sequencer in the block's schematic, so LVS will compare the laid-out standard cells against the kit's own cell netlists. Every node of the sequencer swings within VDDL.
+
+Every state is held by a level-sensitive latch that sets while its condition is high and clears while its reset is low, with the reset taking priority. S1 sets while CMP1 is high, S2 while CMP2 is high and S1 is set, S3 while CMP3 is high and S2 is set, and HOLD while CMP4 is high and S3 is set. A latch never sets ahead of the one below it, so the slope cannot skip a segment, and chatter of a comparator once its latch is set changes nothing. The latches are cleared while RST is asserted.
+
+Reset and release
+-----------------
+
+RST is asserted at once when EN, POR_N or READY falls, and released once all three are high and the release-delay cell has timed its delay. A low input of any length sets the request latch, which discharges the delay capacitor (CHG low). The request is dropped only once the cell reports its capacitor empty, so even a pulse too short to discharge the capacitor restarts the delay from zero. RST then falls when the cell reports its capacitor full. The delay is at least 2 us at every corner, which lets the reset switch take C2 below 20 mV and lets CMP1 and CMP2 power up while the latches are still held clear.
+
+The delay cell (a unit current into a small capacitor, read by a Schmitt inverter on VDDL, and an empty sense) is not built yet. The tests and the co-simulation use a stand-in whose FULL follows CHG 2.5 us after it rises and EMPTY 50 ns after it falls, both inertial, so a shorter pulse of CHG never reaches FULL.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - EN, POR_N
+     - input
+     - Chip enable and power-on reset. A low of either asserts RST
+   * - READY
+     - input
+     - The bias loop has settled. A low asserts RST, and READY powers CMP1 and CMP2
+   * - CMP1 to CMP4
+     - input
+     - Comparator outputs, high once SS_RAMP is above the tap (VREF for CMP4)
+   * - FULL, EMPTY
+     - input
+     - From the release-delay cell: the capacitor has reached its Schmitt threshold, or is discharged
+   * - CHG
+     - output
+     - To the release-delay cell: high charges the capacitor, low discharges it
+   * - RST
+     - output
+     - Reset of C2 and of every latch
+   * - S1, S2, S3, HOLD
+     - output
+     - Latch states, labelled for the benches
+   * - DONE
+     - output
+     - Buffered copy of HOLD for the controller
+   * - E0 to E3, E0B to E3B
+     - output
+     - Steering enables and their complements. E0 is high from the release until HOLD, E1 to E3 while their latch is set and HOLD is not
+   * - CE1 to CE4
+     - output
+     - Comparator enables. CE1 and CE2 follow READY until S1 and S2 set, CE3 runs from S1 to S3 and CE4 from S2 to HOLD
+   * - VDDL, VSS
+     - supply
+     - Logic supply and ground
+
+At most two comparators are powered at any time. The others sit at their trickle current.
+
+E1 to E3, CE3 and CE4 each include the release (the inverse of RST) as well as their latches. The release falls ahead of the latches that it clears, so no enable can pulse while the latches clear in an order that their loads set. Without it CE3 of the mapped gates rose to 0.26 V for a moment when READY fell with S1 and S3 set (case same_row), because S3 cleared ahead of S1. Where two latches set at one instant (CMP3 and CMP4 high together), E3 still pulses for about 0.3 ns, as it does at zero width in the RTL.
+
+Mapping
+-------
+
+``make netlist`` runs ``jinn-slope synth rtl/softstart_seq.v``, which maps the RTL with Yosys against ``sg13g2_stdcell_typ_1p20V_25C.lib`` and writes ``build/netlist/ss_seq.spice``, with the mapped Verilog and the Yosys log in ``build/synth/``. ``make views`` copies the subcircuit into ``cells/``. Each latch of the RTL is the module ``seq_latch``, which ``rtl/seq_latch_map.v`` replaces by one ``sg13g2_dlhrq_1`` with D tied high. A latch inferred from the RTL alone maps to ``sg13g2_dlhq_1`` with its reset folded into D and GATE, and such a latch can catch a high D as its reset is released. The mapped sequencer has 28 cells (321.1 um2 of cell area in the Yosys statistics of ``make netlist``): five ``sg13g2_dlhrq_1``, one ``sg13g2_tiehi`` and 22 gates and buffers. Instances are named after the net on their output.
+
+Tests
+-----
+
+``tests/test_sequencer.py`` runs the RTL in Icarus against each stimulus in ``tests/cases/sequencer/``. A stimulus file gives, a row each, a time in ns and the levels of EN, POR_N, READY and CMP1 to CMP4 from that time. The testbench logs every output edge, and each case checks the rules below after every instant as well as the times of its own edges.
+
+- No more than two comparator enables are high.
+- Each steering enable is the complement of its pair.
+- S2 is never set without S1, S3 without S2, or HOLD without S3, and DONE equals HOLD.
+- While RST is asserted no latch and no steering enable is high, and while HOLD is set no steering enable is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - What it checks
+   * - normal
+     - RST falls 2.5 us after READY, and S1 to HOLD set at the comparator edges
+   * - por_first, en_first
+     - The delay runs from the last of EN, POR_N and READY in either order
+   * - ready_pulse
+     - A 1 us pulse of READY, shorter than the delay, releases nothing
+   * - delay_restart
+     - A 100 ns and a 1 ns POR_N low pulse during the delay each restart it
+   * - pulse_segment3
+     - A 100 ns POR_N low pulse in segment 3 clears S1 and S2, and the next ramp runs from the start
+   * - pulse_done
+     - A 1 ns POR_N low pulse after DONE clears HOLD while the comparators are still high
+   * - together
+     - CMP1 and CMP2 rising together set S1 and S2, and CMP1 chattering after S1 clears nothing
+   * - out_of_order
+     - CMP2 before CMP1 and CMP4 before CMP3, each latch waits for the one below it
+   * - high_at_release
+     - Every comparator high at the release runs the chain through to HOLD
+   * - en_off
+     - EN and READY falling after DONE clear every latch, and the block starts again
+
+   * - por_pulse
+     - A 100 ns POR_N low pulse 20 us into segment 1 restarts the delay
+   * - same_row
+     - CMP1 and CMP2 rising together, and READY falling after HOLD, which clears every latch
+   * - en_glitch
+     - A 20 ns EN low glitch in segment 2 is stored as a reset request, and S1 sets again once RST is released because CMP1 is still high
+
+A garbled stimulus (a short row, a level other than 0 or 1, time running backwards, a time with a unit, no rows) and a missing one stop the run with the file and line. ``tests/test_synth.py`` maps the RTL and holds the ports to the RTL's order and every latch to ``sg13g2_dlhrq_1``, and checks that a cell outside the kit, two ports on one net, a garbled or missing Yosys netlist, a missing liberty file and RTL that does not parse each stop the mapping with nothing written.
+
+Co-simulation
+-------------
+
+``tests/test_cosim.py`` runs every stimulus again in ngspice on ``benches/seq_cosim.sp``. The deck drives the inputs as PWL sources at VDDL = 1.2 V with 1 ns edges and holds two sequencers on them: the RTL through ``d_cosim``, built by Verilator with ngspice's ``vlnggen`` script in the run folder, and the mapped ``cells/ss_seq.spice`` on the kit's standard cells at tt. Each has its own stand-in of the delay cell, and every output is read where it crosses VDDL/2. The run folder's stimulus include is written by ``jinn_slope/cosim.py``, so one stimulus file serves Icarus and ngspice.
+
+Both sequencers give the Icarus sequence of every case, each edge within 20 ns. The RTL's edges come about 3.2 ns after Icarus's and the gates' about 1 ns after (pytest on 8 cores, 42 s for the sequencer's three test files). Pulses narrower than 2 ns are set aside in that comparison, and a second test allows one in the gates only beside a pulse of zero width on the same output in Icarus, so a hazard of the mapped netlist fails it. That test reads crossings of VDDL/2 only, so a runt such as the one of CE3 above passes it. The outputs of a ``d_cosim`` instance start low and take the RTL's levels within 2 ns, so the first level of each output is read at 10 ns and a stimulus must hold its first row that long.
+
+The deck integrates with gear and a step of at most 10 ns. With a 50 ns ceiling a single step of 0.5 to 0.8 ns across the release flipped the latches of the gates with their GATE low (cases en_off and pulse_done), where steps of 0.2 ns show nothing.
+
+A results file cut short or garbled, an output column missing, an RTL object that does not load, a Verilator error, a missing ngspice and a first row held less than 10 ns each stop the run with the file named.
