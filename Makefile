@@ -97,6 +97,7 @@ sizes: $(PYTHON)
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_cmp.spice ss_cmp
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_bias.spice ss_bias --include cells/ss_string.spice \
 		--include cells/ss_feed.spice
+	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_delay.spice ss_delay
 	$(PYTHON) -m jinn_slope.cli check-sizes cells/ss_core.spice ss_core --include cells/ss_bias.spice \
 		--include cells/ss_string.spice --include cells/ss_feed.spice --include cells/ss_charge.spice \
 		--include cells/ss_array.spice --include cells/ss_c2.spice --include cells/ss_hold.spice

@@ -183,8 +183,8 @@ The second review of the plan raised the four cases below. None of them was simu
      - Both thresholds are measured at the comparator output, ahead of the release delay. Pending row jinn:por_reference.
    * - S3
      - A very short POR_N or EN pulse clears the latches but may leave the RST delay capacitor above the lower threshold of its Schmitt trigger. RST then ends with the pulse and the ramp continues from where it was.
-     - Partly built. The sequencer stores the request until the delay cell reports its capacitor empty, and its Icarus cases delay_restart and pulse_done restart the delay after 1 ns and 100 ns POR_N pulses against a stand-in of the cell. The delay cell is not built yet, listed in the pending list.
-     - The reset request is stored in an asynchronous latch that is cleared only once the delay capacitor is sensed discharged. The benches sweep the pulse width down to the shortest pulse that clears a latch. Pending row jinn:reset_pulse_width.
+     - Built on the schematic. The sequencer stores the request until the delay cell reports its capacitor empty. The cell's shortest delay after a pulse (row dly_restart, from EMPTY falling to FULL rising) is at least 2.60 us at the seven corners, and ``benches/pulses.sp`` sweeps POR_N pulses of 30 ps to 1 ns through the mapped sequencer with the cell at the seven corners (row dly_pulse, page "Sequencer (ss_seq)"). The layout waits for the block.
+     - The reset request is stored in an asynchronous latch that is cleared only once the delay capacitor is sensed discharged. The benches sweep the pulse width down to the shortest pulse that clears a latch.
    * - S4
      - The por_bor block has no stated reference. Compared with VREF, which starts at 0 V before the bandgap is up, it releases POR_N at a low VDD.
      - Not built yet, listed in the pending list.

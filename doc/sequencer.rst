@@ -10,7 +10,7 @@ Reset and release
 
 RST is asserted at once when EN, POR_N or READY falls, and released once all three are high and the release-delay cell has timed its delay. A low input of any length sets the request latch, which discharges the delay capacitor (CHG low). The request is dropped only once the cell reports its capacitor empty, so even a pulse too short to discharge the capacitor restarts the delay from zero. RST then falls when the cell reports its capacitor full. The delay is at least 2 us at every corner, which lets the reset switch take C2 below 20 mV and lets CMP1 and CMP2 power up while the latches are still held clear.
 
-The delay cell (a unit current into a small capacitor, read by a Schmitt inverter on VDDL, and an empty sense) is not built yet. The tests and the co-simulation use a stand-in whose FULL follows CHG 2.5 us after it rises and EMPTY 50 ns after it falls, both inertial, so a shorter pulse of CHG never reaches FULL.
+The tests and the co-simulation of the sequencer use a stand-in of the delay cell whose FULL follows CHG 2.5 us after it rises and EMPTY 50 ns after it falls, both inertial, so a shorter pulse of CHG never reaches FULL. The cell itself (``ss_delay``) is described below.
 
 Ports
 -----
@@ -121,3 +121,67 @@ Both sequencers give the Icarus sequence of every case, each edge within 20 ns. 
 The deck integrates with gear and a step of at most 10 ns. With a 50 ns ceiling a single step of 0.5 to 0.8 ns across the release flipped the latches of the gates with their GATE low (cases en_off and pulse_done), where steps of 0.2 ns show nothing.
 
 A results file cut short or garbled, an output column missing, an RTL object that does not load, a Verilator error, a missing ngspice and a first row held less than 10 ns each stop the run with the file named.
+
+Release-delay cell (ss_delay)
+-----------------------------
+
+``ss_delay`` times the release of RST. A copy of the bias current (IBIAS, 24.4 nA at tt) is mirrored twice onto a 15 um by 15 um MIM capacitor of about 340 fF, which charges while CHG is high and is shorted by an NMOS switch while CHG is low. A Schmitt inverter raises FULL once the capacitor passes its upper threshold (0.81 V at tt). A ratioed inverter, a wide NMOS against a 0.3 by 40 um PMOS, raises EMPTY while the capacitor is below a threshold near the NMOS threshold (0.42 V at tt). Every device is HV and runs from VDDL, with its n-well on VDDL, so no gate sees more than 1.32 V. The cell is hand-sized and its netlist (``cells/ss_delay.spice``) is written directly. It is not sized by the solver yet, and the bias loop has no copy for it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Port
+     - Direction
+     - Description
+   * - CHG
+     - input
+     - From the sequencer. High charges the capacitor, low discharges it
+   * - FULL
+     - output
+     - High once the capacitor passes the Schmitt inverter's upper threshold
+   * - EMPTY
+     - output
+     - High while the capacitor is below the sense threshold
+   * - IBIAS
+     - input
+     - Bias current into an NMOS diode, from a PMOS copy of the bias loop
+   * - VDDL, VSS
+     - supply
+     - Logic supply and ground
+
+The delay that a reset pulse can leave is shortest when the pulse comes just before EMPTY falls. The request is then dropped at once and the charge resumes from just below the sense threshold, so the shortest delay is the time from EMPTY falling to FULL rising. The capacitor is sized so that this time stays above 2 us at ss_cold_lowrc, where the bias current is highest (low R), the capacitance lowest and the two thresholds closest. A full delay from a discharged capacitor is then 11 to 15 us.
+
+The sense node DE carries a 6 um by 6 um MIM capacitor. Without it, the node swings rail to rail over a few mV of the capacitor voltage, and ngspice stepped across that edge into a false state in which the request latch of the standard cells flipped. The capacitor spreads the edge over several steps and delays EMPTY after a discharge to 0.65 to 2.6 us, which only lengthens a restart.
+
+Benches
+~~~~~~~
+
+``benches/release.sp`` drives CHG as the sequencer does and feeds IBIAS from a copy that follows the string: VREF across 400 kOhm of rppd, mirrored at 1/41.25, so the current moves with the resistor corner as in the block. ``benches/pulses.sp`` holds four copies of the mapped sequencer with the cell. Each sets S1 and then takes one POR_N low pulse of 30, 60, 100 or 1,000 ps with 5 ps edges. A pulse must either change nothing, or clear S1 and hold RST for 2 us after it ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 12 40
+
+   * - Row
+     - Figure
+     - Limit
+     - Result
+   * - dly_release
+     - FULL after CHG rises, from a discharged capacitor
+     - at least 2 us
+     - 11.24 to 15.29 us at the seven corners (13.99 us at tt), 12.32 to 14.96 us over 40 samples at tt
+   * - dly_restart
+     - EMPTY falling to FULL rising
+     - at least 2 us
+     - 2.60 us at ss_cold_lowrc and up to 7.24 us at the other corners (5.38 us at tt), 4.46 to 5.90 us over 40 samples at tt (sigma 0.31 us)
+   * - dly_pulse
+     - 1 when every pulse width behaves
+     - 1
+     - 1 at the seven corners
+
+A 30 ps pulse changes nothing at any corner. The shortest pulse of the four that clears S1 is 60 ps at ff_cold_lowrc and fs_cold, 100 ps at four corners and 1,000 ps at ss_hot_highrc. At ff_hot_highrc the 60 ps pulse leaves a runt of 0.74 V on RST for 0.2 ns, and S1 dips to 0.98 V and stays set. The deck allows such a runt when it stays above VDDL/2 for less than 1 ns, because in that time the reset switch takes about 1 mV off C2. A cleared latch would set again at once while its comparator is high.
+
+The mismatch spread of the shortest delay is 5.8 % (sigma) at tt. Applied at ss_cold_lowrc, where mismatch is not run, 3 sigma leaves about 2.14 us against 2 us. The crossing study is to check that corner with mismatch.
+
+The pulse rows run at the corners only, because the deck's four sequencers take about a minute a run. The results are those of ``signoff sim signoff/softstart_ramp.toml release --schematic`` and ``signoff sim signoff/softstart_ramp.toml pulses --schematic --samples 0``. Both benches run with a 1 TOhm shunt, because the operating point at -40 C fails without it, and every node of the cell carries 20 nA or more or is held by an on device. They also run at trtol 1. With the default truncation error, steps of 4 to 10 ns across the slow fall of EMPTY flipped the request latch at ff_cold_lowrc, which steps of 0.5 ns never do.

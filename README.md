@@ -1,6 +1,6 @@
 # jinn-slope
 
-jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells. The tool sizes the reference string, C2, the pass device with both mirror stages, the current array, the switches on C2 and the bias loop (A1, its start-up, READY and the VCAS clamp) from the target, and writes them as generated netlists (`ss_string`, `ss_c2`, `ss_feed`, `ss_array`, `ss_hold`, `ss_bias` in `cells/`), with the charging path (`ss_charge`) and the core that joins the bias loop to it (`ss_core`). The sequencer is Verilog (`rtl/softstart_seq.v`), tested in Icarus, co-simulated in ngspice and mapped by Yosys to sg13g2_stdcell (`ss_seq`). These have no layout yet.
+jinn-slope is a Python sizing tool for low-power soft-start controllers on IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). It is being proved on the piecewise-linear soft-start ramp generator of a current-mode buck controller. The first cell is the ramp's comparator (`ss_cmp`), a hand-sized schematic with its bench and a layout drawn by a KLayout Python script (`layout/ss_cmp.py`) from the kit's PCells. The tool sizes the reference string, C2, the pass device with both mirror stages, the current array, the switches on C2 and the bias loop (A1, its start-up, READY and the VCAS clamp) from the target, and writes them as generated netlists (`ss_string`, `ss_c2`, `ss_feed`, `ss_array`, `ss_hold`, `ss_bias` in `cells/`), with the charging path (`ss_charge`) and the core that joins the bias loop to it (`ss_core`). The sequencer is Verilog (`rtl/softstart_seq.v`), tested in Icarus, co-simulated in ngspice and mapped by Yosys to sg13g2_stdcell (`ss_seq`), and its release-delay cell (`ss_delay`) is a hand-sized netlist. These have no layout yet.
 
 ## Set-up and use
 
@@ -37,4 +37,4 @@ The solver sizes the reference path, both mirror stages with the pass device, th
 
 The project needs the command `signoff`, configured in `signoff/softstart_ramp.toml`. Only a last line of SIGNOFF PASS is signed off. Until then every unmet row and unbuilt part stands in `signoff/pending`, which CI prints.
 
-The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The bias loop's rows (string top, its settling at the release, phase margin, supply currents and VCAS) and the charging path's rows (slopes, ratios, steps and reset time, with RST released 2 us after the core's own READY and the switch enables following at the implied times) are met on their schematics and wait for the block's layout in `signoff/pending`. READY now waits for the loop to settle, so the bias loop's own READY row (10 us) is unmet and listed there with its value (user guide pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)"). Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
+The comparator is clean in the kit's DRC deck and matches its schematic in LVS, and every comparator row is met on the extracted netlist at the seven corners and over 40 mismatch samples in `signoff run signoff/softstart_ramp.toml`. The bias loop's rows (string top, its settling at the release, phase margin, supply currents and VCAS) and the charging path's rows (slopes, ratios, steps and reset time, with RST released 2 us after the core's own READY and the switch enables following at the implied times) are met on their schematics and wait for the block's layout in `signoff/pending`. READY now waits for the loop to settle, so the bias loop's own READY row (10 us) is unmet and listed there with its value (user guide pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)"). Its figures, its layout and a hand calculation of its offset are given in the user guide's page "Comparator (ss_cmp)". The release-delay cell's rows (the delay, the shortest delay after a reset pulse, and POR_N pulses of 30 ps to 1 ns through the mapped sequencer) are met on the schematic and wait for the block's layout (user guide page "Sequencer (ss_seq)"). The same run requires the committed netlists of the generated cells to equal the ones that CI has just written (its rebuilt check), and plants the fault gmid_axes_swapped, under which `make check-predictions` must fail.
