@@ -8,7 +8,7 @@ Every state is held by a level-sensitive latch that sets while its condition is 
 Reset and release
 -----------------
 
-RST is asserted at once when EN, POR_N or READY falls, and released once all three are high and the release-delay cell has timed its delay. A low input of any length sets the request latch, which discharges the delay capacitor (CHG low). The request is dropped only once the cell reports its capacitor empty, so even a pulse too short to discharge the capacitor restarts the delay from zero. RST then falls when the cell reports its capacitor full. The delay is at least 2 us at every corner, which lets the reset switch take C2 below 20 mV and lets CMP1 and CMP2 power up while the latches are still held clear.
+RST is asserted at once when EN, POR_N or READY falls, and released once all three are high and the release-delay cell has timed its delay. A low input of any length sets the request latch, which discharges the delay capacitor (CHG low). The request is dropped only once the cell reports its capacitor below its sense threshold, so even a pulse too short to discharge the capacitor leaves at least the time from that threshold to FULL (2.6 us or more at every corner). RST then falls when the cell reports its capacitor full. The delay is at least 2 us at every corner, which lets the reset switch take C2 below 20 mV and lets CMP1 and CMP2 power up while the latches are still held clear.
 
 The tests and the co-simulation of the sequencer use a stand-in of the delay cell whose FULL follows CHG 2.5 us after it rises and EMPTY 50 ns after it falls, both inertial, so a shorter pulse of CHG never reaches FULL. The cell itself (``ss_delay``) is described below.
 
@@ -116,7 +116,7 @@ Co-simulation
 
 ``tests/test_cosim.py`` runs every stimulus again in ngspice on ``benches/seq_cosim.sp``. The deck drives the inputs as PWL sources at VDDL = 1.2 V with 1 ns edges and holds two sequencers on them: the RTL through ``d_cosim``, built by Verilator with ngspice's ``vlnggen`` script in the run folder, and the mapped ``cells/ss_seq.spice`` on the kit's standard cells at tt. Each has its own stand-in of the delay cell, and every output is read where it crosses VDDL/2. The run folder's stimulus include is written by ``jinn_slope/cosim.py``, so one stimulus file serves Icarus and ngspice.
 
-Both sequencers give the Icarus sequence of every case, each edge within 20 ns. The RTL's edges come about 3.2 ns after Icarus's and the gates' about 1 ns after (pytest on 8 cores, 42 s for the sequencer's three test files). Pulses narrower than 2 ns are set aside in that comparison, and a second test allows one in the gates only beside a pulse of zero width on the same output in Icarus, so a hazard of the mapped netlist fails it. That test reads crossings of VDDL/2 only, so a runt such as the one of CE3 above passes it. The outputs of a ``d_cosim`` instance start low and take the RTL's levels within 2 ns, so the first level of each output is read at 10 ns and a stimulus must hold its first row that long.
+Both sequencers give the Icarus sequence of every case, each edge within 20 ns. The RTL's edges come about 3.2 ns after Icarus's and the gates' about 1 ns after. ``build/venv/bin/python -m pytest tests/test_sequencer.py tests/test_synth.py tests/test_cosim.py`` takes 42 s on 8 cores. Pulses narrower than 2 ns are set aside in that comparison, and a second test allows one in the gates only beside a pulse of zero width on the same output in Icarus, so a hazard of the mapped netlist fails it. That test reads crossings of VDDL/2 only, so a runt such as the one of CE3 above passes it. The outputs of a ``d_cosim`` instance start low and take the RTL's levels within 2 ns, so the first level of each output is read at 10 ns and a stimulus must hold its first row that long.
 
 The deck integrates with gear and a step of at most 10 ns. With a 50 ns ceiling a single step of 0.5 to 0.8 ns across the release flipped the latches of the gates with their GATE low (cases en_off and pulse_done), where steps of 0.2 ns show nothing.
 
@@ -157,7 +157,7 @@ The sense node DE carries a 6 um by 6 um MIM capacitor. Without it, the node swi
 Benches
 ~~~~~~~
 
-``benches/release.sp`` drives CHG as the sequencer does and feeds IBIAS from a copy that follows the string: VREF across 400 kOhm of rppd, mirrored at 1/41.25, so the current moves with the resistor corner as in the block. ``benches/pulses.sp`` holds four copies of the mapped sequencer with the cell. Each sets S1 and then takes one POR_N low pulse of 30, 60, 100 or 1,000 ps with 5 ps edges. A pulse must either change nothing, or clear S1 and hold RST for 2 us after it ends.
+``benches/delay.sp`` drives CHG as the sequencer does and feeds IBIAS from a copy that follows the string: VREF across 400 kOhm of rppd, mirrored at 1/41.25, so the current moves with the resistor corner as in the block. That rppd is the benches' own, and ``signoff run`` notes it as a kit device that is in no layout. ``benches/pulses.sp`` holds four copies of the mapped sequencer with the cell. Each sets S1 and then takes one POR_N low pulse of 30, 60, 100 or 1,000 ps with 5 ps edges. A pulse must either change nothing, or clear S1 and hold RST for 2 us after it ends.
 
 .. list-table::
    :header-rows: 1
@@ -184,4 +184,4 @@ A 30 ps pulse changes nothing at any corner. The shortest pulse of the four that
 
 The mismatch spread of the shortest delay is 5.8 % (sigma) at tt. Applied at ss_cold_lowrc, where mismatch is not run, 3 sigma leaves about 2.14 us against 2 us. The crossing study is to check that corner with mismatch.
 
-The pulse rows run at the corners only, because the deck's four sequencers take about a minute a run. The results are those of ``signoff sim signoff/softstart_ramp.toml release --schematic`` and ``signoff sim signoff/softstart_ramp.toml pulses --schematic --samples 0``. Both benches run with a 1 TOhm shunt, because the operating point at -40 C fails without it, and every node of the cell carries 20 nA or more or is held by an on device. They also run at trtol 1. With the default truncation error, steps of 4 to 10 ns across the slow fall of EMPTY flipped the request latch at ff_cold_lowrc, which steps of 0.5 ns never do.
+The pulse rows run at the corners only, because the deck's four sequencers take about a minute a run. The results are those of ``signoff sim signoff/softstart_ramp.toml delay --schematic`` and ``signoff sim signoff/softstart_ramp.toml pulses --schematic --samples 0``. Both benches run with a 1 TOhm shunt, because the operating point at -40 C fails without it, and every node of the cell carries 20 nA or more or is held by an on device. They also run at trtol 1. With the default truncation error, steps of 4 to 10 ns across the slow fall of EMPTY flipped the request latch at ff_cold_lowrc, which steps of 0.5 ns never do.

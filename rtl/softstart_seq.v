@@ -37,7 +37,8 @@ module softstart_seq (
     wire go = EN & POR_N & READY;
 
     // Store a reset request from any low of EN, POR_N or READY, however short. The request is
-    // dropped only once the delay capacitor reads empty, so the 2 us delay starts from zero again.
+    // dropped only once the delay capacitor reads empty, so the delay restarts from below the
+    // capacitor's sense threshold.
     wire request_n;
     seq_latch request (.SET(EMPTY), .CLEAR_N(go), .Q(request_n));
 

@@ -182,3 +182,19 @@ def test_glitch_needs_a_zero_width_pulse_beside_it():
     other = [(0.0, "E2", "0"), (30000.0, "E2", "1"), (30000.0, "E2", "0")]
     assert sequencer.unexplained_glitches(other, gates, 2.0, 20.0)
     assert sequencer.compare(reference, gates, 20.0, 2.0) == []
+
+
+# just either side of the edge tolerance and of the glitch width, each sequence first
+@pytest.mark.parametrize("shift_ns, differs", [(19.9, False), (20.1, True)])
+def test_edge_tolerance_either_side(shift_ns, differs):
+    first = [(0.0, "RST", "1"), (2500.0, "RST", "0")]
+    second = [(0.0, "RST", "1"), (2500.0 + shift_ns, "RST", "0")]
+    assert bool(sequencer.compare(first, second, 20.0)) == differs
+    assert bool(sequencer.compare(second, first, 20.0)) == differs
+
+
+@pytest.mark.parametrize("width_ns, glitch", [(1.9, True), (2.1, False)])
+def test_glitch_width_either_side(width_ns, glitch):
+    events = [(0.0, "E3", "0"), (100.0, "E3", "1"), (100.0 + width_ns, "E3", "0")]
+    assert bool(sequencer.glitches(events, 2.0)) == glitch
+    assert bool(sequencer.compare(events, events[:1], 20.0, 2.0)) != glitch
