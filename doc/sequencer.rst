@@ -125,7 +125,7 @@ A results file cut short or garbled, an output column missing, an RTL object tha
 Release-delay cell (ss_delay)
 -----------------------------
 
-``ss_delay`` times the release of RST. A copy of the bias current (IBIAS, 24.4 nA at tt) is mirrored twice onto a 15 um by 15 um MIM capacitor of about 340 fF, which charges while CHG is high and is shorted by an NMOS switch while CHG is low. A Schmitt inverter raises FULL once the capacitor passes its upper threshold (0.81 V at tt). A ratioed inverter, a wide NMOS against a 0.3 by 40 um PMOS, raises EMPTY while the capacitor is below a threshold near the NMOS threshold (0.42 V at tt). Every device is HV and runs from VDDL, with its n-well on VDDL, so no gate sees more than 1.32 V. The cell is hand-sized and its netlist (``cells/ss_delay.spice``) is written directly. It is not sized by the solver yet, and the bias loop has no copy for it yet.
+``ss_delay`` times the release of RST. A copy of the bias current (IBIAS, 24.4 nA at tt) is mirrored twice onto a 15 um by 15 um MIM capacitor of about 340 fF, which charges while CHG is high and is shorted by an NMOS switch while CHG is low. A Schmitt inverter raises FULL once the capacitor passes its upper threshold. A ratioed inverter, a wide NMOS against a 0.3 by 40 um PMOS, raises EMPTY while the capacitor is below a lower threshold, near the threshold voltage of the NMOS. Every transistor is HV and runs from VDDL, with its n-well on VDDL, so no gate sees more than 1.32 V. The cell is hand-sized and its netlist (``cells/ss_delay.spice``) is written directly. It is not sized by the solver yet, and the bias loop has no copy for it yet.
 
 .. list-table::
    :header-rows: 1
