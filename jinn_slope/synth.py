@@ -70,7 +70,7 @@ def run_yosys(rtl, latch_map, liberty, folder):
     (folder / f"{TOP}.ys").write_text(script)
     (folder / f"{TOP}.json").unlink(missing_ok=True)
     run = subprocess.run(["yosys", "-q", "-l", "yosys.log", "-s", f"{TOP}.ys"], cwd=folder,
-                         capture_output=True, text=True, timeout=300)
+                         capture_output=True, text=True)
     if run.returncode != 0:
         raise SynthError(f"yosys failed on {rtl}, see {folder / 'yosys.log'}: {run.stderr.strip()[-400:]}")
     return folder / f"{TOP}.json"
@@ -114,6 +114,7 @@ def spice_from_json(path, kit_spice, command):
         if names.get(port["bits"][0]) != name:
             raise SynthError(f"{path}: port {name} shares its net with {names.get(port['bits'][0])}")
         ports.append(name)
+
     # name each instance after the net on its first pin, the output of every kit cell
     lines, used = [], set()
     for instance, cell in sorted(module["cells"].items()):

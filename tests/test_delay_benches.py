@@ -39,7 +39,6 @@ def run(folder, bench, cells, names):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
     text = report.deck(ROOT / "benches" / bench, folder / "cells.spice", comparator.TYPICAL)
-    text = text.replace(".lib cornerMOShv.lib", ".lib cornerMOSlv.lib mos_tt\n.lib cornerMOShv.lib", 1)
     return report.simulate(folder / "run", text, names, PDK_ROOT)
 
 
