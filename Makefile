@@ -73,9 +73,10 @@ views: netlist
 predictions:
 	$(PYTHON) -m jinn_slope.cli predict
 
-# hold the predicted figures to ngspice on the schematic at every corner
+# hold the predicted figures to ngspice on the schematic at every corner; ONLY narrows the run, for
+# example ONLY="--part ss_cmp --corner tt"
 check-predictions:
-	$(PYTHON) -m jinn_slope.cli check-predictions --jobs $(JOBS) --pdk-root $(PDK_ROOT)
+	$(PYTHON) -m jinn_slope.cli check-predictions --jobs $(JOBS) --pdk-root $(PDK_ROOT) $(ONLY)
 
 # hold every gate voltage of the comparator, the array, the feed, the bias loop and the core to its rating in every state
 device-limits: | $(PYTHON)
@@ -112,8 +113,10 @@ build/gds/ss_cmp.gds: layout/ss_cmp.py layout/drawing.py cells/ss_cmp.spice jinn
 bench: gds
 	signoff sim $(CONFIG) cmp --corner tt
 
+# one pytest-xdist worker a core; a test file stays on one worker, so the runs it shares are made once,
+# except where a test names its own group (each sequencer case of the co-simulation)
 test: $(PYTHON) $(TABLES) $(PELGROM) $(SIZING)
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -n $(JOBS) --dist loadgroup tests
 
 signoff: gds
 	signoff run $(CONFIG)

@@ -113,10 +113,12 @@ def check_predictions(arguments):
     if not pdk_root:
         return 2
     command = (f"jinn-slope check-predictions --tables {arguments.tables} --sizing {arguments.sizing} "
-               f"--fit {arguments.fit} --limits {arguments.limits} --out {arguments.out}")
+               f"--fit {arguments.fit} --limits {arguments.limits} --out {arguments.out}"
+               + "".join(f" --part {cell}" for cell in arguments.part)
+               + "".join(f" --corner {name}" for name in arguments.corner))
     try:
         rows = report.check(Tables(arguments.tables), arguments.sizing, arguments.limits, arguments.fit,
-                            arguments.out, arguments.jobs, pdk_root, command)
+                            arguments.out, arguments.jobs, pdk_root, command, arguments.part, arguments.corner)
     except (TableError, report.ReportError) as error:
         print(f"jinn-slope: {error}", file=sys.stderr)
         return 2
@@ -349,7 +351,8 @@ def main(argv=None):
     key.add_argument("--id-w", type=float, help="A/um")
     key.add_argument("--vgs", type=float, help="|VGS| in V")
     point.set_defaults(run=lookup)
-    sizer = commands.add_parser("size", help="size the reference string, C2 and the mirror ratio from a target")
+    sizer = commands.add_parser("size", help="size the comparator, the string, C2, the mirror stages, the current array, the switches on C2 "
+                                                "and the bias loop from a target, with their predicted figures")
     sizer.add_argument("target")
     sizer.add_argument("--out", default="build/sizing/softstart_ramp.json")
     sizer.add_argument("--tables", default="build/tables")
@@ -378,7 +381,8 @@ def main(argv=None):
     rating.set_defaults(run=device_limits)
     for name, run, text in (("predict", predict, "predicted comparator figures at every corner"),
                             ("check-predictions", check_predictions,
-                             "hold the predicted comparator figures to ngspice at every corner")):
+                             "hold every part's predicted figures to ngspice on the schematic at every corner, "
+                             "and its mismatch spreads over 40 samples at tt")):
         step = commands.add_parser(name, help=text)
         step.add_argument("--tables", default="build/tables")
         step.add_argument("--limits", default="signoff/softstart_ramp.limits.toml")
@@ -390,6 +394,10 @@ def main(argv=None):
             step.add_argument("--out", default="build/report")
             step.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
             step.add_argument("--pdk-root")
+            step.add_argument("--part", action="append", default=[],
+                              help="run only this part (a report's name, such as ss_cmp); repeat for more")
+            step.add_argument("--corner", action="append", default=[],
+                              help="run only at this corner of the specification; repeat for more")
         step.set_defaults(run=run)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)

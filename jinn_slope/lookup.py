@@ -15,6 +15,7 @@ BOLTZMANN_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
 # Below this current the curves are leakage (junction, GIDL), so no answer is given there.
 FLOOR_ID_W = 1e-12
+CURVE_CACHE_SIZE = 8000
 
 
 def bracket(axis, value, name, where, unit=""):
@@ -112,9 +113,22 @@ class Tables:
             except (KeyError, TypeError, ValueError):
                 raise TableError(f"{path}: key 'tables[{number}]' is garbled") from None
         self.cache = {}
+        # The solver asks for the same curves about three times over, so they are kept, up to a bound
+        # that holds them in about 100 MB.
+        self.curve_cache = {}
+        self.devices_found = sorted({key[0] for key in self.entries})
+        self.corners_found = {device: sorted({key[1] for key in self.entries if key[0] == device})
+                              for device in self.devices_found}
+        self.widths_found = {}
+        self.temperatures_found = {}
+        for device, corner, temperature, width in self.entries:
+            self.widths_found.setdefault((device, corner), set()).add(width)
+            self.temperatures_found.setdefault((device, corner, width), []).append(temperature)
+        self.widths_found = {key: sorted(values) for key, values in self.widths_found.items()}
+        self.temperatures_found = {key: np.array(sorted(values)) for key, values in self.temperatures_found.items()}
 
     def devices(self):
-        return sorted({key[0] for key in self.entries})
+        return self.devices_found
 
     def overlap(self, device, corner):
         """Gate overlap capacitance of one side, in F a um of width, as the build read it from the kit."""
@@ -131,13 +145,13 @@ class Tables:
         return value
 
     def corners(self, device):
-        return sorted({key[1] for key in self.entries if key[0] == device})
+        return self.corners_found.get(device, [])
 
     def temperatures(self, device, corner, width):
-        return np.array(sorted(key[2] for key in self.entries if (key[0], key[1], key[3]) == (device, corner, width)))
+        return self.temperatures_found.get((device, corner, width), np.array([]))
 
     def finger_widths(self, device, corner):
-        return sorted({key[3] for key in self.entries if key[:2] == (device, corner)})
+        return self.widths_found.get((device, corner), [])
 
     def load(self, device, corner, temperature, width):
         """The quantities of one stored table, in axis order L, VSB, VDS, VGS."""
@@ -252,7 +266,18 @@ class Tables:
         return 1 / (BOLTZMANN_OVER_Q * (temperature + 273.15) * curves["gm_id"][peak])
 
     def curves(self, device, corner, temperature, width, l_um, vsb_v, vds_v, where):
-        """The quantities against VGS, interpolated in temperature, L, VSB and VDS."""
+        """The quantities against VGS, interpolated in temperature, L, VSB and VDS. The arrays returned
+        are shared between calls, so callers must not change them."""
+        key = (device, corner, temperature, width, l_um, vsb_v, vds_v)
+        found = self.curve_cache.get(key)
+        if found is None:
+            found = self.interpolate(device, corner, temperature, width, l_um, vsb_v, vds_v, where)
+            if len(self.curve_cache) >= CURVE_CACHE_SIZE:
+                self.curve_cache.clear()
+            self.curve_cache[key] = found
+        return found
+
+    def interpolate(self, device, corner, temperature, width, l_um, vsb_v, vds_v, where):
         temperatures = self.temperatures(device, corner, width)
         lengths, _ = self.axis(device)
         low_t, high_t, weight_t = bracket(temperatures, temperature, "temperature", where, " C")

@@ -6,7 +6,7 @@ import re
 import shutil
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -106,16 +106,24 @@ def read_sweep(path, device):
         raise TableError(f"{path}: {error.strerror}") from None
     if not lines or lines[0].split() != expected:
         raise TableError(f"{path}: line 1: the columns are not the sweep's vectors")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    data = None
+    if len(lines) > 1:
+        # numpy's reader first; the slow reader below names the line that it could not take
         try:
-            row = [float(field) for field in line.split()]
+            data = np.loadtxt(lines[1:], ndmin=2)
         except ValueError:
-            raise TableError(f"{path}: line {number}: can't read {line.strip()[:40]!r}") from None
-        if len(row) != len(expected) or not all(math.isfinite(value) for value in row):
-            raise TableError(f"{path}: line {number}: expected {len(expected)} finite numbers")
-        rows.append(row)
-    data = np.array(rows)
+            data = None
+    if data is None or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        rows = []
+        for number, line in enumerate(lines[1:], start=2):
+            try:
+                row = [float(field) for field in line.split()]
+            except ValueError:
+                raise TableError(f"{path}: line {number}: can't read {line.strip()[:40]!r}") from None
+            if len(row) != len(expected) or not all(math.isfinite(value) for value in row):
+                raise TableError(f"{path}: line {number}: expected {len(expected)} finite numbers")
+            rows.append(row)
+        data = np.array(rows).reshape(len(rows), len(expected))
     vgs = vgs_axis()
     if data.shape[0] != len(vgs):
         raise TableError(f"{path}: {data.shape[0]} VGS points, expected {len(vgs)}")
@@ -227,6 +235,14 @@ def overlap_f_per_um(pdk_root, device, corner):
     return permittivity * EPSILON_0 * length / oxide * 1e-6
 
 
+def write_one(output, item, pdk_root):
+    """Run one table in its own folder and store it beside the manifest."""
+    name = table_name(*item)
+    stored = run_one(output / "runs" / name, *item, pdk_root)
+    np.savez(output / f"{name}.npz", **{key: values.astype(np.float32) for key, values in stored.items()})
+    return item
+
+
 def build(output, jobs, pdk_root, command="jinn-slope tables"):
     """Sweep every device, corner, temperature and finger width and write the tables."""
     output = Path(output)
@@ -241,16 +257,12 @@ def build(output, jobs, pdk_root, command="jinn-slope tables"):
     started = time.monotonic()
     done = 0
 
-    def task(item):
-        name = table_name(*item)
-        stored = run_one(output / "runs" / name, *item, pdk_root)
-        np.savez(output / f"{name}.npz", **{key: values.astype(np.float32) for key, values in stored.items()})
-        return item
-
-    # run one ngspice a worker thread, in its own folder
+    # run one ngspice a worker process, in its own folder; each worker reads its sweeps and writes its
+    # table, so the reading runs in parallel too
     entries = []
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        for device, corner, temperature, width in pool.map(task, work):
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        for device, corner, temperature, width in pool.map(write_one, [output] * len(work), work,
+                                                           [pdk_root] * len(work)):
             done += 1
             name = table_name(device, corner, temperature, width)
             print(f"tables: {done}/{len(work)} {name} ({time.monotonic() - started:.1f} s)", flush=True)

@@ -52,9 +52,9 @@ def kick_figures(folder, changes):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
+def runs(tmp_path_factory, jobs):
     base = tmp_path_factory.mktemp("cmp_bench")
-    with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {name: pool.submit(kick_figures, base / f"case{index}", changes)
                    for index, (name, changes) in enumerate(CASES.items())}
         return {name: future.result() for name, future in futures.items()}

@@ -1,6 +1,6 @@
 # Sequencer co-simulation against Icarus
+import fcntl
 import os
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -16,37 +16,51 @@ STIMULI = sorted(path.stem for path in CASES.glob("*.stim"))
 INSTANCES = ("rtl", "gates")
 
 
-@pytest.fixture(scope="module")
+@pytest.fixture(scope="session")
 def library(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("verilator")
-    print(f"building the RTL with Verilator in {folder}")
-    return cosim.build_rtl(folder)
+    """The RTL built by Verilator once, for every pytest-xdist worker: the first worker builds it under a
+    lock in the folder that the workers share, and the others wait and take it."""
+    shared = tmp_path_factory.getbasetemp()
+    if os.environ.get("PYTEST_XDIST_WORKER"):
+        shared = shared.parent
+    folder = shared / "verilator"
+    with open(shared / "verilator.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        built = folder / "built.txt"
+        if built.is_file():
+            return Path(built.read_text())
+        folder.mkdir(exist_ok=True)
+        print(f"building the RTL with Verilator in {folder}")
+        library = cosim.build_rtl(folder)
+        built.write_text(str(library))
+        return library
 
 
-@pytest.fixture(scope="module")
-def results(library, tmp_path_factory):
-    """Icarus and ngspice events of every case, one ngspice run a worker."""
-    root = tmp_path_factory.mktemp("cases")
-
-    def run(name):
-        folder = root / name
-        icarus = sequencer.run_icarus(CASES / f"{name}.stim", folder / "icarus")
-        ngspice = cosim.run_cosim(CASES / f"{name}.stim", folder / "ngspice", PDK_ROOT, library)
-        print(f"ran {name} in Icarus and ngspice in {folder}")
-        return folder / "ngspice", icarus, ngspice
-
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        return dict(zip(STIMULI, pool.map(run, STIMULI)))
+RESULTS = {}
 
 
 @pytest.fixture
-def runs(results):
-    return results.__getitem__
+def runs(library, tmp_path_factory):
+    """Icarus and ngspice events of one case, run once in a worker. The tests of one case share a
+    pytest-xdist group, so each case runs once in the suite."""
+    def run(name):
+        if name not in RESULTS:
+            folder = tmp_path_factory.mktemp(name)
+            icarus = sequencer.run_icarus(CASES / f"{name}.stim", folder / "icarus")
+            ngspice = cosim.run_cosim(CASES / f"{name}.stim", folder / "ngspice", PDK_ROOT, library)
+            print(f"ran {name} in Icarus and ngspice in {folder}")
+            RESULTS[name] = folder / "ngspice", icarus, ngspice
+        return RESULTS[name]
+    return run
+
+
+def grouped(names):
+    return [pytest.param(name, marks=pytest.mark.xdist_group(f"cosim_{name}")) for name in names]
 
 
 # compare each instance with Icarus, pulses narrower than GLITCH_NS aside
 @pytest.mark.parametrize("instance", INSTANCES)
-@pytest.mark.parametrize("name", STIMULI)
+@pytest.mark.parametrize("name", grouped(STIMULI))
 def test_matches_icarus(runs, name, instance):
     _, icarus, ngspice = runs(name)
     assert set(ngspice) == set(INSTANCES)
@@ -60,7 +74,7 @@ def test_matches_icarus(runs, name, instance):
 
 # A narrow pulse is allowed only where Icarus shows one of zero width, as when S3 and HOLD set at
 # one instant. Any other is a hazard of the mapped gates.
-@pytest.mark.parametrize("name", STIMULI)
+@pytest.mark.parametrize("name", grouped(STIMULI))
 def test_no_hazard_in_the_gates(runs, name):
     _, icarus, ngspice = runs(name)
     found = sequencer.glitches(ngspice["gates"], GLITCH_NS)
@@ -69,6 +83,7 @@ def test_no_hazard_in_the_gates(runs, name):
 
 
 # refuse bad output, a failed build, a missing tool and an early row
+@pytest.mark.xdist_group("cosim_normal")
 def test_truncated_results(runs, tmp_path):
     folder, _, _ = runs("normal")
     lines = (folder / cosim.RESULTS).read_text().splitlines(keepends=True)
@@ -87,6 +102,7 @@ def test_truncated_results(runs, tmp_path):
     print("a results file cut short is refused")
 
 
+@pytest.mark.xdist_group("cosim_normal")
 def test_garbled_results(runs, tmp_path):
     folder, _, _ = runs("normal")
     lines = (folder / cosim.RESULTS).read_text().splitlines(keepends=True)

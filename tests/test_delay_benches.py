@@ -87,7 +87,7 @@ CASES = {
 
 
 @pytest.fixture(scope="module")
-def pulses(tmp_path_factory):
+def pulses(tmp_path_factory, jobs):
     base = tmp_path_factory.mktemp("pulses")
 
     def one(name):
@@ -95,7 +95,7 @@ def pulses(tmp_path_factory):
         cells = DELAY.format(full_v=0.8, empty_v=0.4) + SEQUENCER.format(rst=rst, s1=s1)
         return run(base / name, "pulses.sp", cells, ["pulse_ok", "shortest_clear_ps", "runt_ns"])
 
-    with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         return dict(zip(CASES, pool.map(one, CASES)))
 
 

@@ -19,7 +19,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 def rows(tmp_path, deck, schematic=EDGE, cell="gate_edge"):
-    found = device_limits.check(CASES / deck, schematic, cell, tmp_path, os.cpu_count() or 1, PDK_ROOT)
+    found = device_limits.check(CASES / deck, schematic, cell, tmp_path, 2, PDK_ROOT)
     return {(row["device"], row["quantity"]): row for row in found}
 
 
@@ -126,6 +126,6 @@ def test_deck_with_another_cell_needs_it_included(tmp_path):
     with pytest.raises(LimitError, match="ngspice exited"):
         device_limits.check(CASES / "with_helper.sp", EDGE, "gate_edge", tmp_path / "alone", 1, PDK_ROOT)
     found = device_limits.check(CASES / "with_helper.sp", EDGE, "gate_edge", tmp_path / "included",
-                                os.cpu_count() or 1, PDK_ROOT, [CASES / "divider.spice"])
+                                2, PDK_ROOT, [CASES / "divider.spice"])
     row = next(row for row in found if row["quantity"] == "vgs")
     assert row["value"] == pytest.approx(3.0, abs=1e-3) and row["met"]

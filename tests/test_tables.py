@@ -239,6 +239,18 @@ def test_keys_invert_to_the_same_point(synthetic):
     assert by_gm_id["vgs"] == pytest.approx(0.567, abs=2e-3)
 
 
+# the kept curves give what a fresh lookup gives, in either order of two points, and past the bound
+@pytest.mark.parametrize("order", [(0.8, 1.6), (1.6, 0.8)])
+def test_kept_curves_equal_fresh_ones(tmp_path, monkeypatch, order):
+    folder = write_synthetic(tmp_path / "tables")
+    fresh = {vds: Tables(folder).point("nmos", "tt", 27, 2.0, vds, **ROOM, gm_id=12.0) for vds in order}
+    monkeypatch.setattr("jinn_slope.lookup.CURVE_CACHE_SIZE", 1)
+    kept = Tables(folder)
+    for vds in order + order:
+        assert kept.point("nmos", "tt", 27, 2.0, vds, **ROOM, gm_id=12.0) == fresh[vds]
+        assert len(kept.curve_cache) == 1
+
+
 def test_gm_id_picks_the_branch_above_the_peak(synthetic):
     # gm/ID 29 is reached both below and above the peak at 0.3 V
     point = synthetic.point("nmos", "tt", 27, 2.0, 0.8, **ROOM, gm_id=29.0)
