@@ -70,7 +70,7 @@ You build the tables with::
 
 It runs ``jinn-slope tables --out build/tables --jobs N --pdk-root PDK_ROOT``, with N the number of cores and PDK_ROOT defaulting to ``/opt/pdk``. Each table is one ngspice deck, ``sweep.sp``, that places every length of the device side by side at one finger width and sweeps VGS once for each VSB and VDS (49 sweeps). The build runs one ngspice (batch mode, one thread) on each of its workers. Every deck runs in its own folder under ``build/tables/runs`` (for example ``build/tables/runs/nmos_tt_+27C_5um``), with a copy of the kit's ``.spiceinit`` beside it and PDK=ihp-sg13g2 in its environment. The ``.spiceinit`` loads the PSP models and finds the model library through PDK_ROOT and PDK, and the build passes ``--pdk-root`` to ngspice as PDK_ROOT. The build stops with an error if ngspice exits with a non-zero status or writes an error line into ``sweep.log``. Once a table is stored, the text files of its sweeps are deleted, and its folder keeps the deck and the log.
 
-The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 6 MB, 1.1 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. With 8 jobs on 8 cores the build takes about 3 minutes.
+The tables are written to ``build/tables`` as one NumPy archive each, named after device, corner, temperature and finger width (``nmos_tt_+27C_5um.npz``, about 6 MB, 1.1 GB in all). The manifest ``build/tables/manifest.json`` is written last, so a build that fails leaves none. It holds the kit and library, the axes, the units, the definitions of fT and of the axes, the command line of the build, the ngspice version and the list of tables. Each worker is a process that runs ngspice on one table, reads its 49 sweeps with NumPy's text reader and writes the table, so the reading runs in parallel as the sweeps do. Before this change the sweeps were read in threads of one Python process, one line at a time, and that reading waited on itself. Measured one after the other on the same 8-core machine with nothing else running (``jinn-slope tables --jobs 8``, 2026-12-24), the earlier build took 177.3 s (904 s user and 32 s system CPU) and this one 90.3 s (679 s user and 25 s system). All 180 tables of the two builds were compared array by array and are equal. The 90 s are now the sweeps themselves, about 3.2 s of ngspice a table. A VGS step of 20 mV would halve them, but the lookup's linear interpolation between grid points then misses ID/W by up to 1.5 % and gm/ID by up to 1.7 % at the midpoints (the 10 mV tables read at every other point, all 180 tables, conducting branch below gm/ID 40 /V), against under 0.5 % at 10 mV, so the step was kept.
 
 The sweeps hold Cgg only, so the manifest also carries the gate overlap capacitance of one side (source or drain) of each device at each corner, read from the kit's PSP card ``sg13g2_moshv_parm.lib`` as epsroxo eps0 lov / toxovo a um of width, with pre_layout = 1 and the corner's toxovo factor from ``cornerMOShv.lib``. At tt it is 0.297 fF/um for the NMOS and 0.173 fF/um for the PMOS. ``Tables.overlap`` reads it, and the charging path's step prediction uses it (page "Charging path (ss_charge and ss_core)").
 

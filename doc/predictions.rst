@@ -95,7 +95,7 @@ You hold the predictions to ngspice with::
 
    make check-predictions
 
-It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md``, ``ss_feed_mismatch.md``, ``ss_bias.md``, ``ss_bias_ac.md``, ``ss_bias_mismatch.md``, ``ss_core.md``, ``ss_core_mismatch.md`` and ``ss_core_cmp.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. With one ngspice thread a run and four workers it took 7 minutes on 8 cores shared with another run (``make check-predictions JOBS=4``, 365 figures, with the slopes of the core with four comparators on the ramp and slope 1's spread over 40 samples among them), most of it the 40 mismatch runs of the bias loop and of the core, each from shutdown.
+It runs ``jinn-slope check-predictions``, which writes both benches at each corner of ``signoff/softstart_ramp.limits.toml`` on the schematics (the corner's sections of cornerMOShv.lib, cornerRES.lib and cornerCAP.lib, its temperature, VDD and VDDL), runs each in its own folder under ``build/report/runs`` with one ngspice a worker, and reads the figures from the logs. A figure that is missing, printed twice or not a number, or a sizing file that is missing or garbled, stops the check with exit status 2 and no report. Otherwise it writes one report a part into ``build/report`` (``ss_cmp.md``, ``ss_cmp_offset.md``, ``ss_reference.md``, ``ss_array.md``, ``ss_array_mismatch.md``, ``ss_hold.md``, ``ss_feed.md``, ``ss_feed_mismatch.md``, ``ss_bias.md``, ``ss_bias_ac.md``, ``ss_bias_mismatch.md``, ``ss_core.md``, ``ss_core_mismatch.md`` and ``ss_core_cmp.md``) and exits with status 1 if any figure is outside its tolerance or was not predicted. With one ngspice thread a run and four workers it took 7 minutes on 8 cores shared with another run (``make check-predictions JOBS=4``, 365 figures, with the slopes of the core with four comparators on the ramp and slope 1's spread over 40 samples among them), most of it the 40 mismatch runs of the bias loop and of the core, each from shutdown. ``--part`` and ``--corner`` (``ONLY`` in make) narrow the run to named reports and corners, for example ``make check-predictions ONLY='--part ss_cmp --corner tt'``; a name that is not a part or a corner, or a sampled part whose only corner is left out, stops the check with status 2 and no report. CI runs the whole check once, as ``make check-predictions``. Its test (``tests/test_report.py::test_check_passes_and_writes_its_reports``) runs the comparator at tt and asserts on the report that it writes.
 
 The table below is the comparator's report of ``make check-predictions JOBS=6`` on 8 cores with the tables of ``make tables``.
 
@@ -177,7 +177,7 @@ The tests in ``tests/test_report.py`` hold the predicted supply currents at tt t
 Planted fault
 -------------
 
-The fault gmid_axes_swapped (``tests/faults/gmid_axes_swapped.patch``) makes the lookup read every stored table with its VSB and VDS axes swapped. ``signoff run`` plants it in a copy of the project and requires ``make check-predictions`` to fail with "figures outside tolerance". It was caught in the copy of ``signoff run signoff/softstart_ramp.toml`` with the sized comparator. The counts of figures outside tolerance and not predicted in that copy were read for the earlier, hand-sized cell (23 and 4 of its 28 figures) and were not read again.
+The fault gmid_axes_swapped (``tests/faults/gmid_axes_swapped.patch``) makes the lookup read every stored table with its VSB and VDS axes swapped. ``signoff run`` plants it in a copy of the project and requires ``make check-predictions ONLY='--part ss_cmp --corner tt'`` to fail with "figures outside tolerance". Swapped axes break every lookup, so the comparator at tt is enough, and it fails by value: in a copy with the patch applied (2026-12-24), five of the six figures were outside tolerance (trip1_mv predicted -184.5 mV against 0.745 mV in ngspice, idd_on_ua 5.737 against 1.117 uA) and none was refused. Before, the fault ran the whole check, twice (on a clean copy and on the planted one). It was caught in the copy of ``signoff run signoff/softstart_ramp.toml`` with the sized comparator. The counts of figures outside tolerance and not predicted in that copy were read for the earlier, hand-sized cell (23 and 4 of its 28 figures) and were not read again.
 
 Not predicted yet
 -----------------

@@ -154,88 +154,102 @@ def spread(samples, name, relative=False):
 
 
 def parts(tables, sizing_path, limits, fit_path):
-    """Each cell that is predicted: its figures, predictions, bench, schematics and parameters."""
+    """Each cell that is predicted: its figures, predictions, bench, schematics and parameters. The
+    sizing and the fit are read here; each part's predictions are a function that check() calls only
+    for the parts that it runs."""
     corner_list = corners(limits)
-    try:
-        predicted = comparator.predict(tables, "cells/ss_cmp.spice", corner_list)
-    except ModelError as error:
-        raise ReportError(str(error)) from None
     try:
         sizing = generate.read_sizing(sizing_path)
         ratio = sizing["mirror"]["ratio"]
-        reference = solver.predict(sizing, corner_list)
-        units = array.predict(sizing, tables, corner_list)
         sink = array.bench_reference(sizing)
-        unit_spread = array.predict_sigma(sizing)
-        switches = hold.predict(sizing, tables, corner_list)
         ohm = solver.Reference.of(sizing).ohm_at
-        stage = feed.predict(sizing, tables, corner_list, ohm)
-        stage_spread = feed.predict_sigma(sizing)
-        loop = bias.predict(sizing, tables, corner_list, ohm)
-        loop_ac = bias.predict_ac(sizing, tables, corner_list, ohm)
-        loop_spread = bias.predict_sigma(sizing)
-        path = charge.predict(sizing, tables, corner_list, ohm)
-        path_spread = charge.predict_sigma(sizing)
-        loaded = charge.predict_loaded(sizing, tables, corner_list, ohm, "cells/ss_cmp.spice")
     except generate.GenerateError as error:
         raise ReportError(str(error)) from None
     except (ValueError, KeyError, TypeError) as error:
         raise ReportError(f"{sizing_path}: the sizing is garbled ({error!r})") from None
     try:
-        offset = comparator.predict_offset(tables, "cells/ss_cmp.spice", comparator.read_fit(fit_path))
+        fit = comparator.read_fit(fit_path)
     except ModelError as error:
         raise ReportError(str(error)) from None
     loop_cells = ["cells/ss_string.spice", "cells/ss_feed.spice", "cells/ss_bias.spice"]
     core_cells = loop_cells + ["cells/ss_array.spice", "cells/ss_c2.spice", "cells/ss_hold.spice",
                                "cells/ss_charge.spice", "cells/ss_core.spice"]
     return corner_list, [
-        {"cell": comparator.CELL, "figures": comparator.FIGURES, "predicted": predicted, "bench": "benches/cmp.sp",
-         "schematics": ["cells/ss_cmp.spice"], "params": "", "title": "input headroom and supply currents"},
-        {"cell": "ss_cmp_offset", "figures": comparator.OFFSET_FIGURES, "predicted": offset,
+        {"cell": comparator.CELL, "figures": comparator.FIGURES,
+         "predicted": lambda: comparator.predict(tables, "cells/ss_cmp.spice", corner_list),
+         "bench": "benches/cmp.sp", "schematics": ["cells/ss_cmp.spice"], "params": "",
+         "title": "input headroom and supply currents"},
+        {"cell": "ss_cmp_offset", "figures": comparator.OFFSET_FIGURES,
+         "predicted": lambda: comparator.predict_offset(tables, "cells/ss_cmp.spice", fit),
          "bench": "benches/cmp_trip.sp", "schematics": ["cells/ss_cmp.spice"], "params": "",
          "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"trip1_sigma_mv": "trip1_mv"},
          "title": f"input offset sigma over {len(OFFSET_SEEDS)} mismatch samples at tt"},
-        {"cell": "ss_reference", "figures": solver.FIGURES, "predicted": reference, "bench": "benches/reference.sp",
+        {"cell": "ss_reference", "figures": solver.FIGURES,
+         "predicted": lambda: solver.predict(sizing, corner_list),
+         "bench": "benches/reference.sp",
          "schematics": ["cells/ss_string.spice", "cells/ss_c2.spice"], "params": f"ratio={ratio}",
          "title": "string, taps, C2 and the slope of one unit with an ideal mirror"},
-        {"cell": "ss_array", "figures": array.FIGURES, "predicted": units, "bench": "benches/array.sp",
+        {"cell": "ss_array", "figures": array.FIGURES,
+         "predicted": lambda: array.predict(sizing, tables, corner_list),
+         "bench": "benches/array.sp",
          "schematics": ["cells/ss_array.spice"], "params": f"iref={sink:.6g}",
          "title": "unit current, ratio, output conductance and compliance from an ideal reference current"},
-        {"cell": "ss_array_mismatch", "figures": array.SIGMA_FIGURES, "predicted": unit_spread,
+        {"cell": "ss_array_mismatch", "figures": array.SIGMA_FIGURES, "predicted": lambda: array.predict_sigma(sizing),
          "bench": "benches/array.sp", "schematics": ["cells/ss_array.spice"], "params": f"iref={sink:.6g}",
          "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"unit_sigma_pct": "unit_na"},
          "relative": True, "title": f"spread of one unit's current over {len(OFFSET_SEEDS)} mismatch samples at tt"},
-        {"cell": "ss_hold", "figures": hold.FIGURES, "predicted": switches, "bench": "benches/hold.sp",
+        {"cell": "ss_hold", "figures": hold.FIGURES,
+         "predicted": lambda: hold.predict(sizing, tables, corner_list),
+         "bench": "benches/hold.sp",
          "schematics": ["cells/ss_hold.spice", "cells/ss_c2.spice"], "params": "",
          "title": "reset and clamp times on C2"},
-        {"cell": "ss_feed", "figures": feed.FIGURES, "predicted": stage, "bench": "benches/feed.sp",
+        {"cell": "ss_feed", "figures": feed.FIGURES,
+         "predicted": lambda: feed.predict(sizing, tables, corner_list, ohm),
+         "bench": "benches/feed.sp",
          "schematics": ["cells/ss_feed.spice", "cells/ss_string.spice"], "params": "",
          "title": "string current, first-stage ratio and the drains under the cascodes with an ideal A1"},
-        {"cell": "ss_feed_mismatch", "figures": feed.SIGMA_FIGURES, "predicted": stage_spread,
+        {"cell": "ss_feed_mismatch", "figures": feed.SIGMA_FIGURES, "predicted": lambda: feed.predict_sigma(sizing),
          "bench": "benches/feed.sp", "schematics": ["cells/ss_feed.spice", "cells/ss_string.spice"], "params": "",
          "corners": [comparator.TYPICAL], "seeds": OFFSET_SEEDS, "sampled": {"ratio_sigma_pct": "ratio"},
          "relative": True, "title": f"spread of the first-stage ratio over {len(OFFSET_SEEDS)} mismatch samples at tt"},
-        {"cell": "ss_bias", "figures": bias.FIGURES, "predicted": loop, "bench": "benches/bias.sp",
+        {"cell": "ss_bias", "figures": bias.FIGURES,
+         "predicted": lambda: bias.predict(sizing, tables, corner_list, ohm),
+         "bench": "benches/bias.sp",
          "schematics": loop_cells, "params": "", "title": "string top, taps, supply current and VCAS after start-up"},
-        {"cell": "ss_bias_ac", "figures": bias.AC_FIGURES, "predicted": loop_ac, "bench": "benches/bias_ac.sp",
+        {"cell": "ss_bias_ac", "figures": bias.AC_FIGURES,
+         "predicted": lambda: bias.predict_ac(sizing, tables, corner_list, ohm),
+         "bench": "benches/bias_ac.sp",
          "schematics": loop_cells, "params": "", "title": "loop gain and phase margin of A1's loop"},
-        {"cell": "ss_bias_mismatch", "figures": bias.SIGMA_FIGURES, "predicted": loop_spread,
+        {"cell": "ss_bias_mismatch", "figures": bias.SIGMA_FIGURES, "predicted": lambda: bias.predict_sigma(sizing),
          "bench": "benches/bias_offset.sp", "schematics": loop_cells, "params": "", "corners": [comparator.TYPICAL],
          "seeds": OFFSET_SEEDS, "sampled": {"top_sigma_mv": "top_err_mv"},
          "title": f"spread of the string top over {len(OFFSET_SEEDS)} mismatch samples at tt"},
-        {"cell": "ss_core", "figures": charge.FIGURES, "predicted": path, "bench": "benches/charge.sp",
+        {"cell": "ss_core", "figures": charge.FIGURES,
+         "predicted": lambda: charge.predict(sizing, tables, corner_list, ohm),
+         "bench": "benches/charge.sp",
          "schematics": core_cells, "params": "",
          "title": "slopes, ratios, steps, supply current and reset time with the switch enables from the bench"},
-        {"cell": "ss_core_mismatch", "figures": charge.SIGMA_FIGURES, "predicted": path_spread,
+        {"cell": "ss_core_mismatch", "figures": charge.SIGMA_FIGURES, "predicted": lambda: charge.predict_sigma(sizing),
          "bench": "benches/charge.sp", "schematics": core_cells, "params": "", "corners": [comparator.TYPICAL],
          "seeds": OFFSET_SEEDS,
          "sampled": {"slope1_sigma_pct": "slope1", **{f"ratio{k}_sigma_pct": f"ratio{k}" for k in (2, 3, 4)}},
          "relative": True,
          "title": f"spread of slope 1 and of each ratio to it over {len(OFFSET_SEEDS)} mismatch samples at tt"},
-        {"cell": "ss_core_cmp", "figures": charge.LOADED_FIGURES, "predicted": loaded,
+        {"cell": "ss_core_cmp", "figures": charge.LOADED_FIGURES,
+         "predicted": lambda: charge.predict_loaded(sizing, tables, corner_list, ohm, "cells/ss_cmp.spice"),
          "bench": "benches/charge_cmp.sp", "schematics": core_cells + ["cells/ss_cmp.spice"], "params": "",
          "title": "slopes with the four comparators on the ramp"},
     ]
+
+
+def predict_part(part, sizing_path):
+    """A part's predictions, with a refusal of the model or of the sizing as the check's error."""
+    try:
+        return part["predicted"]()
+    except (ModelError, generate.GenerateError) as error:
+        raise ReportError(str(error)) from None
+    except (ValueError, KeyError, TypeError) as error:
+        raise ReportError(f"{sizing_path}: the sizing is garbled ({error!r})") from None
 
 
 def select(corner_list, found, cells=None, corner_names=None):
@@ -270,6 +284,7 @@ def check(tables, sizing_path, limits, fit_path, out, jobs, pdk_root, command, c
     cells and corner_names narrow the run to those parts and corners."""
     out = Path(out)
     corner_list, found = select(*parts(tables, sizing_path, limits, fit_path), cells, corner_names)
+    found = [{**part, "predicted": predict_part(part, sizing_path)} for part in found]
 
     # run one ngspice a worker, in its own folder, and every seed of a sampled part
     with ThreadPoolExecutor(max_workers=jobs) as pool:
