@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell, of the review of the tables and of the review of the bias loop and the charging path (findings R1 to R28 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell", "Review of the tables and the signed-off comparator" and "Review of the bias loop and the charging path"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it.
+This table tracks each finding of the design review of the soft-start ramp generator plan, of the review of its fixes, of the review of the first cell, of the review of the tables and of the review of the bias loop and the charging path (findings R1 to R28 in "Design review of the soft-start ramp generator plan", including its sections "Review of the fixes", "Review of the first cell", "Review of the tables and the signed-off comparator" and "Review of the bias loop and the charging path"). For each finding you find the fix that the plan or the cell now carries and the test or run that covers it. Where that test does not exist yet, the entry names the step of "Soft-start ramp generator architecture" (section "Order of work") that will add it. Of the later findings, R32 is in the table; R29 to R31 and R33 are not yet, and each is the subject of an open issue.
 
 The comparator is the only cell with a layout so far. Its layout is drawn from the schematic ``cells/ss_cmp.spice``, and ``signoff run signoff/softstart_ramp.toml`` checks it in DRC and LVS, extracts it and simulates the extracted netlist in the bench ``benches/cmp.sp`` at the seven corners and over 40 mismatch samples at tt. The bench's rows are cmp_trip1, cmp_trip3, cmp_idd_on, cmp_idd_trickle, cmp_vsd_margin_160, cmp_vsd_margin_0, cmp_out_0, cmp_kick_on and cmp_kick_off, each with an _mc twin, and cmp_cas_vgd, which has none. The same run holds the bias loop and the charging path to their rows on the schematic (pages "Bias loop (ss_bias)" and "Charging path (ss_charge and ss_core)").
 
@@ -154,6 +154,11 @@ The comparator is the only cell with a layout so far. Its layout is drawn from t
      - The bias loop held 1,908 um2 of gate area (the NMOS compensation capacitor 900 um2) against its 1,300 um2 share, nothing predicted or checked the area, and with the comparator at 3,175 um2 the block came to about 36,000 um2 against the 30,000 um2 row.
      - The compensation at X1 is a 34.8 um square cap_cmim over the loop (1.79 pF at tt) with 237.5 um2 of NMOS capacitor beside it. Miller compensation was not taken, because the path from X1 to the pass gate inverts with a gain of only about 0.4 and the path from X1 to the string top does not invert. A1's tail is a quarter pass unit, its pair four 5 by 10 um fingers and each load a stack of four 1 by 20 um devices, and the loop holds 1,276 um2 of gate area. The comparator is sized by the solver and drawn again in 818 um2 (page "Comparator (ss_cmp)"). The solver predicts every part's drawn area from the rules in "Reference path sizing", section "Area", in the style in which the comparator is drawn, and refuses a sizing whose block exceeds ``budget.area_mm2``, or whose loop exceeds its share, naming that key.
      - ``make sizing``: 22,947 um2 for the block, without the wiring between its parts. The comparator's prediction, 719 um2, is 12 % under its drawn 818 um2 (``tests/test_area.py``, tolerance 15 %). ``tests/test_area.py`` and ``tests/test_bias.py`` hold an area budget just past and just inside the block's sum and the loop's share, and ``make sizing`` of a 100 um2 or a 15,000 um2 budget is refused naming ``budget.area_mm2``. The area row itself waits for the block's layout in the pending list. The loop's rows are met on the schematic at the seven corners in ``signoff run signoff/softstart_ramp.toml`` (page "Bias loop (ss_bias)"), with READY at 43.6 to 68.5 us, slower than before, against the unmet bias_ready row, and bias_settle_mc at most 0.168 mV over the 40 samples.
+   * - R32
+     - high
+     - CI time. The last landings took 1,365 to 2,111 s on 8 cores, and the whole prediction check (about 270 runs, 365 figures) ran three times in one CI run: in the test suite, in ``make check-predictions`` and under the gmid_axes_swapped fault, which ran it on a clean copy and on the planted one. A clean-clone run of commit 32f0669 took 1,991 s and 11,026 CPU-s (184 CPU-minutes) with another run sharing the machine.
+     - ``make check-predictions`` runs once a CI run. ``--part`` and ``--corner`` (``ONLY`` in make) narrow it, and it predicts only the parts it runs. Its test runs the comparator at tt and asserts on the report; the fault runs the same and fails by value (five of six figures outside tolerance). The tests run in pytest-xdist, one worker a core, a file's tests on one worker, each co-simulation case on its own, with one Verilator build shared by the workers. The table sweeps are read with NumPy's reader in worker processes (177.3 s before, 90.3 s after, measured one after the other, equal tables), and the lookup keeps the curves it has interpolated (the sizing file is unchanged and a sizing takes about a third of the time). ``.ci/run`` prints each step's clock and CPU time.
+     - Clean-clone ``time .ci/run`` of commit 593fd5d, 8 cores, empty HOME: 684 s and 4,774 CPU-s (79.6 CPU-minutes), against 20 minutes and 80 CPU-minutes; step times in the README. The margin in CPU is thin: the charge bench's 40 samples (about 560 CPU-s) run in the prediction check and again in ``signoff run``, and the Pelgrom fit's 500 samples take about 440 CPU-s, most of it the operating point's gmin stepping.
 
 Deviation from the plan
 -----------------------

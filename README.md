@@ -11,7 +11,19 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 | `make` | Prints the timing that the target implies, sweeps the gm/ID tables and fits the mismatch (`build/tables/`), sizes the generated cells and writes their netlists, checks the rated sizes of the comparator, holds the predicted figures to ngspice and the gate voltages to their rating, draws the comparator's layout (`build/gds/ss_cmp.gds`) and runs its bench on the extracted layout at the typical corner |
 | `make test` | Sweeps the gm/ID tables, fits the mismatch and sizes the block if they are missing, and runs the pytest tests with one pytest-xdist worker a core, the sequencer's Icarus cases and its co-simulation among them |
 
-`.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, the prediction check and the device-limit check, draws the layout and runs the sign-off.
+`.ci/run` installs what these need (Debian packages and a Python virtual environment) and then runs the tests, the prediction check and the device-limit check, draws the layout and runs the sign-off. It prints each step's start in seconds of the clock and of CPU (user plus system of the commands that have finished). Its clean-clone run of commit 593fd5d on 8 cores with an empty HOME (`time .ci/run`, 2026-12-24) took 684 s and 4,774 CPU-s (79.6 CPU-minutes):
+
+| Step | Time | CPU |
+| --- | --- | --- |
+| install (packages, virtual environment with pytest-xdist) | 10 s | 9 s |
+| `make timing tables pelgrom` | 129 s | 1,007 s |
+| `make sizing netlist` | 15 s | 17 s |
+| `make test` (629 tests, 8 workers) | 68 s | 442 s |
+| `make check-predictions device-limits` (365 figures, five decks) | 195 s | 1,366 s |
+| `make sizes gds` | 3 s | 6 s |
+| `signoff run signoff/softstart_ramp.toml` | 264 s | 1,927 s |
+
+The whole prediction check runs once, in `make check-predictions`. Its test and the planted fault gmid_axes_swapped run the comparator at tt only.
 
 ## Sizing tool
 
