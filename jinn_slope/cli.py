@@ -351,8 +351,9 @@ def main(argv=None):
     key.add_argument("--id-w", type=float, help="A/um")
     key.add_argument("--vgs", type=float, help="|VGS| in V")
     point.set_defaults(run=lookup)
-    sizer = commands.add_parser("size", help="size the comparator, the string, C2, the mirror stages, the current array, the switches on C2 "
-                                                "and the bias loop from a target, with their predicted figures")
+    sizer = commands.add_parser("size", help="size the comparator, the string, C2, the mirror stages, the current "
+                                             "array, the switches on C2 and the bias loop from a target, with their "
+                                             "predicted figures")
     sizer.add_argument("target")
     sizer.add_argument("--out", default="build/sizing/softstart_ramp.json")
     sizer.add_argument("--tables", default="build/tables")

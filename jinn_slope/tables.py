@@ -110,10 +110,12 @@ def read_sweep(path, device):
     if len(lines) > 1:
         # numpy's reader first; the slow reader below names the line that it could not take
         try:
-            data = np.loadtxt(lines[1:], ndmin=2)
+            data = np.loadtxt(lines[1:], ndmin=2, comments=None)
         except ValueError:
             data = None
-    if data is None or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+    # numpy's reader passes over blank lines, so a count short of the file's lines goes to the slow reader
+    if (data is None or data.shape != (len(lines) - 1, len(expected))
+            or not np.all(np.isfinite(data))):
         rows = []
         for number, line in enumerate(lines[1:], start=2):
             try:

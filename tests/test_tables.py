@@ -448,6 +448,8 @@ def test_sweep_reader_reads_a_good_file(tmp_path):
     (sweep_text(header=["v-sweep", "i(vd)"]), "line 1"),
     (sweep_text().replace("1e-6", "garbage", 1), "line 2: can't read"),
     (sweep_text().replace("1e-6", "nan", 1), "line 2: expected"),
+    (sweep_text().replace("\n", "\n\n", 2), "line 2: expected"),
+    (sweep_text().replace("\n", "\n# note\n", 1), "line 2: can't read"),
     ("", "line 1"),
 ])
 def test_sweep_reader_refuses_garbled_output(tmp_path, text, message):
