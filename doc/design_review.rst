@@ -158,7 +158,7 @@ The comparator is the only cell with a layout so far. Its layout is drawn from t
      - high
      - CI time. The last landings took 1,365 to 2,111 s on 8 cores, and the whole prediction check (about 270 runs, 365 figures) ran three times in one CI run: in the test suite, in ``make check-predictions`` and under the gmid_axes_swapped fault, which ran it on a clean copy and on the planted one. A clean-clone run of commit 32f0669 took 1,991 s and 11,026 CPU-s (184 CPU-minutes) with another run sharing the machine.
      - ``make check-predictions`` runs once a CI run. ``--part`` and ``--corner`` (``ONLY`` in make) narrow it, and it predicts only the parts it runs. Its test runs the comparator at tt and asserts on the report; the fault runs the same and fails by value (five of six figures outside tolerance). The tests run in pytest-xdist, one worker a core, a file's tests on one worker, each co-simulation case on its own, with one Verilator build shared by the workers. The table sweeps are read with NumPy's reader in worker processes (177.3 s before, 90.3 s after, measured one after the other, equal tables), and the lookup keeps the curves it has interpolated (the sizing file is unchanged and a sizing takes about a third of the time). ``.ci/run`` prints each step's clock and CPU time.
-     - Clean-clone ``time .ci/run`` of commit 593fd5d, 8 cores, empty HOME: 684 s and 4,774 CPU-s (79.6 CPU-minutes), against 20 minutes and 80 CPU-minutes; step times in the README. The margin in CPU is thin: the charge bench's 40 samples (about 560 CPU-s) run in the prediction check and again in ``signoff run``, and the Pelgrom fit's 500 samples take about 440 CPU-s, most of it the operating point's gmin stepping.
+     - Clean-clone ``time .ci/run`` of commit 593fd5d, 8 cores, empty HOME: 684 s and 4,774 CPU-s (79.6 CPU-minutes), against 20 minutes and 80 CPU-minutes; step times in the README. Two more clean-clone runs of commit ad6bb91 took 725 s and 80.6 CPU-minutes (sharing the machine at first) and 810 s and 94.5 CPU-minutes (alone), so the 80 CPU-minute bound is not kept with a margin and R32 stays open. The largest shares: the charge bench's 40 samples (about 560 CPU-s) run in the prediction check and again in ``signoff run``, and the Pelgrom fit's 500 samples take about 440 CPU-s, most of it the operating point's gmin stepping.
 
 Deviation from the plan
 -----------------------

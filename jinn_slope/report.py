@@ -270,11 +270,11 @@ def select(corner_list, found, cells=None, corner_names=None):
         if cells and part["cell"] not in cells:
             continue
         if corner_names and "corners" in part:
-            part = {**part, "corners": [corner for corner in part["corners"] if corner.name in corner_names]}
-            if not part["corners"]:
+            kept = [corner for corner in part["corners"] if corner.name in corner_names]
+            if not kept:
                 raise ReportError(f"--part {part['cell']}: runs only at "
-                                  f"{', '.join(corner.name for corner in found[known.index(part['cell'])]['corners'])},"
-                                  f" which --corner leaves out")
+                                  f"{', '.join(corner.name for corner in part['corners'])}, which --corner leaves out")
+            part = {**part, "corners": kept}
         chosen.append(part)
     return corner_list, chosen
 

@@ -23,7 +23,7 @@ On a fresh machine with the IHP SG13G2 kit under `$PDK_ROOT` and the EDA tools o
 | `make sizes gds` | 3 s | 6 s |
 | `signoff run signoff/softstart_ramp.toml` | 264 s | 1,927 s |
 
-The whole prediction check runs once, in `make check-predictions`. Its test and the planted fault gmid_axes_swapped run the comparator at tt only.
+Two more clean-clone runs of commit ad6bb91 on the same machine took 725 s and 4,839 CPU-s (80.6 CPU-minutes, its first minutes shared with a stopped run) and 810 s and 5,669 CPU-s (94.5 CPU-minutes, alone), so the CPU time of one run varies by about a fifth here and CI does not keep within 80 CPU-minutes with a margin. The whole prediction check runs once, in `make check-predictions`. Its test and the planted fault gmid_axes_swapped run the comparator at tt only.
 
 ## Sizing tool
 
