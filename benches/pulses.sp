@@ -52,7 +52,8 @@ run
 * Ten ns after a pulse ends, RST is either asserted, and must then have cleared S1 and stay asserted
 * until 2 us after the pulse, or released with S1 set. A pulse near the latch's own width can leave a
 * runt on RST, which must stay above VDDL/2 for less than 1 ns, because the reset switch takes about
-* 1 mV off C2 in that time. S1 sets again while CMP1 is high. Any other outcome scores 0.
+* 1 mV off C2 in that time. CMP1 stays high here, so a cleared S1 sets again at once. Any other outcome
+* scores 0.
 meas tran vddl_v find v(vddl) at=1u
 let half = vddl_v/2
 let pulse_ok = 1

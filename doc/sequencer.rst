@@ -180,8 +180,8 @@ Benches
      - 1
      - 1 at the seven corners
 
-A 30 ps pulse changes nothing at any corner. The shortest pulse of the four that clears S1 is 60 ps at ff_cold_lowrc and fs_cold, 100 ps at four corners and 1,000 ps at ss_hot_highrc. At ff_hot_highrc the 60 ps pulse leaves a runt of 0.74 V on RST for 0.2 ns, and S1 dips to 0.98 V and stays set. The deck allows such a runt when it stays above VDDL/2 for less than 1 ns, because in that time the reset switch takes about 1 mV off C2. A cleared latch would set again at once while its comparator is high.
+A 30 ps pulse changes nothing at any corner. The shortest pulse of the four that clears S1 is 60 ps at ff_cold_lowrc and fs_cold, 100 ps at four corners and 1,000 ps at ss_hot_highrc. At ff_hot_highrc the 60 ps pulse leaves a runt of 0.74 V on RST for 0.2 ns, and S1 dips to 0.98 V and stays set. The deck allows such a runt when it stays above VDDL/2 for less than 1 ns, because in that time the reset switch takes about 1 mV off C2. The deck holds CMP1 high after S1 sets, which the block never does. In the block the comparator of a set latch is off (CE1 is READY and not S1) and its output is held low, so a latch that a runt clears sets again only once its comparator has powered up and tripped, and the slope falls back in the meantime. With CMP1 low after its trip, a pulse near the shortest width that clears S1 can clear it through a runt on RST with no restart. At sf, -40 C and VDD 3.0 V, outside the seven corners, a 60 ps pulse does so, while at the seven corners none of the widths tried does (a probe outside CI).
 
-The mismatch spread of the shortest delay is 5.8 % (sigma) at tt. Applied at ss_cold_lowrc, where mismatch is not run, 3 sigma leaves about 2.14 us against 2 us. The crossing study is to check that corner with mismatch.
+With mismatch at ss_cold_lowrc, which ``signoff`` does not run, the shortest delay falls below 2 us in some samples (40 samples outside CI, with the cell biased from a copy of the bias loop's comparator current). The reset switch still takes C2 below 20 mV in well under 1 us (page "Charging path (ss_charge and ss_core)"), so C2 is discharged before the release.
 
 The pulse rows run at the corners only, because the deck's four sequencers take about a minute a run. The results are those of ``signoff sim signoff/softstart_ramp.toml delay --schematic`` and ``signoff sim signoff/softstart_ramp.toml pulses --schematic --samples 0``. Both benches run with a 1 TOhm shunt, because the operating point at -40 C fails without it, and every node of the cell carries 20 nA or more or is held by an on device. They also run at trtol 1. With the default truncation error, steps of 4 to 10 ns across the slow fall of EMPTY flipped the request latch at ff_cold_lowrc, which steps of 0.5 ns never do.
