@@ -114,7 +114,7 @@ The core with the comparators
 
 ``benches/charge_cmp.sp`` is the same bench with four comparators (``cells/ss_cmp.spice``) on the ramp, as the block will have them: INP on RAMP, INN on TAP1, TAP2, TAP3 and VREF, each biased from the core's IB output. Two comparators are enabled at a time and the others sit at their trickle, CMP1 and CMP2 in segment 1 and each later pair one segment on, all of them low while RST is asserted. ``make check-predictions`` holds its four slopes, predicted with the comparators' input capacitance on top of C2, to ngspice at the seven corners within 1 %. The comparators lower slope 1 by 1.9 to 2.3 %. Where the ramp reaches a tap while its comparator is enabled (the two fast cold corners), the outputs rise inside their windows. At the other corners the timers of the bench end each segment before the ramp reaches its tap, so the trips wait for the block's bench.
 
-The load that RAMP can drive besides the comparators (port table) comes from this bench's slopes in ``make check-predictions ONLY='--part ss_core_cmp'``. A corner whose slope reads s in ngspice, with C2 and the comparators' inputs together at C, allows a further C (s / s_min - 1), where s_min is the row's least slope. The two hot corners with high R and C bind. At ss_hot_highrc, where C is 11.02 pF, slope 2 reads 3.906 mV/us against 3.75 mV/us and allows 0.458 pF, and the other slopes there and at ff_hot_highrc allow up to 0.476 pF. The other corners allow 2.6 pF or more. The figure is for the schematic, so the wiring of SS_RAMP in the block's layout takes from it.
+The load that RAMP can drive besides the comparators (port table) comes from this bench's slopes in ``make check-predictions ONLY='--part ss_core_cmp'``. A corner whose slope reads s in ngspice, with C2 and the comparators' inputs together at C, allows a further C (s / s_min - 1), where s_min is the row's least slope. The two hot corners with high R and C bind. At ss_hot_highrc, where C is 11.02 pF, slope 2 reads 3.906 mV/us against 3.75 mV/us and allows 0.458 pF, and the other slopes there and at ff_hot_highrc allow 0.461 to 0.476 pF. The other corners allow 2.6 pF or more. The figure is for the schematic, so the wiring of SS_RAMP in the block's layout takes from it.
 
 Results
 -------
